@@ -1,0 +1,113 @@
+"""Decks of the whole macro for the command benches, run in ngspice."""
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SWEEP_C = (-40.0, 125.0, 5.0)
+SET_POINTS_C = (27.0, 125.0)
+TAPS = 32
+PINS = ("xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 "
+        "ttmp0 ttmp1 ttmp2 ttmp3 ttmp4 farvis")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def tap_node(code):
+    # code 2 is the tap at b, which the core names b
+    return "xdut.xmacro.b" if code == 2 else f"xdut.xmacro.rtap{code}"
+
+
+def sweep_temperatures():
+    start, stop, step = SWEEP_C
+    return np.arange(start, stop + step / 2, step)
+
+
+def write_spiceinit(folder, header_text):
+    # osdi models sit beside the model cards that the header names
+    match = re.search(r"^\.lib\s+(\S+)/models/\S+", header_text, re.M)
+    if not match:
+        raise SimulationError("header names no model library")
+    osdi = pathlib.Path(match.group(1)) / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = osdi / name
+        if not path.exists():
+            raise SimulationError(f"missing {path}")
+        lines.append(f"osdi {path}")
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def macro_deck(title, includes, vdd, code_ref, code_tmp, taps=False):
+    """Deck that runs the tester's two points and the full sweep at one pair of codes."""
+    start, stop, step = SWEEP_C
+    low, high = SET_POINTS_C
+    saved = "v(vref) v(vtemp) v(alive)"
+    if taps:
+        saved += " " + " ".join(f"v({tap_node(k)})" for k in range(TAPS))
+    body = [title]
+    body += [f".include {path}" for path in includes]
+    body += [
+        f".include {ROOT}/spice/farvis.spice",
+        f".param code_ref={code_ref} code_tmp={code_tmp}",
+        f"vsup vdd 0 {vdd}",
+        PINS,
+        f".include {ROOT}/benches/dut.inc",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"dc temp {low} {high} {high - low}",
+        "wrdata points.txt v(vref) v(vtemp) v(alive)",
+        f"dc temp {start} {stop} {step}",
+        f"wrdata sweep.txt {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body) + "\n"
+
+
+def read_table(path, columns):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns + 1:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {columns + 1}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: value not finite")
+    return data
+
+
+def run_macro(folder, name, deck):
+    """Runs one deck in its own folder and returns (points, sweep) arrays."""
+    work = pathlib.Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    for stale in ("points.txt", "sweep.txt"):
+        (work / stale).unlink(missing_ok=True)
+    (work / "run.sp").write_text(deck)
+    (work / ".spiceinit").write_text((pathlib.Path(folder) / ".spiceinit").read_text())
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
+                            capture_output=True, text=True, timeout=1800)
+    (work / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
+        raise SimulationError(f"ngspice failed in {work}, see run.log")
+    saved_taps = "xdut.xmacro.rtap" in deck
+    points = read_table(work / "points.txt", 3)
+    sweep = read_table(work / "sweep.txt", 3 + (TAPS if saved_taps else 0))
+    if not np.allclose(points[:, 0], SET_POINTS_C) or not np.allclose(sweep[:, 0], sweep_temperatures()):
+        raise SimulationError(f"{work}: temperatures are not the ones asked for")
+    dead = np.concatenate([points[:, 3], sweep[:, 3]]) < 1.0
+    if dead.any():
+        raise SimulationError(f"{work}: I1 under half its lowest running value, the core is not up")
+    return points, sweep
+
+
+def environment():
+    """Reads the corner that signoff hands to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff, missing " + " ".join(missing))
+    return {name: os.environ[name] for name in names}

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Trim bench: plays the tester on the whole macro, trims it and sweeps it."""
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import farvis_sim as sim  # noqa: E402
+from trim import constants as datasheet  # noqa: E402
+from trim import measure, procedure  # noqa: E402
+
+CONSTANTS = sim.ROOT / "trim" / "datasheet.json"
+
+
+def tester_rows(part, points, code_ref, code_tmp):
+    rows = ["part,temp_c,ref_code,tmp_code,vref_v,vtemp_v"]
+    for temp, vref, vtemp in points[:, :3]:
+        rows.append(f"{part},{temp:.3f},{code_ref},{code_tmp},{vref:.7f},{vtemp:.7f}")
+    return "\n".join(rows) + "\n"
+
+
+def main():
+    env = sim.environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]]
+    sim.write_spiceinit(folder, pathlib.Path(env["SIGNOFF_HEADER"]).read_text())
+    constants = datasheet.load(CONSTANTS)
+    mid = constants.mid_code
+    temps = sim.sweep_temperatures()
+
+    # mid codes, tester points and the tap sweep
+    deck = sim.macro_deck("farvis trim, mid codes", includes, env["SIGNOFF_VDD"], mid, mid, taps=True)
+    points, sweep = sim.run_macro(folder, "mid", deck)
+    mid_file = tester_rows("dut", points, mid, mid)
+    (folder / "tester_mid.csv").write_text(mid_file)
+    vref_mid = sweep[:, 1]
+    print(f"vref_untrimmed_mv = {points[0, 1] * 1e3:.4f}")
+    print(f"vref_tc_untrimmed_ppm = {measure.box_tc_ppm(temps, vref_mid):.3f}")
+    best_code, best_tc = measure.best_code_box_tc(temps, sweep[:, 4:].T)
+    print(f"best_ref_code = {best_code}")
+    print(f"vref_tc_best_ppm = {best_tc:.3f}")
+
+    # the procedure's codes
+    readings = procedure.parse_measurements(mid_file, "tester_mid.csv")
+    try:
+        codes = procedure.compute_codes(readings, constants)
+    except procedure.TrimReject as reject:
+        sys.exit(f"trim: part rejected at {env['SIGNOFF_CORNER']}: {reject}")
+    print(f"ref_code = {codes.ref_code}")
+    print(f"tmp_code = {codes.tmp_code}")
+    print(f"code_margin = {min(codes.ref_margin, codes.tmp_margin)}")
+
+    # verification and the trimmed sweep
+    deck = sim.macro_deck("farvis trim, trimmed", includes, env["SIGNOFF_VDD"],
+                          codes.ref_code, codes.tmp_code)
+    points, sweep = sim.run_macro(folder, "trimmed", deck)
+    trimmed_file = tester_rows("dut", points, codes.ref_code, codes.tmp_code)
+    (folder / "tester_trimmed.csv").write_text(trimmed_file)
+    check = procedure.parse_measurements(trimmed_file, "tester_trimmed.csv")
+    try:
+        result = procedure.verify(readings, check, constants)
+    except procedure.TrimReject as reject:
+        sys.exit(f"trim: verification rejected the part at {env['SIGNOFF_CORNER']}: {reject}")
+
+    vref, vtemp = sweep[:, 1], sweep[:, 2]
+    read = procedure.read_temperature(vtemp, result.v0, constants)
+    print(f"vref_mv = {points[0, 1] * 1e3:.4f}")
+    print(f"vref_tc_ppm = {measure.box_tc_ppm(temps, vref):.3f}")
+    print(f"vtemp_err_c = {measure.max_abs_error(temps, read):.4f}")
+    print(f"vref_verify_steps = {result.vref_error_steps:.3f}")
+    print(f"vtemp_verify_steps = {result.vtemp_error_steps:.3f}")
+
+    # a part with less than the budgeted margin would not survive the corners it has not seen
+    if not codes.margin_ok:
+        sys.exit(f"trim: code margin {min(codes.ref_margin, codes.tmp_margin)} is under "
+                 f"{constants.margin_codes} at {env['SIGNOFF_CORNER']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, datasheet.ConstantsError, procedure.TrimReject, ValueError) as error:
+        sys.exit(f"trim: {error}")

@@ -1,0 +1,58 @@
+.subckt farvis_buffer vdd vss inp out fb pbias pcas
+
+* tail, one mirror unit, stays 50 mV out of triode at slow_cold with 0.45 V in
+xmt tail pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* input pair, w/l 40 per side for weak inversion, own n-well at tail
+xm1a d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm1b d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm1c d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm1d d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2a d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2b d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2c d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2d d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* mirror load, long and narrow for low gds against the pair's gm
+xm3 d2 d2 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm4 d1 d2 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* second stage, ten mirror units so d1 sits at the mirror's vgs
+xm5a out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5b out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5c out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5d out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5e out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5f out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5g out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5h out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5i out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm5j out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* second stage source, five mirror units for 5 I1
+xm6a s6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm6b s6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm6c s6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm6d s6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm6e s6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* second stage cascode, wide for low vsg so xm6 keeps its vdsat
+xm7a out pcas s6 vdd sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm7b out pcas s6 vdd sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm7c out pcas s6 vdd sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* nulling resistor, about 18 kohm, puts the zero near the output pole
+xr1 d1 z vss rppd w=1u l=70u
+
+* miller capacitor, 3.75 pF for about 1.2 MHz loop crossing, bottom plate on out
+xc1 z out cap_cmim w=50u l=50u
+
+* wire loads, estimates (tail includes the pair's n-well)
+cw1 tail vss 50f
+cw2 d1 vss 5f
+cw3 d2 vss 3f
+cw4 s6 vss 3f
+cw5 z vss 3f
+cw6 out vss 10f
+
+.ends farvis_buffer

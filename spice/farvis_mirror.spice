@@ -1,0 +1,43 @@
+.subckt farvis_mirror vdd vss a d5 b x t pbias pcas
+
+* input, diode-connected through its cascode
+xm3 n3 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm3c pbias pcas n3 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* nmos cascode on m5, sized like m11a so that d5 sits at a over temperature
+* without it I1 follows vdd through the output conductance of m5 (17% over the supply range)
+xm5c pbias ncas d5 vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* 2 I1 into b, two units for the density ratio of m2
+xm4a n4 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm4b n4 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm4ca b pcas n4 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm4cb b pcas n4 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* I1 into the top of the vref string
+xm6 n6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm6c x pcas n6 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* I1 into the vtemp string
+xm7 n7 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm7c t pcas n7 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* cascode bias, w/l a quarter of the unit (wide-swing)
+xm8 pcas pcas vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm9a pcas a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm9b pcas a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* nmos cascode bias, two diodes like m1 put d5 at a at every current
+* a single small-w/l diode left m5 in triode at slow_cold and gave a second, low-current state
+xm10 n10 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm10c ncas pcas n10 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm11a ncas ncas n11 vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm11b n11 n11 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* wire loads, estimates
+cwpb pbias vss 10f
+cwpc pcas vss 10f
+cwnc ncas vss 5f
+cwn3 n3 vss 2f
+cwn4 n4 vss 2f
+.ends farvis_mirror

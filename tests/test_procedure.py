@@ -1,0 +1,613 @@
+import itertools
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import synthetic
+from synthetic import GRID, NOMINAL, SET_POINTS, make_part
+from trim.__main__ import main
+from trim.constants import ConstantsError, from_dict, load
+from trim.procedure import (
+    CodeOutOfRange,
+    Reading,
+    TrimReject,
+    compute_codes,
+    fit_offset,
+    parse_measurements,
+    read_measurements,
+    read_temperature,
+    split_rows,
+    target_slope,
+    verify,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).with_name("cases")
+SHEET = CASES / "datasheet_synthetic.json"
+
+
+@pytest.fixture(scope="module")
+def sheet():
+    return load(SHEET)
+
+
+def expected_codes(part, sheet):
+    """Codes found by trying every code on the model at the set points."""
+    cold, hot = SET_POINTS
+    ref_chords = [(part.vref(hot, code) - part.vref(cold, code)) / (hot - cold) for code in range(32)]
+    tmp_chords = [(part.vtemp(hot, code) - part.vtemp(cold, code)) / (hot - cold) for code in range(32)]
+    ref_code = int(np.argmin(np.abs(np.array(ref_chords) - sheet.s_ref)))
+    tmp_code = int(np.argmin(np.abs(np.array(tmp_chords) - sheet.s_tmp)))
+    return ref_code, tmp_code
+
+
+def trim_and_verify(part, sheet, mid_temps=SET_POINTS, verify_temps=SET_POINTS):
+    codes = compute_codes(part.readings(mid_temps), sheet)
+    rows = part.readings(verify_temps, codes.ref_code, codes.tmp_code)
+    return verify(part.readings(mid_temps), rows, sheet)
+
+
+def exchange(readings, name):
+    first, second = readings
+    return [replace(first, **{name: getattr(second, name)}),
+            replace(second, **{name: getattr(first, name)})]
+
+
+# constants
+
+def test_case_files_match_the_synthetic_part():
+    assert SHEET.read_text() == synthetic.datasheet_json()
+    for name, text in synthetic.case_files().items():
+        assert (CASES / name).read_text() == text, name
+
+
+def test_load_gives_typed_constants(sheet):
+    assert sheet.generator.startswith("written for the tests")
+    assert sheet.set_points_c == (27.0, 125.0)
+    assert (sheet.code_min, sheet.mid_code, sheet.code_max, sheet.margin_codes) == (0, 16, 31, 3)
+    assert isinstance(sheet.mid_code, int)
+    assert sheet.h(27.0) == pytest.approx(0.0, abs=1e-9)
+    assert sheet.h(125.0) == pytest.approx(98.0, abs=1e-9)
+    with pytest.raises(AttributeError):
+        sheet.s_ref = 0.0
+
+
+def _set(key, value):
+    def edit(data):
+        data[key] = value
+    return edit
+
+
+def _drop(key):
+    def edit(data):
+        del data[key]
+    return edit
+
+
+def _swap_h(data):
+    data["h_values_k"][3], data["h_values_k"][4] = data["h_values_k"][4], data["h_values_k"][3]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (_drop("kappa"), "missing key"),
+    (_drop("generator"), "missing key"),
+    (_set("s_ref", "-3.4e-5"), "must be a number"),
+    (_set("c_r", True), "must be a number"),
+    (_set("mid_code", 16.0), "must be an integer"),
+    (_set("set_points_c", [27.0]), "exactly 2"),
+    (_set("h_values_k", "flat"), "list of numbers"),
+    (_set("generator", ""), "non-empty string"),
+    (_set("spare", 1.0), "unknown key"),
+    (_swap_h, "strictly increasing"),
+    (_set("a1", 0.016), "a0 \\+ mid_code \\* a1"),
+    (_set("vref_max_v", 0.1), "vref window"),
+    (_set("s_tmp", -1e-3), "s_tmp must be positive"),
+])
+def test_load_fails_loudly(tmp_path, edit, message):
+    data = synthetic.datasheet_dict()
+    edit(data)
+    path = tmp_path / "sheet.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ConstantsError, match=message):
+        load(path)
+
+
+def test_load_rejects_bad_files(tmp_path):
+    with pytest.raises(ConstantsError, match="cannot read"):
+        load(tmp_path / "absent.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text("{\"kappa\": ")
+    with pytest.raises(ConstantsError, match="not valid JSON"):
+        load(broken)
+    nan = tmp_path / "nan.json"
+    nan.write_text(SHEET.read_text().replace('"kappa": -', '"kappa": NaN, "x": -'))
+    with pytest.raises(ConstantsError, match="NaN"):
+        load(nan)
+
+
+def test_h_offset_from_set_points_is_rejected():
+    data = synthetic.datasheet_dict()
+    data["h_values_k"] = [value + 0.5 for value in data["h_values_k"]]
+    with pytest.raises(ConstantsError, match="h must be 0"):
+        from_dict(data)
+
+
+# known codes
+
+KNOWN_PARTS = [
+    ("mid", 16, 16, 0.0, 0.0),
+    ("low_ref", 11, 20, 0.2, -0.2),
+    ("high_ref", 21, 12, -0.3, 0.3),
+    ("near_bottom", 1, 2, 0.3, -0.3),
+    ("near_top", 30, 29, -0.2, 0.2),
+    ("bottom", 0, 16, 0.3, 0.0),
+    ("top", 31, 16, -0.3, 0.0),
+]
+
+
+@pytest.mark.parametrize("name, ref_code, tmp_code, ref_offset, tmp_offset", KNOWN_PARTS)
+def test_known_codes(sheet, name, ref_code, tmp_code, ref_offset, tmp_offset):
+    part = make_part(name, ref_code, tmp_code, ref_offset, tmp_offset)
+    assert expected_codes(part, sheet) == (ref_code, tmp_code)
+
+    result = trim_and_verify(part, sheet)
+    codes = result.codes
+    assert (codes.ref_code, codes.tmp_code) == (ref_code, tmp_code)
+    assert codes.ref_exact == pytest.approx(ref_code + ref_offset, abs=0.01)
+    assert codes.tmp_exact == pytest.approx(tmp_code + tmp_offset, abs=0.01)
+    assert not codes.clamped
+    assert codes.ref_margin == min(ref_code, 31 - ref_code)
+    assert codes.tmp_margin == min(tmp_code, 31 - tmp_code)
+    assert codes.margin_ok == (min(codes.ref_margin, codes.tmp_margin) >= 3)
+    assert abs(result.vref_error_steps) < 0.5
+    assert abs(result.vtemp_error_steps) < 0.5
+
+
+def test_margin_is_reported_not_rejected(sheet):
+    codes = compute_codes(make_part("edge", 2, 29).readings(SET_POINTS), sheet)
+    assert (codes.ref_margin, codes.tmp_margin, codes.margin_ok) == (2, 2, False)
+    codes = compute_codes(make_part("inside", 3, 28).readings(SET_POINTS), sheet)
+    assert (codes.ref_margin, codes.tmp_margin, codes.margin_ok) == (3, 3, True)
+
+
+def test_rows_in_any_order_give_the_same_result(sheet):
+    rows = read_measurements(CASES / "part_a.csv")
+    results = set()
+    for order in itertools.permutations(rows):
+        mid, others = split_rows(order, sheet)
+        result = verify(mid, others, sheet)
+        results.add((result.codes.ref_code, result.codes.tmp_code, round(result.v0, 12)))
+    assert len(results) == 1
+    assert results.pop()[:2] == (21, 12)
+
+
+@pytest.mark.parametrize("file_name", ["two_parts.csv", "two_parts_reversed.csv"])
+def test_two_parts_in_either_order(sheet, file_name):
+    with pytest.raises(TrimReject, match="select one"):
+        read_measurements(CASES / file_name)
+
+    found = {}
+    for part in ("A", "B"):
+        mid, others = split_rows(read_measurements(CASES / file_name, part), sheet)
+        result = verify(mid, others, sheet)
+        found[part] = (result.codes.ref_code, result.codes.tmp_code)
+    assert found == {"A": (21, 12), "B": (9, 19)}
+
+
+def test_unequal_parts_keep_their_own_codes(sheet):
+    first = make_part("P", 8, 23, 0.1, 0.1)
+    second = make_part("Q", 24, 9, -0.1, -0.1)
+    for one, two in ((first, second), (second, first)):
+        codes = [compute_codes(part.readings(SET_POINTS[::-1]), sheet) for part in (one, two)]
+        assert [(code.ref_code, code.tmp_code) for code in codes] == [
+            expected_codes(one, sheet), expected_codes(two, sheet)]
+
+
+def test_mid_codes_as_result(sheet):
+    rows = read_measurements(CASES / "mid_codes.csv")
+    mid, others = split_rows(rows, sheet)
+    assert len(mid) == len(others) == 2
+    result = verify(mid, others, sheet)
+    assert (result.codes.ref_code, result.codes.tmp_code) == (16, 16)
+
+
+# rejections
+
+def test_swapped_vref_pair_gives_in_range_code_that_verification_rejects(sheet):
+    part = synthetic.PART_SWAPPED
+    mid = part.readings(SET_POINTS)
+    assert compute_codes(mid, sheet).ref_code == 20 == expected_codes(part, sheet)[0]
+
+    codes = compute_codes(exchange(mid, "vref_v"), sheet)
+    assert 0 <= codes.ref_code <= 31 and not codes.clamped
+    assert abs(codes.ref_code - 20) > 5
+
+    mid, others = split_rows(read_measurements(CASES / "swapped_vref.csv"), sheet)
+    with pytest.raises(TrimReject, match="VREF chord .* code steps"):
+        verify(mid, others, sheet)
+
+
+def test_swapped_temperature_labels(sheet):
+    rows = read_measurements(CASES / "swapped_labels.csv")
+    mid, others = split_rows(rows, sheet)
+    with pytest.raises(TrimReject, match="VTEMP chord slope .* not positive"):
+        verify(mid, others, sheet)
+
+    mid, others = split_rows(read_measurements(CASES / "part_a.csv"), sheet)
+    with pytest.raises(TrimReject, match="verification VTEMP chord slope .* not positive"):
+        verify(mid, exchange(others, "temp_c"), sheet)
+
+
+def test_millivolts_for_volts(sheet):
+    mid, others = split_rows(read_measurements(CASES / "millivolts.csv"), sheet)
+    with pytest.raises(TrimReject, match="VREF 299.* outside 0.2 to 0.5 V"):
+        compute_codes(mid, sheet)
+
+    rows = [replace(reading, vtemp_v=reading.vtemp_v * 1e3) for reading in NOMINAL.readings(SET_POINTS)]
+    with pytest.raises(TrimReject, match="VTEMP scale .* from nominal"):
+        compute_codes(rows, sheet)
+
+
+@pytest.mark.parametrize("name", ["temp_c", "vref_v", "vtemp_v"])
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_non_finite_reading(sheet, name, value):
+    rows = NOMINAL.readings(SET_POINTS)
+    rows[1] = replace(rows[1], **{name: value})
+    with pytest.raises(TrimReject, match=f"{name} is not finite"):
+        compute_codes(rows, sheet)
+
+
+def test_nan_in_file(sheet):
+    mid, _ = split_rows(read_measurements(CASES / "nan_reading.csv"), sheet)
+    with pytest.raises(TrimReject, match="line 2: vref_v is not finite"):
+        compute_codes(mid, sheet)
+
+
+def test_missing_readings(sheet):
+    with pytest.raises(TrimReject, match="line 2: vtemp_v is missing"):
+        read_measurements(CASES / "empty_field.csv")
+
+    mid, others = split_rows(read_measurements(CASES / "missing_row.csv"), sheet)
+    with pytest.raises(TrimReject, match="missing mid-code reading"):
+        compute_codes(mid, sheet)
+
+    mid, others = split_rows(read_measurements(CASES / "part_a.csv"), sheet)
+    with pytest.raises(TrimReject, match="missing verification reading"):
+        verify(mid, others[:1], sheet)
+    with pytest.raises(TrimReject, match="missing verification reading"):
+        verify(mid, [], sheet)
+
+
+def test_duplicates(sheet):
+    mid, _ = split_rows(read_measurements(CASES / "duplicate_temperature.csv"), sheet)
+    with pytest.raises(TrimReject, match="share the temperature 27.3 C"):
+        compute_codes(mid, sheet)
+
+    mid, _ = split_rows(read_measurements(CASES / "duplicate_row.csv"), sheet)
+    with pytest.raises(TrimReject, match="duplicate row"):
+        compute_codes(mid, sheet)
+
+    rows = NOMINAL.readings([27.0, 125.0, 124.0])
+    with pytest.raises(TrimReject, match="3 mid-code readings"):
+        compute_codes(rows, sheet)
+
+
+GOOD_LINE = "A,27.30,16,16,0.3068840,0.2141742"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("A,27.30,16,16,0.3068840", "5 fields, header has 6"),
+    ("A,27.30,16,16,0.3068840,0.2141742,0.1", "7 fields"),
+    ("A;27.30;16;16;0.3068840;0.2141742", "1 fields"),
+    ("A,27.30,16,16,0.3O68840,0.2141742", "vref_v is not a number"),
+    ("A,27.30,16,16,0.306_8840,0.2141742", "vref_v is not a number"),
+    ("A,27.30 C,16,16,0.3068840,0.2141742", "temp_c is not a number"),
+    ("A,27.30,16.5,16,0.3068840,0.2141742", "ref_code is not an integer"),
+    ("A,27.30,16,,0.3068840,0.2141742", "tmp_code is missing"),
+    (",27.30,16,16,0.3068840,0.2141742", "part is empty"),
+])
+def test_garbled_lines(line, message):
+    text = "part,temp_c,ref_code,tmp_code,vref_v,vtemp_v\n" + line + "\n"
+    with pytest.raises(TrimReject, match=f"line 2: {message}"):
+        parse_measurements(text)
+    assert parse_measurements(text.replace(line, GOOD_LINE))[0].vref_v == 0.306884
+
+
+def test_garbled_files():
+    with pytest.raises(TrimReject, match="line 3: 5 fields"):
+        read_measurements(CASES / "garbled_line.csv")
+    with pytest.raises(TrimReject, match="header lacks column.* vtemp_v"):
+        read_measurements(CASES / "missing_column.csv")
+    with pytest.raises(TrimReject, match="header lacks"):
+        parse_measurements(GOOD_LINE + "\n" + GOOD_LINE + "\n")
+    with pytest.raises(TrimReject, match="no readings after the header"):
+        parse_measurements("part,temp_c,ref_code,tmp_code,vref_v,vtemp_v\n")
+    with pytest.raises(TrimReject, match="no header"):
+        parse_measurements("\n\n")
+
+
+def test_columns_in_any_order():
+    text = "vtemp_v,vref_v,tmp_code,ref_code,temp_c,part\n0.2141742,0.3068840,16,16,27.30,A\n"
+    reading = parse_measurements(text)[0]
+    assert reading == Reading("A", 27.3, 16, 16, 0.306884, 0.2141742)
+
+
+def test_code_out_of_range_is_clamped_flagged_rejected(sheet):
+    mid, _ = split_rows(read_measurements(CASES / "out_of_range.csv"), sheet)
+    with pytest.raises(CodeOutOfRange, match="VREF code -3.0 clamped to 0") as caught:
+        compute_codes(mid, sheet)
+    codes = caught.value.codes
+    assert (codes.ref_code, codes.ref_clamped, codes.tmp_clamped, codes.clamped) == (0, True, False, True)
+    assert codes.ref_margin == 0 and not codes.margin_ok
+
+    with pytest.raises(CodeOutOfRange, match="VREF code 35.0 clamped to 31") as caught:
+        compute_codes(make_part("H", 35, 16).readings(SET_POINTS), sheet)
+    assert caught.value.codes.ref_code == 31
+
+    with pytest.raises(CodeOutOfRange, match="VTEMP code 34.0 clamped to 31") as caught:
+        compute_codes(make_part("T", 16, 34).readings(SET_POINTS), sheet)
+    assert (caught.value.codes.tmp_code, caught.value.codes.tmp_clamped) == (31, True)
+    assert isinstance(caught.value, TrimReject)
+
+
+@pytest.mark.parametrize("temps, message", [
+    ((29.5, 125.0), "not within 2 K"),
+    ((27.0, 122.5), "not within 2 K"),
+    ((27.0, 28.0), "not within 2 K"),
+    ((27.0, 60.0), "not within 2 K"),
+    ((-40.0, 27.0), "not within 2 K"),
+])
+def test_temperatures_off_set_points(sheet, temps, message):
+    with pytest.raises(TrimReject, match=message):
+        compute_codes(NOMINAL.readings(temps), sheet)
+
+
+def test_separation_rule(sheet):
+    loose = replace(sheet, temp_tolerance_k=30.0, min_separation_k=80.0)
+    compute_codes(NOMINAL.readings((30.0, 110.0)), loose)
+    with pytest.raises(TrimReject, match="60 K apart, at least 80 K"):
+        compute_codes(NOMINAL.readings((50.0, 110.0)), loose)
+
+
+def test_vtemp_slope_window(sheet):
+    rows = NOMINAL.readings(SET_POINTS)
+    for factor, rejected in ((1.35, True), (0.65, True), (1.2, False), (0.85, False)):
+        scaled = [replace(reading, vtemp_v=reading.vtemp_v * factor) for reading in rows]
+        if rejected:
+            with pytest.raises(TrimReject, match="from nominal"):
+                compute_codes(scaled, sheet)
+        else:
+            compute_codes(scaled, sheet)
+
+
+def test_verification_rows_must_carry_the_new_codes(sheet):
+    part = synthetic.PART_A
+    mid = part.readings(SET_POINTS)
+    with pytest.raises(TrimReject, match="trim gave 21/12"):
+        verify(mid, part.readings(SET_POINTS, 21, 13), sheet)
+    with pytest.raises(TrimReject, match="needs 16/16"):
+        compute_codes(part.readings(SET_POINTS, 21, 12), sheet)
+
+
+def test_verification_rejects_a_part_that_drifted(sheet):
+    part = synthetic.PART_A
+    mid = part.readings(SET_POINTS)
+    drifted = replace(part, vb1=part.vb1 + 1.5 * sheet.c_r * sheet.s_tmp)
+    with pytest.raises(TrimReject, match="VREF chord"):
+        verify(mid, drifted.readings(SET_POINTS, 21, 12), sheet)
+    stretched = replace(part, g16=part.g16 * (1 + 1.5 * sheet.a1))
+    with pytest.raises(TrimReject, match="VTEMP chord"):
+        verify(mid, stretched.readings(SET_POINTS, 21, 12), sheet)
+
+
+# temperature offsets at verification
+
+@pytest.mark.parametrize("mid_temps", [(27.0, 125.0), (25.0, 127.0), (29.0, 123.0), (25.0, 123.0)])
+@pytest.mark.parametrize("verify_temps", [(25.0, 123.0), (29.0, 127.0), (25.0, 127.0), (29.0, 123.0)])
+def test_verification_two_kelvin_off_with_rounded_code(sheet, mid_temps, verify_temps):
+    part = synthetic.PART_OFFSET
+    result = trim_and_verify(part, sheet, mid_temps, verify_temps)
+    assert (result.codes.ref_code, result.codes.tmp_code) == (18, 14)
+    assert result.codes.ref_exact == pytest.approx(17.6, abs=0.02)
+    assert result.codes.tmp_exact == pytest.approx(13.6, abs=0.02)
+    assert abs(result.vref_error_steps) == pytest.approx(0.4, abs=0.05)
+    assert abs(result.vtemp_error_steps) == pytest.approx(0.4, abs=0.05)
+
+
+def test_curvature_correction_is_needed_two_kelvin_off(sheet):
+    part = synthetic.PART_OFFSET
+    cold, hot = 25.0, 123.0
+    chord = (part.vref(hot, 18) - part.vref(cold, 18)) / (hot - cold)
+    step = part.dr * (part.dv(hot) - part.dv(cold)) / (hot - cold)
+    assert (chord - sheet.s_ref) / step > 0.5
+
+    mid, others = split_rows(read_measurements(CASES / "off_setpoint.csv"), sheet)
+    result = verify(mid, others, sheet)
+    assert abs(result.vref_error_steps) < 0.5
+
+
+def test_target_slope_follows_a_parabola(sheet):
+    base = replace(NOMINAL, exponent=1.0, vb2=sheet.kappa)
+    part = make_part("P", 16, 16, base=base)
+    offsets = []
+    for cold, hot in ((27.0, 125.0), (25.0, 123.0), (29.0, 127.0), (25.0, 127.0)):
+        chord = (part.vref(hot, 16) - part.vref(cold, 16)) / (hot - cold)
+        offsets.append(chord - target_slope(cold, hot, sheet))
+    assert np.ptp(offsets) < 1e-12
+    assert target_slope(27.0, 125.0, sheet) == sheet.s_ref
+
+
+# off-centre parabola
+
+def vertex_c(part, code):
+    curve = np.polyfit(GRID, part.vref(GRID, code), 2)
+    return -curve[1] / (2 * curve[0])
+
+
+@pytest.mark.parametrize("ref_code", [10, 16, 22])
+def test_zero_chord_doubles_box_error(sheet, ref_code):
+    base = replace(NOMINAL, exponent=1.0, vb2=sheet.kappa)
+    part = make_part("P", ref_code, 16, base=base)
+    rows = part.readings(SET_POINTS)
+    aimed = compute_codes(rows, sheet).ref_code
+    zeroed = compute_codes(rows, replace(sheet, s_ref=0.0, kappa=0.0)).ref_code
+    assert aimed == ref_code
+    assert zeroed - aimed == 4
+
+    assert vertex_c(part, aimed) == pytest.approx(42.5, abs=2.0)
+    assert vertex_c(part, zeroed) == pytest.approx(76.0, abs=2.0)
+    ratio = synthetic.box_error(part.vref(GRID, zeroed)) / synthetic.box_error(part.vref(GRID, aimed))
+    assert 1.8 < ratio < 2.2
+
+
+def test_aimed_code_is_box_optimal_on_the_nominal_curve(sheet):
+    part = make_part("N", 16, 16)
+    aimed = compute_codes(part.readings(SET_POINTS), sheet).ref_code
+    zeroed = compute_codes(part.readings(SET_POINTS), replace(sheet, s_ref=0.0, kappa=0.0)).ref_code
+    errors = [synthetic.box_error(part.vref(GRID, code)) for code in range(32)]
+    assert aimed == int(np.argmin(errors)) == 16
+    assert errors[zeroed] / errors[aimed] > 1.6
+
+
+# temperature readout
+
+def test_curve_read_beats_straight_line(sheet):
+    part = make_part("V", 16, 21)
+    result = trim_and_verify(part, sheet)
+    assert result.codes.tmp_code == 21
+    temps = np.linspace(-40.0, 125.0, 166)
+    vtemp = part.vtemp(temps, 21)
+
+    read = read_temperature(vtemp, result.v0, sheet)
+    assert np.max(np.abs(read - temps)) < 0.5
+
+    cold, hot = SET_POINTS
+    line = cold + (hot - cold) * (vtemp - part.vtemp(cold, 21)) / (part.vtemp(hot, 21) - part.vtemp(cold, 21))
+    assert line[0] - temps[0] > 5.0
+    assert abs(line[-1] - temps[-1]) < 1e-9
+
+
+@pytest.mark.parametrize("tmp_offset", [-0.5, -0.25, 0.25, 0.49])
+def test_read_error_after_rounding(sheet, tmp_offset):
+    part = make_part("V", 16, 14, 0.0, tmp_offset)
+    result = trim_and_verify(part, sheet, verify_temps=(26.0, 124.0))
+    temps = np.linspace(-40.0, 125.0, 166)
+    read = read_temperature(part.vtemp(temps, result.codes.tmp_code), result.v0, sheet)
+    assert np.max(np.abs(read - temps)) < 1.5
+
+
+def test_read_temperature_inverts_the_table(sheet):
+    temps = np.array(sheet.h_temps_c)
+    volts = 0.2 + sheet.s_tmp * np.array(sheet.h_values_k)
+    assert np.allclose(read_temperature(volts, 0.2, sheet), temps, atol=1e-9)
+    assert read_temperature(0.2, 0.2, sheet) == pytest.approx(27.0, abs=1e-9)
+    assert isinstance(read_temperature(0.2, 0.2, sheet), float)
+    assert read_temperature(0.2 + sheet.s_tmp * 100.0, 0.2, sheet) > 125.0
+
+
+def test_read_temperature_fails_on_bad_input(sheet):
+    with pytest.raises(TrimReject, match="not finite"):
+        read_temperature(np.array([0.2, math.nan]), 0.2, sheet)
+    with pytest.raises(TrimReject, match="not finite"):
+        read_temperature(0.2, math.nan, sheet)
+
+    broken = replace(sheet)
+    values = list(sheet.h_values_k)
+    values[5] = values[4]
+    object.__setattr__(broken, "h_values_k", tuple(values))
+    with pytest.raises(ConstantsError, match="not strictly increasing"):
+        read_temperature(0.25, 0.2, broken)
+
+
+def test_fit_offset(sheet):
+    temps = [26.0, 124.0]
+    vtemps = [0.15 + sheet.s_tmp * float(sheet.h(temp)) for temp in temps]
+    assert fit_offset(temps, vtemps, sheet) == pytest.approx(0.15, abs=1e-12)
+    with pytest.raises(TrimReject):
+        fit_offset([26.0], [0.1, 0.2], sheet)
+    with pytest.raises(TrimReject):
+        fit_offset([26.0, math.nan], [0.1, 0.2], sheet)
+
+
+# command line
+
+def run(capsys, *arguments):
+    code = main([*arguments, "--constants", str(SHEET)])
+    output = capsys.readouterr()
+    return code, output.out, output.err
+
+
+def test_cli_codes(capsys, tmp_path):
+    out = tmp_path / "codes.json"
+    code, stdout, stderr = run(capsys, "codes", str(CASES / "part_a.csv"), "--out", str(out))
+    assert code == 0 and stderr == ""
+    assert "ref_code = 21\n" in stdout and "tmp_code = 12\n" in stdout
+    assert "ref_margin = 10\n" in stdout and "margin_ok = yes\n" in stdout
+    written = json.loads(out.read_text())
+    assert (written["part"], written["ref_code"], written["tmp_code"], written["margin_ok"]) == ("A", 21, 12, True)
+
+
+def test_cli_verify(capsys, tmp_path, sheet):
+    out = tmp_path / "verify.json"
+    code, stdout, _ = run(capsys, "verify", str(CASES / "part_a.csv"), "--out", str(out))
+    assert code == 0
+    assert stdout.splitlines()[-1] == "accepted"
+    rows = read_measurements(CASES / "part_a.csv")[2:]
+    v0 = fit_offset([row.temp_c for row in rows], [row.vtemp_v for row in rows], sheet)
+    assert f"v0 = {v0:.7f} V\n" in stdout
+    assert json.loads(out.read_text())["v0_v"] == pytest.approx(v0, abs=1e-15)
+
+
+def test_cli_part_selector(capsys):
+    for file_name in ("two_parts.csv", "two_parts_reversed.csv"):
+        code, stdout, _ = run(capsys, "verify", str(CASES / file_name), "--part", "B")
+        assert code == 0 and "ref_code = 9\n" in stdout and "tmp_code = 19\n" in stdout
+
+
+@pytest.mark.parametrize("command, file_name, message", [
+    ("verify", "swapped_vref.csv", "VREF chord"),
+    ("codes", "swapped_labels.csv", "not positive"),
+    ("codes", "millivolts.csv", "outside 0.2 to 0.5 V"),
+    ("codes", "nan_reading.csv", "not finite"),
+    ("codes", "empty_field.csv", "missing"),
+    ("codes", "missing_row.csv", "missing mid-code reading"),
+    ("codes", "duplicate_temperature.csv", "share the temperature"),
+    ("codes", "duplicate_row.csv", "duplicate row"),
+    ("codes", "garbled_line.csv", "5 fields"),
+    ("codes", "missing_column.csv", "header lacks"),
+    ("codes", "out_of_range.csv", "clamped to 0"),
+    ("codes", "two_parts.csv", "select one with --part"),
+])
+def test_cli_rejects(capsys, tmp_path, command, file_name, message):
+    out = tmp_path / "result.json"
+    code, stdout, stderr = run(capsys, command, str(CASES / file_name), "--out", str(out))
+    assert code == 1
+    assert stderr.startswith("rejected: ") and message in stderr
+    assert stdout == ""
+    assert not out.exists()
+
+
+def test_cli_bad_constants(capsys, tmp_path):
+    code = main(["codes", str(CASES / "part_a.csv"), "--constants", str(tmp_path / "absent.json")])
+    assert code == 2
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_cli_entry_point(tmp_path):
+    out = tmp_path / "codes.json"
+    command = [sys.executable, "-m", "trim", "verify", str(CASES / "off_setpoint.csv"),
+               "--constants", str(SHEET), "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "ref_code = 18" in done.stdout and done.stdout.rstrip().endswith("accepted")
+    assert out.exists()
+
+    command[4] = str(CASES / "swapped_vref.csv")
+    done = subprocess.run(command[:-2], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1 and "rejected" in done.stderr

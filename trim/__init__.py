@@ -1,0 +1,35 @@
+from .constants import Constants, ConstantsError, load
+from .procedure import (
+    CodeOutOfRange,
+    Codes,
+    Reading,
+    TrimReject,
+    Verification,
+    compute_codes,
+    fit_offset,
+    parse_measurements,
+    read_measurements,
+    read_temperature,
+    split_rows,
+    target_slope,
+    verify,
+)
+
+__all__ = [
+    "CodeOutOfRange",
+    "Codes",
+    "Constants",
+    "ConstantsError",
+    "Reading",
+    "TrimReject",
+    "Verification",
+    "compute_codes",
+    "fit_offset",
+    "load",
+    "parse_measurements",
+    "read_measurements",
+    "read_temperature",
+    "split_rows",
+    "target_slope",
+    "verify",
+]
