@@ -84,6 +84,10 @@ def finish_deck(job):
     work, outputs, process, log = job
     try:
         code = process.wait(timeout=1800)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise sim.SimulationError(f"ngspice timed out in {work}")
     finally:
         log.close()
     text = (work / "run.log").read_text()
@@ -161,7 +165,7 @@ def main():
     tap_slopes = (slope[2, taps] - slope[0, taps]) / 2.0
     print(f"corner = {corner}")
     print(f"vdd_v = {vdd}")
-    print(f"slope_factor_n = {SLOPE_FACTOR} (assumed constant for the inversion coefficient)")
+    print(f"slope_factor_n = {SLOPE_FACTOR}")
     print(f"dvgs2_dt_27c_mv_per_k = {tap_slopes[2] * 1e3:.4f}")
     print(f"vref_pin_27c_v = {slope[1, 0]:.6f}")
     print(f"vref_pin_box_tc_ppm = {measure.box_tc_ppm(temps, sweep[:, 0]):.3f}")
@@ -169,6 +173,7 @@ def main():
     print(f"best_tap_code = {best_code}")
     print(f"best_tap_box_tc_ppm = {best_tc:.3f}")
     print()
+    print(f"ic from gm/id by the ekv relation, n held at {SLOPE_FACTOR} at every temperature")
     print("device  unit        temp_c   ids_ua   gm_id_per_v   ic")
     for index, (name, instance) in enumerate(DEVICES.items()):
         for temp in REPORT_C:

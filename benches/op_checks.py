@@ -84,23 +84,25 @@ def main():
     print(f"kick_current_into_b_pa = {-wired[4] * 1e12:.3f}")
     print(f"kick_lifted_b_shift_uv = {(lifted[2] - wired[2]) * 1e6:.3f}")
     print(f"kick_lifted_vref_shift_uv = {vref_shift * 1e6:.3f}")
-    print(f"startup_leak = {'pass' if leak_pass else 'fail'} (|vref shift| < {VREF_SHIFT_MAX * 1e3} mV)")
+    print(f"kick_lifted_vref_shift_limit_uv = {VREF_SHIFT_MAX * 1e6:.0f}")
+    print(f"startup_leak = {'pass' if leak_pass else 'fail'}")
 
     # buffer headroom
     margins = headroom[:, 2::2] - headroom[:, 3::2]
     headroom_pass = bool(np.all(margins >= HEADROOM_MIN))
     print(f"headroom_temp_c = {HEADROOM_C:.0f}")
     print(f"headroom_min_mv = {margins.min() * 1e3:.1f}")
-    print(f"buffer_headroom = {'pass' if headroom_pass else 'fail'} "
-          f"(vds - vdsat >= {HEADROOM_MIN * 1e3:.0f} mV)")
+    print(f"headroom_limit_mv = {HEADROOM_MIN * 1e3:.0f}")
+    print(f"buffer_headroom = {'pass' if headroom_pass else 'fail'}")
     print()
     print("kick drain  b_v        vref_v     into_b_pa")
     for name, row in (("pbias", wired), ("lifted", lifted)):
         print(f"{name:10}  {row[2]:.7f}  {row[0]:.7f}  {-row[4] * 1e12:9.3f}")
     print()
-    print("code  vref_v    " + "  ".join(f"{name.split('.')[1]}_margin_mv" for name in BUFFER_DEVICES))
+    print("vds - vdsat in mV")
+    print("code  vref_v    " + "  ".join(f"{name.split('.')[1]:>6}" for name in BUFFER_DEVICES))
     for code, row, margin in zip(HEADROOM_CODES, headroom, margins):
-        print(f"{code:4}  {row[0]:.6f}  " + "  ".join(f"{value * 1e3:14.1f}" for value in margin))
+        print(f"{code:4}  {row[0]:.6f}  " + "  ".join(f"{value * 1e3:6.1f}" for value in margin))
 
     if not (leak_pass and headroom_pass):
         sys.exit("op_checks: fail")

@@ -14,9 +14,9 @@ if v(alive) < 1
 end
 ac dec 10 1 10meg
 let rejection = -db(v(vref))
-meas ac psrr_dc_db find rejection at=1
-meas ac psrr_1mhz_db find rejection at=1e6
-echo "psrr_dc_db = $&psrr_dc_db"
-echo "psrr_1mhz_db = $&psrr_1mhz_db"
+meas ac rejection_dc find rejection at=1
+meas ac rejection_1mhz find rejection at=1e6
+echo "psrr_dc_db = $&rejection_dc"
+echo "psrr_1mhz_db = $&rejection_1mhz"
 .endc
 .end

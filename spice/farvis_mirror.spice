@@ -4,7 +4,7 @@
 xm3 n3 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm3c pbias pcas n3 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* nmos cascode on m5, sized like m11a so that d5 sits at a over temperature
+* nmos cascode on m5, sized like m11a so that d5 follows n11 over temperature
 * without it I1 follows vdd through the output conductance of m5 (17% over the supply range)
 xm5c pbias ncas d5 vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
@@ -27,7 +27,8 @@ xm8 pcas pcas vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm9a pcas a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm9b pcas a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* nmos cascode bias, two diodes like m1 put d5 at a at every current
+* nmos cascode bias, two unit diodes at I1 (the density of m2) put d5 near b at every current
+* m5 then sits about 40 mV above m1 in vds and carries about 3% more, which the trim absorbs
 * a single small-w/l diode left m5 in triode at slow_cold and gave a second, low-current state
 xm10 n10 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm10c ncas pcas n10 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u

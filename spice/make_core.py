@@ -3,7 +3,7 @@
 import pathlib
 
 UNIT = "w=2u l=11u"        # rppd segment, about 1.46 kOhm
-R1_UNITS = 18              # I1 near 1.4 uA at 27 C, box-optimal tap near code 16
+R1_UNITS = 18              # I1 near 1.6 uA at 27 C, box-optimal tap near code 17
 REF_BELOW_B = 2            # code 0 sits this many units below b, inside R1
 REF_TAPS = 32
 RT_BOTTOM = 62             # units under ttap0

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reading and hand calculation only, and a second reading of the plan added three cases (R1 to R3). The table keeps each failing case, the fix in the design and the test or run that now covers it. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Sized in true strong inversion, the overdrives grow as T^2/R1, every tap has a positive slope and no code cancels the drift.
+     - blocks the VREF coefficient rows
+     - M1, M2 and M5 are two 2u/2u units each, M2 runs at about twice the density of M1, and the VREF string runs two units below b. The box-optimal setting at tt lies at code 17.4.
+     - ``make core-sweep`` prints the inversion coefficients, dVGS2/dT and the slope of every tap. The trim bench prints ``best_ref_code`` at every corner and sample.
+   * - DR2
+     - VTEMP is convex, so a line through two trim points reads several degrees high at -40 C.
+     - blocks ``vtemp_error``
+     - Temperature is read through the nominal curve h of the typical sweep after the slope code and an offset fit.
+     - ``test_procedure.py`` (T^1.8 part, line read against curve read) and the trim bench at every corner.
+   * - DR3
+     - Zeroing the 27 to 125 C chord puts the vertex of the residual parabola at 76 C and doubles the box error.
+     - blocks the VREF coefficient rows
+     - The VREF chord is aimed at the chord slope of the box-optimal setting at tt.
+     - ``test_procedure.py`` (off-centre parabola) and the trim bench, which prints ``vref_tc_best_ppm`` beside ``vref_tc_ppm``.
+   * - DR4
+     - rhigh moves the zero-slope code out of range at fast_hot and adds curvature.
+     - blocks the VREF and VTEMP rows
+     - Every string is built from one rppd unit (w=2u, l=11u). The VREF step came out at 12.6 uV/K (about 35 ppm/C) instead of the planned 25 ppm/C, see the design notes.
+     - The trim bench prints ``ref_code``, ``tmp_code`` and ``code_margin`` at every corner and sample. The crossings are not run yet and stand in the pending list.
+   * - DR5
+     - A start-up NMOS held at VGS = 0 on a core node leaks 2 to 3% of I1 at fast_hot and 125 C.
+     - erodes the VREF rows at fast_hot
+     - The kick is a stacked NMOS pair from pbias into b whose gates sit at VSS once the core runs, so both are off by at least the voltage of b.
+     - ``make op-checks`` (injected current and VREF change with the kick drain lifted, at fast_hot) and the line bench at fast_hot.
+   * - DR6
+     - A cascoded tail leaves the buffer no input range at slow_cold, so supply rejection and line shift fail.
+     - blocks ``psrr_dc`` and ``vref_supply_shift``
+     - One tail device at pbias, the input pair in weak inversion in its own n-well. The tail's saturation voltage is 0.16 V at slow_cold, not 80 mV, because every pbias-gated device shares the mirror's overdrive. The headroom that the rule protects is met with 77 mV at 0.45 V input.
+     - ``make op-checks`` (tail and pair VDS - VDSAT at slow_cold with codes 0, 16 and 31) and the line bench at slow_cold.
+   * - DR7
+     - Swapped readings give an in-range code that ships, and a missing reading crashes the procedure.
+     - fails the procedure tests
+     - Inputs are checked before use, and a part is accepted only on its verification chords.
+     - ``test_procedure.py`` (swapped VREF pair, swapped labels, mV for V, NaN, missing reading, duplicate temperatures, garbled line).
+   * - DR8
+     - A DC analysis of the self-biased loop can settle at zero current and print figures of a dead core.
+     - makes every DC row meaningless
+     - Every deck carries the ``alive`` monitor (I1 from the drop on R1 against half its lowest running value) and fails its run below it. The start-up conducts in DC while the core is dead, so the dead state is no DC solution of the macro.
+     - Every bench. A run with the start-up removed is shown by ``benches/block/startup.sp``. The planted start-up fault is not written yet.
+   * - R1
+     - The start-up row passes when the core never starts, because VREF is compared with the final value of the same dead transient.
+     - lets a dead macro pass
+     - The start-up bench takes the final value from the started core's DC solution at the same corner, temperature and codes, and fails its run when I1 is below half its lowest running value at 30 us. The idd bench applies the same check at the end of its transient.
+     - ``benches/startup.sp`` and ``benches/idd.sp``.
+   * - R2
+     - A part that the procedure rejects, or one with less than the three-code margin, still passes the trim rows.
+     - answers the central question wrongly
+     - The trim bench fails its run for any corner or sample when the procedure rejects the part or a code has less than three codes of margin.
+     - ``benches/trim_bench.py``.
+   * - R3
+     - The half-step verification limit equals the rounding error, so good parts are rejected when the verification temperatures differ from the first ones.
+     - scraps good parts
+     - Both chord targets are corrected for the recorded temperatures (the curvature for VREF, the nominal curve for VTEMP), and a verification chord within one code step is accepted.
+     - ``test_procedure.py`` (verification 2 K off the set points with a code rounded by 0.4 step). Over 30 samples at tt the verification errors stayed within half a step.
+
+Not covered by any review yet: the start-up over supply dips, supply rejection at 1 MHz, noise, layout, extraction and the model's fit.
