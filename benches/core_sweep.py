@@ -39,7 +39,7 @@ def corner_setup(corner, folder):
         raise sim.SimulationError(f"no SG13G2 models under {kit}")
     mos, res, cap, vdd = CORNERS[corner]
     text = (f".lib {kit}/cornerMOSlv.lib {mos}\n.lib {kit}/cornerRES.lib {res}\n"
-            f".lib {kit}/cornerCAP.lib {cap}\n.param vdd={vdd}\n")
+            f".lib {kit}/cornerCAP.lib {cap}\n.param vdd={vdd}\n{sim.OPTIONS}\n")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(text)

@@ -28,7 +28,7 @@ etmp4 dtmp4 0 vdd 0 {bit(code_tmp, 4)}
 rtmp4 dtmp4 ttmp4 1k
 
 * alive reads 1 at half the lowest I1 of a running core, from the drop on r1
-.param r1_nominal=26.2k i1_min=0.7u
+.param r1_nominal=24.7k i1_min=0.7u
 ealive alive 0 xdut.xmacro.b xdut.xmacro.a {1/(r1_nominal*i1_min)}
 
 * start dc points near the running state, never from the dead one

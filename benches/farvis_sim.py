@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SWEEP_C = (-40.0, 125.0, 5.0)
 SET_POINTS_C = (27.0, 125.0)
 TAPS = 32
+# the same simulator options as the [spice] table of signoff/farvis.toml
+OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
 PINS = ("xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 "
         "ttmp0 ttmp1 ttmp2 ttmp3 ttmp4 farvis")
 
@@ -19,8 +21,7 @@ class SimulationError(RuntimeError):
 
 
 def tap_node(code):
-    # code 2 is the tap at b, which the core names b
-    return "xdut.xmacro.b" if code == 2 else f"xdut.xmacro.rtap{code}"
+    return f"xdut.xmacro.rtap{code}"
 
 
 def sweep_temperatures():

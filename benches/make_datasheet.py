@@ -24,7 +24,7 @@ def typical_header(folder):
         raise sim.SimulationError(f"no SG13G2 models under {kit}")
     lines = [f".lib {kit}/cornerMOSlv.lib mos_tt", f".lib {kit}/cornerRES.lib res_typ",
              f".lib {kit}/cornerCAP.lib cap_typ", ".param vdd=1.2",
-             ".option method=gear reltol=1e-4 rshunt=1e12"]
+             sim.OPTIONS]
     header = pathlib.Path(folder) / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     return header

@@ -68,7 +68,7 @@ def main():
     read = procedure.read_temperature(vtemp, result.v0, constants)
     print(f"vref_mv = {points[0, 1] * 1e3:.4f}")
     print(f"vref_tc_ppm = {measure.box_tc_ppm(temps, vref):.3f}")
-    print(f"vtemp_err_c = {measure.max_abs_error(temps, read):.4f}")
+    print(f"vtemp_err_c = {measure.max_abs_error(temps, read):.6g}")
     print(f"vref_verify_steps = {result.vref_error_steps:.3f}")
     print(f"vtemp_verify_steps = {result.vtemp_error_steps:.3f}")
 

@@ -15,7 +15,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR1
      - Sized in true strong inversion, the overdrives grow as T^2/R1, every tap has a positive slope and no code cancels the drift.
      - blocks the VREF coefficient rows
-     - M1, M2 and M5 are two 2u/2u units each, M2 runs at about twice the density of M1, and the VREF string runs two units below b. The box-optimal setting at tt lies at code 17.4.
+     - M1, M2 and M5 are two 2u/2u units each and M2 runs at about twice the density of M1 (dVGS2/dT is -0.14 mV/K at tt). The zero-slope region lies 27 units above b (R1 is 17 units), so the VREF taps start 11 units above b and no tap below b is needed. The box-optimal setting at tt lies at code 15.9.
      - ``make core-sweep`` prints the inversion coefficients, dVGS2/dT and the slope of every tap. The trim bench prints ``best_ref_code`` at every corner and sample.
    * - DR2
      - VTEMP is convex, so a line through two trim points reads several degrees high at -40 C.
@@ -30,7 +30,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR4
      - rhigh moves the zero-slope code out of range at fast_hot and adds curvature.
      - blocks the VREF and VTEMP rows
-     - Every string is built from one rppd unit (w=2u, l=11u). The VREF step came out at 12.6 uV/K (about 35 ppm/C) instead of the planned 25 ppm/C, see the design notes.
+     - Every string is built from one rppd unit (w=2u, l=11u). The VREF step is 9.85 uV/K, about 26 ppm/C.
      - The trim bench prints ``ref_code``, ``tmp_code`` and ``code_margin`` at every corner and sample. The crossings are not run yet and stand in the pending list.
    * - DR5
      - A start-up NMOS held at VGS = 0 on a core node leaks 2 to 3% of I1 at fast_hot and 125 C.
@@ -66,6 +66,6 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - The half-step verification limit equals the rounding error, so good parts are rejected when the verification temperatures differ from the first ones.
      - scraps good parts
      - Both chord targets are corrected for the recorded temperatures (the curvature for VREF, the nominal curve for VTEMP), and a verification chord within one code step is accepted.
-     - ``test_procedure.py`` (verification 2 K off the set points with a code rounded by 0.4 step). Over 30 samples at tt the verification errors stayed within half a step.
+     - ``test_procedure.py`` (verification 2 K off the set points with a code rounded by 0.4 step). Over the three corners and 30 samples at tt the verification errors stayed within 0.51 step.
 
 Not covered by any review yet: the start-up over supply dips, supply rejection at 1 MHz, noise, layout, extraction and the model's fit.

@@ -3,8 +3,8 @@
 import pathlib
 
 UNIT = "w=2u l=11u"        # rppd segment, about 1.46 kOhm
-R1_UNITS = 18              # I1 near 1.6 uA at 27 C, box-optimal tap near code 17
-REF_BELOW_B = 2            # code 0 sits this many units below b, inside R1
+R1_UNITS = 17              # sets I1, and with it the headroom of the m5 cascode at slow_cold
+REF_ABOVE_B = 11           # code 0 this many units above b, box-optimal tap near code 16
 REF_TAPS = 32
 RT_BOTTOM = 62             # units under ttap0
 TMP_TAPS = 32
@@ -34,15 +34,13 @@ def segment(name, plus, minus):
 
 
 def ref_string():
-    # nodes from a upwards, one unit apart; rtap0 lies REF_BELOW_B units under b
+    # nodes from a upwards, one unit apart
     lines = ["\n* r1 from b down to a, then r2 up to x, one tap a unit\n"]
-    top = R1_UNITS - REF_BELOW_B + REF_TAPS  # units above a to the top tap
-    names = {}
+    first = R1_UNITS + REF_ABOVE_B
+    top = first + REF_TAPS  # x, one unit above the top tap
+    names = {0: "a", R1_UNITS: "b", top: "x"}
     for k in range(REF_TAPS):
-        names[R1_UNITS - REF_BELOW_B + k] = f"rtap{k}"
-    names[0] = "a"
-    names[R1_UNITS] = "b"  # the tap at b is not a port of its own
-    names[top] = "x"
+        names[first + k] = f"rtap{k}"
     node = lambda n: names.get(n, f"ns{n}")
     for n in range(top):
         lines.append(segment(f"s{n}", node(n + 1), node(n)))
@@ -69,7 +67,7 @@ def dummies():
 
 
 def main():
-    rtaps = " ".join(f"rtap{k}" for k in range(REF_TAPS) if k != REF_BELOW_B)
+    rtaps = " ".join(f"rtap{k}" for k in range(REF_TAPS))
     ttaps = " ".join(f"ttap{j}" for j in range(TMP_TAPS))
     text = HEAD.format(rtaps=rtaps, ttaps=ttaps)
     text += "".join(ref_string() + tmp_string() + dummies())

@@ -1,6 +1,6 @@
 # Farvis
 
-Farvis is a trimmed voltage reference of about 350 mV with a PTAT temperature output, built as a hard macro on IHP SG13G2 for a processor's power controller. It runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Two 5-bit codes on pins set the temperature slope of VREF and of VTEMP, and the production trim procedure in `trim/` computes both codes from one two-temperature measurement.
+Farvis is a trimmed voltage reference of about 370 mV with a PTAT temperature output, built as a hard macro on IHP SG13G2 for a processor's power controller. It runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Two 5-bit codes on pins set the temperature slope of VREF and of VTEMP, and the production trim procedure in `trim/` computes both codes from one two-temperature measurement.
 
 The core uses strong-inversion VGS scaling. M1 and M2 are NMOS diodes at different current densities, R1 between their gates sets the loop current I1 = (VGS2 - VGS1)/R1, and a tap on the rppd string above the gate of M2 sits at VGS2 + rk (VGS2 - VGS1). The VREF code picks the tap, so it trims the slope of VREF without changing any current. A copy of I1 into a second string gives VTEMP, and the VTEMP code picks its tap.
 
@@ -41,20 +41,20 @@ Figures come from `signoff run signoff/farvis.toml` on the schematic (no layout 
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| VREF temperature coefficient after trim (ppm/C) | 150 | 106.9 | 83.8 | 133.7 | met |
-| the same, worst of 30 mismatch samples at tt (ppm/C) | 150 | 115.3 | | | met |
-| VTEMP error after trim (C) | 3 | 0.01 | 0.87 | 0.74 | met |
-| VREF shift over 1.08 to 1.32 V (mV) | 4 | 2.11 | 1.69 | 3.33 | met |
-| supply rejection at DC (dB) | 40 | 41.2 | 41.9 | 37.4 | missed, pending |
-| buffer phase margin into 5 pF (deg) | 55 | 77.3 | 80.5 | 71.1 | met |
-| VREF error 20 us after the ramp, -40 and 125 C (%) | 1 | < 0.001 | < 0.001 | < 0.001 | met |
-| supply current (uA) | 80 | 20.8 | | | met |
+| VREF temperature coefficient after trim (ppm/C) | 150 | 63.7 | 52.5 | 64.4 | met |
+| the same, worst of 30 mismatch samples at tt (ppm/C) | 150 | 72.0 | | | met |
+| VTEMP error after trim (C) | 3 | < 0.01 | 2.01 | 1.22 | met |
+| VREF shift over 1.08 to 1.32 V (mV) | 4 | 1.45 | 1.24 | 3.16 | met |
+| supply rejection at DC (dB) | 40 | 44.5 | 42.5 | 37.4 | missed, pending |
+| buffer phase margin into 5 pF (deg) | 55 | 77.3 | 81.4 | 70.4 | met |
+| VREF error 20 us after the ramp, -40 and 125 C (%) | 1 | < 0.01 | < 0.01 | < 0.01 | met |
+| supply current (uA) | 80 | 21.3 | | | met |
 | model against transistors (mV) | 2 | | | | not built, pending |
-| untrimmed temperature coefficient (ppm/C, stretch) | 300 | 124.1 | 188.6 | 198.9 | met |
-| supply rejection at 1 MHz (dB, stretch) | 30 | 28.7 | 28.8 | 28.1 | missed |
-| VREF at 27 C after trim (mV, reported) | | 344.6 | 387.5 | 303.2 | |
+| untrimmed temperature coefficient (ppm/C, stretch) | 300 | 63.7 | 84.2 | 109.8 | met |
+| supply rejection at 1 MHz (dB, stretch) | 30 | 26.2 | 25.2 | 25.9 | missed |
+| VREF at 27 C after trim (mV, reported) | | 373.9 | 418.2 | 332.5 | |
 
-At tt the 30 mismatch samples give an untrimmed VREF spread of 13.7 mV (sigma) at 27 C. Every open item, with its reason, is listed in `signoff/pending`, which CI prints.
+At tt the 30 mismatch samples give an untrimmed VREF spread of 18.0 mV (sigma) at 27 C and an untrimmed coefficient spread of 46.6 ppm/C (3 sigma). Every open item, with its reason, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
