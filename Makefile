@@ -31,6 +31,7 @@ core-sweep: netlists
 op-checks: netlists
 	$(PYTHON) benches/op_checks.py fast_hot
 	$(PYTHON) benches/op_checks.py slow_cold
+	$(PYTHON) benches/op_checks.py tt
 
 clean:
 	rm -rf build

@@ -19,6 +19,9 @@ HEADROOM_CODES = (0, 16, 31)
 KICK_DRAIN = "xmkick1 pbias kick kick_mid vss"
 BUFFER_DEVICES = ("xbuffer.xmt", "xbuffer.xm1a", "xbuffer.xm2a")
 ACCURATE = "option gmin=1e-15 abstol=1e-15 vntol=1e-9 reltol=1e-6"
+LOOP_TEMPS_C = {"tt": 27.0, "slow_cold": -40.0, "fast_hot": 125.0}
+LOOP_PM_MIN = 60.0
+REGULATOR = ("xm11a ncas d5 vss", "xm11b ncas d5 vss")
 
 
 def lifted_startup(folder):
@@ -30,6 +33,40 @@ def lifted_startup(folder):
     path.write_text("* copy of spice/farvis_startup.spice, xmkick1 drain lifted off pbias\n"
                     + text.replace(KICK_DRAIN, "xmkick1 kick_lifted kick kick_mid vss"))
     return path
+
+
+def broken_mirror(folder):
+    # the copy only opens the cascode regulation loop at the gates of m11 for a voltage injection
+    text = (sim.ROOT / "spice" / "farvis_mirror.spice").read_text()
+    for line in REGULATOR:
+        if text.count(line) != 1:
+            raise sim.SimulationError(f"spice/farvis_mirror.spice has no single '{line}' line")
+        text = text.replace(line, line.replace(" d5 ", " d5_probe "))
+    text = text.replace(".ends farvis_mirror", "vprobe d5_probe d5 dc 0 ac 1\n.ends farvis_mirror")
+    path = folder / "farvis_mirror_broken.spice"
+    path.write_text("* copy of spice/farvis_mirror.spice, regulation loop opened at d5\n" + text)
+    return path
+
+
+def loop_deck(header, vdd, cells, temp):
+    near, far = f"v({sweep.MACRO}.d5)", f"v({sweep.MACRO}.xmirror.d5_probe)"
+    control = ["op", "if v(alive) < 1", "echo core not running", "quit 1", "end", "ac dec 40 1 1g", f"let loop = -{near} / {far}",
+               "let loop_db = db(loop)", "let loop_deg = 180 / pi * cph(loop)",
+               "let hz = real(frequency)", "wrdata loop.txt hz loop_db loop_deg"]
+    return sweep.macro_deck("farvis cascode regulation loop", header, vdd, sweep.MID, temp,
+                            ["v(alive)", near, far], control, cells)
+
+
+def loop_margin(table):
+    hertz, gain_db, phase_deg = table[:, 0], table[:, 1], table[:, 2]
+    crossing = np.flatnonzero((gain_db[:-1] >= 0) & (gain_db[1:] < 0))
+    if gain_db[0] <= 0 or crossing.size != 1:
+        raise sim.SimulationError("regulation loop gain does not cross 0 dB exactly once")
+    k = crossing[0]
+    share = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+    ugf = hertz[k] * (hertz[k + 1] / hertz[k]) ** share
+    phase = phase_deg[k] + share * (phase_deg[k + 1] - phase_deg[k])
+    return gain_db[0], ugf, 180.0 + phase
 
 
 def leak_deck(header, vdd, cells):
@@ -63,10 +100,13 @@ def main():
     cells = {cell: sim.ROOT / "spice" / f"{cell}.spice" for cell in sweep.CELLS}
     lifted_cells = dict(cells, farvis_startup=lifted_startup(folder))
 
+    broken_cells = dict(cells, farvis_mirror=broken_mirror(folder))
+
     decks = [("leak_wired", leak_deck(header, vdd, cells), ["leak.txt"]),
              ("leak_lifted", leak_deck(header, vdd, lifted_cells), ["leak.txt"]),
-             ("headroom", headroom_deck(header, vdd), ["headroom.txt"])]
-    (wired,), (lifted,), (headroom,) = sweep.run_decks(folder, decks)
+             ("headroom", headroom_deck(header, vdd), ["headroom.txt"]),
+             ("loop", loop_deck(header, vdd, broken_cells, LOOP_TEMPS_C[corner]), ["loop.txt"])]
+    (wired,), (lifted,), (headroom,), (loop,) = sweep.run_decks(folder, decks)
     if wired.shape != (1, 5) or lifted.shape != (1, 5) or headroom.shape != (len(HEADROOM_CODES), 8):
         raise sim.SimulationError(f"{folder}: tables do not have the points and columns asked for")
     sweep.require_alive(wired[:, 1], f"{corner} leakage, wired")
@@ -94,6 +134,16 @@ def main():
     print(f"headroom_min_mv = {margins.min() * 1e3:.1f}")
     print(f"headroom_limit_mv = {HEADROOM_MIN * 1e3:.0f}")
     print(f"buffer_headroom = {'pass' if headroom_pass else 'fail'}")
+
+    # cascode regulation loop
+    gain_db, ugf, margin = loop_margin(loop)
+    loop_pass = margin >= LOOP_PM_MIN
+    print(f"loop_temp_c = {LOOP_TEMPS_C[corner]:.0f}")
+    print(f"regulation_gain_db = {gain_db:.2f}")
+    print(f"regulation_ugf_mhz = {ugf / 1e6:.3f}")
+    print(f"regulation_pm_deg = {margin:.1f}")
+    print(f"regulation_pm_limit_deg = {LOOP_PM_MIN:.0f}")
+    print(f"regulation_loop = {'pass' if loop_pass else 'fail'}")
     print()
     print("kick drain  b_v        vref_v     into_b_pa")
     for name, row in (("pbias", wired), ("lifted", lifted)):
@@ -104,7 +154,7 @@ def main():
     for code, row, margin in zip(HEADROOM_CODES, headroom, margins):
         print(f"{code:4}  {row[0]:.6f}  " + "  ".join(f"{value * 1e3:6.1f}" for value in margin))
 
-    if not (leak_pass and headroom_pass):
+    if not (leak_pass and headroom_pass and loop_pass):
         sys.exit("op_checks: fail")
 
 

@@ -10,23 +10,49 @@ A sweep of M1 and M2 sizes with ideal current mirrors and ideal resistors (scrat
 
 With the real mirror and rppd strings the box-optimal setting first rose to 100 ppm/C at tt, and the trimmed coefficient was 107, 84 and 134 ppm/C at tt, slow_cold and fast_hot (``signoff run`` before the mirror change below). The ideal-mirror runs had put M5 at 0.6 V of VDS, which raised the mirror current by about 10% and the density ratio of M2 from 2 to 2.6. Neither R1 (14 to 22 units) nor three units in M4 brought the curvature below 95 ppm/C.
 
-The curvature follows the VDS of M5 against that of M1, because that sets the current ratio of the loop over temperature. With a long M5 cascode (w=8u, l=16u) and a cascode bias whose lower diode runs at the density of M1, d5 stays within 20 mV of a, and the box-optimal setting fell to 62 ppm/C at tt (``make datasheet``). The trimmed coefficient is now 64, 52 and 64 ppm/C at tt, slow_cold and fast_hot, and 72 ppm/C for the worst of 30 samples (``signoff run``).
+The curvature follows the VDS of M5 against that of M1, because that sets the current ratio of the loop over temperature. Three settings of d5 were tried with the supply-rejection fixes below (``make datasheet`` and ``signoff run``):
 
-The box-optimal tap then lies 27 units above b, so the VREF string starts 11 units above b and b is no longer a tap. The code step is 9.85 uV/K, about 26 ppm/C at 374 mV.
+.. list-table::
+   :header-rows: 1
+
+   * - d5 against a
+     - box-optimal, tt (ppm/C)
+     - trimmed, fast_hot (ppm/C)
+     - VTEMP error, fast_hot (C)
+     - supply rejection, fast_hot (dB)
+   * - plain cascode, d5 from 17 mV above to 4 mV below a
+     - 62
+     - 64
+     - 1.2
+     - 37.4
+   * - regulated, d5 at a
+     - 89
+     - 98
+     - 0.4
+     - 45.2
+   * - regulated, d5 about 20 mV below a
+     - 68
+     - 146
+     - 11.7
+     - 42.7
+
+Pulling d5 below a straightens the curve at tt because M5 loses current as it nears triode at the hot end, but at fast_hot it goes too far and the VTEMP curve no longer follows the nominal one. The design holds d5 at a, which meets every row with margin and leaves the curvature at 89 ppm/C at tt. The trimmed coefficient is 91, 78 and 98 ppm/C at tt, slow_cold and fast_hot, and 100 ppm/C for the worst of 30 samples (``signoff run``).
+
+The box-optimal tap lies 22 units above b, so the VREF string starts 6 units above b and b is no longer a tap. The code step is 11.0 uV/K, about 31 ppm/C at 353 mV, against 25 ppm/C in the plan. Half a step is inside the budget, and a finer step needs a smaller unit throughout.
 
 Mirror and loop
 ---------------
 
-The first mirror netlist left its d5 port unconnected inside the subcircuit, so M5 drained nothing and the loop could not start. The wide-swing input ties the gate of M3 to the drain of its cascode, so pbias and the core's d5 are one net at the top level.
+The first mirror netlist had a d5 port that no device inside used, so M5 drained nothing and the loop could not start. M5 now drains through the mirror's NMOS cascode into the diode-connected input at pbias.
 
 A cascode bias diode of a sixteenth of the unit's W/L needed more than the supply at 2 uA and pulled pcas to VSS. A quarter (w=1u, l=4u) gives the usual wide-swing bias.
 
-VREF moved 31 mV over the supply range (line bench, tt). M5 had pbias on its drain, and its output conductance (about 4.5% per 100 mV at L = 2 um) let I1 follow VDD. An NMOS cascode on M5 fixed it. Gating that cascode from x created a third, low-current state at tt, because x falls with I1 and squeezes M5 into triode. A single small-W/L diode for its gate did the same at slow_cold, because in weak inversion it sits only about 90 mV above the cascode's VGS. The gate now comes from a stack of two diodes fed by a copy of I1, whose lower diode runs at the density of M1, so d5 stays near a at every current.
+VREF moved 31 mV over the supply range (line bench, tt). M5 had pbias on its drain, and its output conductance (about 4.5% per 100 mV at L = 2 um) let I1 follow VDD. An NMOS cascode on M5 fixed it. Gating that cascode from x created a third, low-current state at tt, because x falls with I1 and squeezes M5 into triode. A single small-W/L diode for its gate did the same at slow_cold, because in weak inversion it sits only about 90 mV above the cascode's VGS. A stack of two diodes fed by a copy of I1, the lower one at the density of M1, removed that state, and the regulation described under supply rejection later replaced the stack.
 
 Supply rejection
 ----------------
 
-Supply rejection at DC is 44.5 dB at tt, 42.5 dB at slow_cold and 37.4 dB at fast_hot (``signoff run``), against a limit of 40 dB. The loss is in the core, not the buffer (the buffer alone gives about 90 dB in ``benches/block/buffer.sp``). An AC run from VDD showed d5 moving 35 mV/V with the first cascode (w=2u, l=2u), because an NMOS cascode here has an intrinsic gain near 30, and the loop gain of about 0.5 doubles the resulting change of I1. Attempts, each from the psrr bench at the three corners, with the first core (R1 of 18 units, tap range from two units below b):
+The first core (R1 of 18 units, plain cascode of w=2u, l=2u on M5) gave 41.2, 41.9 and 37.4 dB of supply rejection at DC at tt, slow_cold and fast_hot, against a limit of 40 dB. The loss was in the core, not the buffer (the buffer alone gives about 90 dB in ``benches/block/buffer.sp``). An AC run from VDD showed d5 moving 35 mV/V, because an NMOS cascode here has an intrinsic gain near 30, and the loop gain of the core (0.5 at tt, higher at fast_hot) multiplies the resulting error of I5 against I1. Attempts, each from the psrr bench at the three corners:
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +61,6 @@ Supply rejection at DC is 44.5 dB at tt, 42.5 dB at slow_cold and 37.4 dB at fas
      - tt (dB)
      - slow_cold (dB)
      - fast_hot (dB)
-   * - first design, M5 cascode w=2u, l=2u
-     - 41.2
-     - 41.9
-     - 37.4
    * - PMOS cascodes at l = 3 um
      - 42.4
      - not run
@@ -51,14 +73,16 @@ Supply rejection at DC is 44.5 dB at tt, 42.5 dB at slow_cold and 37.4 dB at fas
      - 46.5
      - 33.6
      - 41.4
-   * - M5 cascode w=8u, l=16u, lower bias diode at the density of M1, PMOS cascodes at l = 2 um (R1 of 17 units, taps from two units below b)
+   * - M5 cascode w=8u, l=16u, bias diode at the density of M1, PMOS cascodes at l = 2 um
      - 46.8
      - 44.9
      - 39.3
+   * - the same cascode, its gate regulated by m11 from d5
+     - 69.0
+     - 70.1
+     - 45.2
 
-The longer devices raise the cascode gain but take headroom at slow_cold, where pbias is only about 0.45 V, and a higher I1 (R1 of 13 or 14 units) made slow_cold collapse to 28 to 33 dB. The last line was adopted for its curvature. With the tap range moved up to centre the trim, code 16 sits at rk = 1.6 instead of 0.9, so VREF carries more of the change of VGS2 - VGS1 and fast_hot reads 37.4 dB again. The row stays pending with its best figure. A cascode that keeps its gain at 1.08 V, or a loop whose current does not depend on the VDS of M5, is needed.
-
-The VTEMP error at slow_cold rose from 0.87 C to 2.0 C with the same change, inside the 3 C limit but above the 1.6 C budget, because the VTEMP curve at slow_cold now departs further from the nominal curve of tt.
+Longer cascodes raise the gain but take headroom at slow_cold, where pbias is only about 0.45 V. The last line is the design. M11 (two units at the density of M1, gate on d5) sinks a copy of I1 from the cascode gate, so d5 is held at a with the extra gain of M11, and the line shift fell from 2 to 3 mV to 0.09, 0.05 and 0.93 mV. The large gate of M5c sets the dominant pole of this local loop, which has 15 to 21 dB of gain, a crossing near 21 MHz and 109 to 115 degrees of phase margin (``make op-checks``).
 
 Simulation
 ----------

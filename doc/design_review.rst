@@ -15,7 +15,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR1
      - Sized in true strong inversion, the overdrives grow as T^2/R1, every tap has a positive slope and no code cancels the drift.
      - blocks the VREF coefficient rows
-     - M1, M2 and M5 are two 2u/2u units each and M2 runs at about twice the density of M1 (dVGS2/dT is -0.14 mV/K at tt). The zero-slope region lies 27 units above b (R1 is 17 units), so the VREF taps start 11 units above b and no tap below b is needed. The box-optimal setting at tt lies at code 15.9.
+     - M1, M2 and M5 are two 2u/2u units each and M2 runs at about twice the density of M1, with inversion coefficients of 0.8 and 1.6 at 27 C and dVGS2/dT of -0.16, -0.19 and -0.12 mV/K at tt, slow_cold and fast_hot. The zero-slope region lies 22 units above b (R1 is 17 units), so the VREF taps start 6 units above b and no tap below b is needed. The box-optimal setting at tt lies at code 16.2.
      - ``make core-sweep`` prints the inversion coefficients, dVGS2/dT and the slope of every tap. The trim bench prints ``best_ref_code`` at every corner and sample.
    * - DR2
      - VTEMP is convex, so a line through two trim points reads several degrees high at -40 C.
@@ -30,7 +30,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR4
      - rhigh moves the zero-slope code out of range at fast_hot and adds curvature.
      - blocks the VREF and VTEMP rows
-     - Every string is built from one rppd unit (w=2u, l=11u). The VREF step is 9.85 uV/K, about 26 ppm/C.
+     - Every string is built from one rppd unit (w=2u, l=11u). The VREF step is 11.0 uV/K, about 31 ppm/C at 353 mV, and the chosen codes span 12 to 20 over the corners and 30 samples.
      - The trim bench prints ``ref_code``, ``tmp_code`` and ``code_margin`` at every corner and sample. The crossings are not run yet and stand in the pending list.
    * - DR5
      - A start-up NMOS held at VGS = 0 on a core node leaks 2 to 3% of I1 at fast_hot and 125 C.

@@ -4,7 +4,7 @@
 xm3 n3 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm3c pbias pcas n3 vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* nmos cascode on m5, without it I1 follows vdd through the output conductance of m5
+* regulated nmos cascode on m5, without it I1 follows vdd through the output conductance of m5
 * l=16u for gain, w kept at 8u so that it stays saturated with pbias near 0.45 V at slow_cold
 xm5c pbias ncas d5 vss sg13_lv_nmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
@@ -27,13 +27,13 @@ xm8 pcas pcas vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm9a pcas a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm9b pcas a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* nmos cascode bias, the lower diode at the density of m1 keeps d5 within 20 mV of a
-* a single small-w/l diode left m5 in triode at slow_cold and gave a second, low-current state
+* cascode regulation, m11 at the density of m1 holds d5 at a against the supply
+* a plain cascode left d5 moving 15 to 35 mV/V, which the loop turned into 40 dB of supply rejection
+* the large gate of m5c on ncas is the dominant pole of this local loop
 xm10 n10 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm10c ncas pcas n10 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm11a ncas ncas n11 vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm11b n11 n11 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm11c n11 n11 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm11a ncas d5 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm11b ncas d5 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire loads, estimates
 cwpb pbias vss 10f

@@ -4,7 +4,7 @@ import pathlib
 
 UNIT = "w=2u l=11u"        # rppd segment, about 1.46 kOhm
 R1_UNITS = 17              # sets I1, and with it the headroom of the m5 cascode at slow_cold
-REF_ABOVE_B = 11           # code 0 this many units above b, box-optimal tap near code 16
+REF_ABOVE_B = 6            # code 0 this many units above b, box-optimal tap near code 16
 REF_TAPS = 32
 RT_BOTTOM = 62             # units under ttap0
 TMP_TAPS = 32

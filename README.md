@@ -1,6 +1,6 @@
 # Farvis
 
-Farvis is a trimmed voltage reference of about 370 mV with a PTAT temperature output, built as a hard macro on IHP SG13G2 for a processor's power controller. It runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Two 5-bit codes on pins set the temperature slope of VREF and of VTEMP, and the production trim procedure in `trim/` computes both codes from one two-temperature measurement.
+Farvis is a trimmed voltage reference of about 350 mV with a PTAT temperature output, built as a hard macro on IHP SG13G2 for a processor's power controller. It runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Two 5-bit codes on pins set the temperature slope of VREF and of VTEMP, and the production trim procedure in `trim/` computes both codes from one two-temperature measurement.
 
 The core uses strong-inversion VGS scaling. M1 and M2 are NMOS diodes at different current densities, R1 between their gates sets the loop current I1 = (VGS2 - VGS1)/R1, and a tap on the rppd string above the gate of M2 sits at VGS2 + rk (VGS2 - VGS1). The VREF code picks the tap, so it trims the slope of VREF without changing any current. A copy of I1 into a second string gives VTEMP, and the VTEMP code picks its tap.
 
@@ -41,20 +41,20 @@ Figures come from `signoff run signoff/farvis.toml` on the schematic (no layout 
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| VREF temperature coefficient after trim (ppm/C) | 150 | 63.7 | 52.5 | 64.4 | met |
-| the same, worst of 30 mismatch samples at tt (ppm/C) | 150 | 72.0 | | | met |
-| VTEMP error after trim (C) | 3 | < 0.01 | 2.01 | 1.22 | met |
-| VREF shift over 1.08 to 1.32 V (mV) | 4 | 1.45 | 1.24 | 3.16 | met |
-| supply rejection at DC (dB) | 40 | 44.5 | 42.5 | 37.4 | missed, pending |
-| buffer phase margin into 5 pF (deg) | 55 | 77.3 | 81.4 | 70.4 | met |
-| VREF error 20 us after the ramp, -40 and 125 C (%) | 1 | < 0.01 | < 0.01 | < 0.01 | met |
-| supply current (uA) | 80 | 21.3 | | | met |
+| VREF temperature coefficient after trim (ppm/C) | 150 | 90.8 | 77.6 | 98.3 | met |
+| the same, worst of 30 mismatch samples at tt (ppm/C) | 150 | 99.9 | | | met |
+| VTEMP error after trim (C) | 3 | < 0.001 | 0.67 | 0.40 | met |
+| VREF shift over 1.08 to 1.32 V (mV) | 4 | 0.09 | 0.05 | 0.93 | met |
+| supply rejection at DC (dB) | 40 | 69.0 | 70.1 | 45.2 | met |
+| buffer phase margin into 5 pF (deg) | 55 | 76.9 | 80.4 | 70.6 | met |
+| VREF error 20 us after the ramp, -40 and 125 C (%) | 1 | < 0.001 | < 0.001 | < 0.001 | met |
+| supply current (uA) | 80 | 19.8 | | | met |
 | model against transistors (mV) | 2 | | | | not built, pending |
-| untrimmed temperature coefficient (ppm/C, stretch) | 300 | 63.7 | 84.2 | 109.8 | met |
-| supply rejection at 1 MHz (dB, stretch) | 30 | 26.2 | 25.2 | 25.9 | missed |
-| VREF at 27 C after trim (mV, reported) | | 373.9 | 418.2 | 332.5 | |
+| untrimmed temperature coefficient (ppm/C, stretch) | 300 | 90.8 | 134.2 | 175.8 | met |
+| supply rejection at 1 MHz (dB, stretch) | 30 | 26.9 | 26.9 | 26.4 | missed |
+| VREF at 27 C after trim (mV, reported) | | 353.2 | 395.7 | 313.4 | |
 
-At tt the 30 mismatch samples give an untrimmed VREF spread of 18.0 mV (sigma) at 27 C and an untrimmed coefficient spread of 46.6 ppm/C (3 sigma). Every open item, with its reason, is listed in `signoff/pending`, which CI prints.
+At tt the 30 mismatch samples give an untrimmed VREF spread of 16.8 mV (sigma) at 27 C and an untrimmed coefficient spread of 64.1 ppm/C (3 sigma). The trim codes stayed between 12 and 20 (VREF) and 13 and 20 (VTEMP) over the corners and samples. Every open item, with its reason, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -65,7 +65,7 @@ At tt the 30 mismatch samples give an untrimmed VREF spread of 18.0 mV (sigma) a
 | `make` | regenerates the netlists and the trim constants, then trims and characterises the macro at tt and prints each bench's figures |
 | `make test` | runs the trim procedure's tests, then `signoff run signoff/farvis.toml` |
 | `make core-sweep CORNER=tt` | temperature sweep of the core with inversion coefficients, dVGS2/dT and the slope of every VREF tap |
-| `make op-checks` | start-up leakage at fast_hot and buffer headroom at slow_cold |
+| `make op-checks` | start-up leakage, buffer headroom and the stability of the M5 cascode regulation, at fast_hot, slow_cold and tt |
 
 The tools are ngspice-45 with the PDK's OSDI models, Python 3 with numpy, and pytest. `.ci/run` installs the Python packages and runs `make test`.
 
