@@ -2,7 +2,7 @@ PYTHON ?= python3
 BENCHES = trim line psrr buffer_ac startup idd
 CORNER ?= tt
 
-.PHONY: all test netlists datasheet core-sweep op-checks clean
+.PHONY: all test netlists datasheet core-sweep op-checks crossings clean
 
 all: netlists datasheet
 	@for bench in $(BENCHES); do \
@@ -32,6 +32,9 @@ op-checks: netlists
 	$(PYTHON) benches/op_checks.py fast_hot
 	$(PYTHON) benches/op_checks.py slow_cold
 	$(PYTHON) benches/op_checks.py tt
+
+crossings: netlists datasheet
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Temperature sweep of the whole macro at one corner, read at the core's devices and taps."""
 import argparse
-import os
 import pathlib
 import re
 import subprocess
@@ -19,7 +18,7 @@ CORNERS = {
     "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08),
     "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", 1.32),
 }
-CELLS = ("farvis_core", "farvis_mirror", "farvis_tapsel", "farvis_startup", "farvis_buffer")
+CELLS = sim.CELLS
 MID = 16
 SLOPE_FACTOR = 1.3
 REPORT_C = (-40.0, 27.0, 125.0)
@@ -34,17 +33,8 @@ def device_value(instance, quantity, kind="nmos"):
 
 def corner_setup(corner, folder):
     """Writes the corner header and .spiceinit, returns (header, vdd)."""
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    if not (kit / "cornerMOSlv.lib").exists():
-        raise sim.SimulationError(f"no SG13G2 models under {kit}")
     mos, res, cap, vdd = CORNERS[corner]
-    text = (f".lib {kit}/cornerMOSlv.lib {mos}\n.lib {kit}/cornerRES.lib {res}\n"
-            f".lib {kit}/cornerCAP.lib {cap}\n.param vdd={vdd}\n{sim.OPTIONS}\n")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(text)
-    sim.write_spiceinit(folder, text)
-    return header, vdd
+    return sim.write_header(folder, mos, res, cap, vdd), vdd
 
 
 def macro_deck(title, header, vdd, code_ref, temp, saves, control, cells=None):

@@ -16,8 +16,28 @@ PINS = ("xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 "
         "ttmp0 ttmp1 ttmp2 ttmp3 ttmp4 farvis")
 
 
+CELLS = ("farvis_core", "farvis_mirror", "farvis_tapsel", "farvis_startup", "farvis_buffer")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def write_header(folder, mos, res, cap, vdd, temp=None):
+    """Header of one corner for runs outside signoff, with its .spiceinit beside it."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    if not (kit / "cornerMOSlv.lib").exists():
+        raise SimulationError(f"no SG13G2 models under {kit}")
+    lines = [f".lib {kit}/cornerMOSlv.lib {mos}", f".lib {kit}/cornerRES.lib {res}",
+             f".lib {kit}/cornerCAP.lib {cap}", f".param vdd={vdd}", OPTIONS]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    write_spiceinit(folder, header.read_text())
+    return header
 
 
 def tap_node(code):
@@ -73,7 +93,10 @@ def macro_deck(title, includes, vdd, code_ref, code_tmp, taps=False):
 
 
 def read_table(path, columns):
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: {error}") from None
     if data.shape[1] != columns + 1:
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {columns + 1}")
     if not np.all(np.isfinite(data)):
@@ -94,15 +117,26 @@ def run_macro(folder, name, deck):
     (work / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
         raise SimulationError(f"ngspice failed in {work}, see run.log")
+    # the transient fallback ramps the supply and can leave a self-biased loop anywhere
+    if re.search(r"transient op started", result.stdout, re.I):
+        raise SimulationError(f"{work}: operating point only by the transient fallback")
     saved_taps = "xdut.xmacro.rtap" in deck
     points = read_table(work / "points.txt", 3)
     sweep = read_table(work / "sweep.txt", 3 + (TAPS if saved_taps else 0))
-    if not np.allclose(points[:, 0], SET_POINTS_C) or not np.allclose(sweep[:, 0], sweep_temperatures()):
-        raise SimulationError(f"{work}: temperatures are not the ones asked for")
+    check_tables(points, sweep, work)
+    return points, sweep
+
+
+def check_tables(points, sweep, where):
+    """Fails unless the tables hold the temperatures asked for and a running core at each."""
+    if points.shape[0] != len(SET_POINTS_C) or not np.allclose(points[:, 0], SET_POINTS_C):
+        raise SimulationError(f"{where}: tester points are not at {SET_POINTS_C} C")
+    temps = sweep_temperatures()
+    if sweep.shape[0] != temps.size or not np.allclose(sweep[:, 0], temps):
+        raise SimulationError(f"{where}: sweep temperatures are not the ones asked for")
     dead = np.concatenate([points[:, 3], sweep[:, 3]]) < 1.0
     if dead.any():
-        raise SimulationError(f"{work}: I1 under half its lowest running value, the core is not up")
-    return points, sweep
+        raise SimulationError(f"{where}: I1 under half its lowest running value, the core is not up")
 
 
 def environment():

@@ -2,7 +2,6 @@
 """Writes trim/datasheet.json from a typical-corner sweep of the schematic macro."""
 import importlib.util
 import json
-import os
 import pathlib
 import sys
 
@@ -14,20 +13,7 @@ from benches import farvis_sim as sim  # noqa: E402
 from trim import constants as datasheet  # noqa: E402
 from trim import measure  # noqa: E402
 
-CELLS = ("farvis_core", "farvis_mirror", "farvis_tapsel", "farvis_startup", "farvis_buffer")
 MID = 16
-
-
-def typical_header(folder):
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    if not (kit / "cornerMOSlv.lib").exists():
-        raise sim.SimulationError(f"no SG13G2 models under {kit}")
-    lines = [f".lib {kit}/cornerMOSlv.lib mos_tt", f".lib {kit}/cornerRES.lib res_typ",
-             f".lib {kit}/cornerCAP.lib cap_typ", ".param vdd=1.2",
-             sim.OPTIONS]
-    header = pathlib.Path(folder) / "header.spice"
-    header.write_text("\n".join(lines) + "\n")
-    return header
 
 
 def design_ratios():
@@ -47,9 +33,8 @@ def chord(temps, volts, low, high):
 def main(out):
     folder = sim.ROOT / "build" / "datasheet"
     folder.mkdir(parents=True, exist_ok=True)
-    header = typical_header(folder)
-    sim.write_spiceinit(folder, header.read_text())
-    includes = [header] + [sim.ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
+    header = sim.write_header(folder, "mos_tt", "res_typ", "cap_typ", 1.2)
+    includes = [header] + [sim.ROOT / "spice" / f"{cell}.spice" for cell in sim.CELLS]
     low, high = sim.SET_POINTS_C
 
     deck = sim.macro_deck("farvis datasheet sweep", includes, 1.2, MID, MID, taps=True)

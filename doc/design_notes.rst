@@ -84,6 +84,43 @@ The first core (R1 of 18 units, plain cascode of w=2u, l=2u on M5) gave 41.2, 41
 
 Longer cascodes raise the gain but take headroom at slow_cold, where pbias is only about 0.45 V. The last line is the design. M11 (two units at the density of M1, gate on d5) sinks a copy of I1 from the cascode gate, so d5 is held at a with the extra gain of M11, and the line shift fell from 2 to 3 mV to 0.09, 0.05 and 0.93 mV. The large gate of M5c sets the dominant pole of this local loop, which has 15 to 21 dB of gain, a crossing near 21 MHz and 109 to 115 degrees of phase margin (``make op-checks``).
 
+Corner crossings
+----------------
+
+``make crossings`` ran every bench once at ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C) and ff with bcs passives at 1.08 V and 125 C. Every bench ran and every row was met but one. At ff with wcs passives the VTEMP error after trim is 3.41 C against the 3 C limit. The error is -3.4 C at -40 C and +1.2 C near 100 C, so the VTEMP curve there is less convex than the nominal curve of tt, which the slope code and the offset fit cannot correct. The case is listed as pending. A read that also takes the curvature from the measured chord, or a third trim temperature, would mend it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - VREF TC (ppm/C)
+     - VTEMP error (C)
+     - codes
+     - line (mV)
+     - PSRR (dB)
+     - phase margin (deg)
+   * - ss, bcs, 1.08 V, -40 C
+     - 82.2
+     - 0.33
+     - 9, 10
+     - 0.06
+     - 66.8
+     - 73.4
+   * - ff, wcs, 1.32 V, 125 C
+     - 86.1
+     - 3.41
+     - 24, 24
+     - 1.13
+     - 43.1
+     - 78.3
+   * - ff, bcs, 1.08 V, 125 C
+     - 105.7
+     - 0.71
+     - 13, 14
+     - 0.93
+     - 50.9
+     - 70.4
+
 Simulation
 ----------
 
@@ -93,7 +130,7 @@ The start-up bench first gave its operating point through that same fallback, wh
 
 A loop break of a 1 GH inductor and a 1 F capacitor stopped the operating point from converging at slow_cold. A series voltage source between VREF and the buffer's inverting input measures the same loop gain, because that input drives only gates.
 
-A command bench receives only the cells named in its ``cell`` key, so the trim bench lists all five.
+A command bench receives only the cells named in its ``cell`` key, so the trim bench lists all five. signoff notes the transient fallback only in plain decks, so the trim bench fails any run of its own that reaches an operating point that way.
 
 Buffer tail
 -----------

@@ -31,7 +31,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - rhigh moves the zero-slope code out of range at fast_hot and adds curvature.
      - blocks the VREF and VTEMP rows
      - Every string is built from one rppd unit (w=2u, l=11u). The VREF step is 11.0 uV/K, about 31 ppm/C at 353 mV, and the chosen codes span 12 to 20 over the corners and 30 samples.
-     - The trim bench prints ``ref_code``, ``tmp_code`` and ``code_margin`` at every corner and sample. The crossings are not run yet and stand in the pending list.
+     - The trim bench prints ``ref_code``, ``tmp_code`` and ``code_margin`` at every corner and sample, and ``make crossings`` at the three crossings, where the VREF codes were 9, 24 and 13.
    * - DR5
      - A start-up NMOS held at VGS = 0 on a core node leaks 2 to 3% of I1 at fast_hot and 125 C.
      - erodes the VREF rows at fast_hot

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Runs every bench once at the corner crossings, outside signoff and CI."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import farvis_sim as sim  # noqa: E402
+
+DECKS = ("line", "psrr", "buffer_ac", "startup", "idd")
+
+# process, resistors, capacitors, supply, temperature
+CROSSINGS = {
+    "ss_bcs_cold": ("mos_ss", "res_bcs", "cap_bcs", 1.08, -40),
+    "ff_wcs_hot": ("mos_ff", "res_wcs", "cap_wcs", 1.32, 125),
+    "ff_low_hot": ("mos_ff", "res_bcs", "cap_bcs", 1.08, 125),
+}
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def setup(name, folder):
+    mos, res, cap, vdd, temp = CROSSINGS[name]
+    header = sim.write_header(folder, mos, res, cap, vdd, temp)
+    cells = folder / "cells.spice"
+    cells.write_text("".join(f".include {sim.ROOT}/spice/{cell}.spice\n" for cell in sim.CELLS))
+    return header, cells, vdd
+
+
+def run_trim(name, folder, header, cells, vdd):
+    work = folder / "trim"
+    work.mkdir(exist_ok=True)
+    (work / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
+               SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=name)
+    result = subprocess.run([sys.executable, str(sim.ROOT / "benches" / "trim_bench.py")],
+                            env=env, capture_output=True, text=True, timeout=1800)
+    return result.returncode, result.stdout + result.stderr
+
+
+def run_deck(name, folder, header, cells):
+    work = folder / name
+    work.mkdir(exist_ok=True)
+    text = (sim.ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(sim.ROOT))
+    title, rest = text.split("\n", 1)
+    (work / "run.sp").write_text(f"{title}\n.include {header}\n.include {cells}\n{rest}")
+    (work / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
+                            text=True, timeout=1800)
+    (work / "run.log").write_text(result.stdout + result.stderr)
+    if re.search(r"transient op started", result.stdout, re.I):
+        return 1, "operating point only by the transient fallback"
+    return result.returncode, result.stdout
+
+
+def main():
+    failed = False
+    for name in CROSSINGS:
+        folder = sim.ROOT / "build" / "crossings" / name
+        header, cells, vdd = setup(name, folder)
+        print(f"[{name}]")
+        status, output = run_trim(name, folder, header, cells, vdd)
+        runs = [("trim", status, output)]
+        for deck in DECKS:
+            runs.append((deck,) + run_deck(deck, folder, header, cells))
+        for bench, status, output in runs:
+            figures = dict(FIGURE.findall(output))
+            if status != 0 or not figures:
+                failed = True
+                last = output.strip().splitlines()[-1:] or ["no output"]
+                print(f"  {bench}: failed, {last[0]}")
+                continue
+            print(f"  {bench}: " + ", ".join(f"{key}={value}" for key, value in figures.items()))
+    if failed:
+        sys.exit("crossings: a bench failed")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sim.SimulationError as error:
+        sys.exit(f"crossings: {error}")

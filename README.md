@@ -65,6 +65,7 @@ At tt the 30 mismatch samples give an untrimmed VREF spread of 16.8 mV (sigma) a
 | `make` | regenerates the netlists and the trim constants, then trims and characterises the macro at tt and prints each bench's figures |
 | `make test` | runs the trim procedure's tests, then `signoff run signoff/farvis.toml` |
 | `make core-sweep CORNER=tt` | temperature sweep of the core with inversion coefficients, dVGS2/dT and the slope of every VREF tap |
+| `make crossings` | every bench once at the three corner crossings (ss with bcs passives, ff with wcs passives, ff at 1.08 V) |
 | `make op-checks` | start-up leakage, buffer headroom and the stability of the M5 cascode regulation, at fast_hot, slow_cold and tt |
 
 The tools are ngspice-45 with the PDK's OSDI models, Python 3 with numpy, and pytest. `.ci/run` installs the Python packages and runs `make test`.
