@@ -132,6 +132,11 @@ A loop break of a 1 GH inductor and a 1 F capacitor stopped the operating point 
 
 A command bench receives only the cells named in its ``cell`` key, so the trim bench lists all five. signoff notes the transient fallback only in plain decks, so the trim bench fails any run of its own that reaches an operating point that way.
 
+Trim procedure
+--------------
+
+``python3 -m trim verify`` rejected the tester file of the tt trim bench as holding a duplicate row. That part trims to the mid codes, and the simulated verification readings repeat the first ones exactly. The mid-code and verification pairs are now split by their order in the file, and each pair is still checked for duplicates of its own.
+
 Buffer tail
 -----------
 

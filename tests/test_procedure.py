@@ -217,6 +217,15 @@ def test_mid_codes_as_result(sheet):
     assert (result.codes.ref_code, result.codes.tmp_code) == (16, 16)
 
 
+def test_mid_codes_with_repeated_readings(sheet, tmp_path):
+    lines = (CASES / "mid_codes.csv").read_text().splitlines()
+    path = tmp_path / "repeated.csv"
+    path.write_text("\n".join(lines[:3] + lines[1:3]) + "\n")
+    mid, others = split_rows(read_measurements(path), sheet)
+    result = verify(mid, others, sheet)
+    assert (result.codes.ref_code, result.codes.tmp_code) == (16, 16)
+
+
 # rejections
 
 def test_swapped_vref_pair_gives_in_range_code_that_verification_rejects(sheet):

@@ -167,7 +167,8 @@ def split_rows(readings, constants):
     mid = constants.mid_code
     at_mid = [reading for reading in readings if (reading.ref_code, reading.tmp_code) == (mid, mid)]
     others = [reading for reading in readings if (reading.ref_code, reading.tmp_code) != (mid, mid)]
-    if not others and len(at_mid) == 4 and len(set(at_mid)) == 4:
+    # a stable part can repeat its mid-code readings exactly, so the pairs are split by order alone
+    if not others and len(at_mid) == 4:
         return at_mid[:2], at_mid[2:]
     return at_mid, others
 
