@@ -30,29 +30,22 @@ def setup(name, folder):
 
 
 def run_trim(name, folder, header, cells, vdd):
-    work = folder / "trim"
-    work.mkdir(exist_ok=True)
-    (work / ".spiceinit").write_text((folder / ".spiceinit").read_text())
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
-               SIGNOFF_DIR=str(work), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=name)
+               SIGNOFF_DIR=str(folder / "trim"), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=name)
+    (folder / "trim").mkdir(exist_ok=True)
     result = subprocess.run([sys.executable, str(sim.ROOT / "benches" / "trim_bench.py")],
                             env=env, capture_output=True, text=True, timeout=1800)
     return result.returncode, result.stdout + result.stderr
 
 
 def run_deck(name, folder, header, cells):
-    work = folder / name
-    work.mkdir(exist_ok=True)
     text = (sim.ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(sim.ROOT))
     title, rest = text.split("\n", 1)
-    (work / "run.sp").write_text(f"{title}\n.include {header}\n.include {cells}\n{rest}")
-    (work / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
-                            text=True, timeout=1800)
-    (work / "run.log").write_text(result.stdout + result.stderr)
-    if re.search(r"transient op started", result.stdout, re.I):
-        return 1, "operating point only by the transient fallback"
-    return result.returncode, result.stdout
+    deck = f"{title}\n.include {header}\n.include {cells}\n{rest}"
+    try:
+        return 0, sim.run_ngspice(folder, name, deck)
+    except sim.SimulationError as error:
+        return 1, str(error)
 
 
 def main():

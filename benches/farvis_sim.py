@@ -14,8 +14,6 @@ TAPS = 32
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
 PINS = ("xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 "
         "ttmp0 ttmp1 ttmp2 ttmp3 ttmp4 farvis")
-
-
 CELLS = ("farvis_core", "farvis_mirror", "farvis_tapsel", "farvis_startup", "farvis_buffer")
 
 
@@ -104,12 +102,10 @@ def read_table(path, columns):
     return data
 
 
-def run_macro(folder, name, deck):
-    """Runs one deck in its own folder and returns (points, sweep) arrays."""
+def run_ngspice(folder, name, deck):
+    """Runs one deck in folder/name with the folder's .spiceinit and returns its output."""
     work = pathlib.Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    for stale in ("points.txt", "sweep.txt"):
-        (work / stale).unlink(missing_ok=True)
     (work / "run.sp").write_text(deck)
     (work / ".spiceinit").write_text((pathlib.Path(folder) / ".spiceinit").read_text())
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
@@ -120,6 +116,15 @@ def run_macro(folder, name, deck):
     # the transient fallback ramps the supply and can leave a self-biased loop anywhere
     if re.search(r"transient op started", result.stdout, re.I):
         raise SimulationError(f"{work}: operating point only by the transient fallback")
+    return result.stdout
+
+
+def run_macro(folder, name, deck):
+    """Runs one deck in its own folder and returns (points, sweep) arrays."""
+    work = pathlib.Path(folder) / name
+    for stale in ("points.txt", "sweep.txt"):
+        (work / stale).unlink(missing_ok=True)
+    run_ngspice(folder, name, deck)
     saved_taps = "xdut.xmacro.rtap" in deck
     points = read_table(work / "points.txt", 3)
     sweep = read_table(work / "sweep.txt", 3 + (TAPS if saved_taps else 0))

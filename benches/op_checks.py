@@ -50,7 +50,8 @@ def broken_mirror(folder):
 
 def loop_deck(header, vdd, cells, temp):
     near, far = f"v({sweep.MACRO}.d5)", f"v({sweep.MACRO}.xmirror.d5_probe)"
-    control = ["op", "if v(alive) < 1", "echo core not running", "quit 1", "end", "ac dec 40 1 1g", f"let loop = -{near} / {far}",
+    control = ["op", "if v(alive) < 1", "echo core not running", "quit 1", "end",
+               "ac dec 40 1 1g", f"let loop = -{near} / {far}",
                "let loop_db = db(loop)", "let loop_deg = 180 / pi * cph(loop)",
                "let hz = real(frequency)", "wrdata loop.txt hz loop_db loop_deg"]
     return sweep.macro_deck("farvis cascode regulation loop", header, vdd, sweep.MID, temp,
@@ -99,7 +100,6 @@ def main():
     header, vdd = sweep.corner_setup(corner, folder)
     cells = {cell: sim.ROOT / "spice" / f"{cell}.spice" for cell in sweep.CELLS}
     lifted_cells = dict(cells, farvis_startup=lifted_startup(folder))
-
     broken_cells = dict(cells, farvis_mirror=broken_mirror(folder))
 
     decks = [("leak_wired", leak_deck(header, vdd, cells), ["leak.txt"]),
@@ -107,7 +107,8 @@ def main():
              ("headroom", headroom_deck(header, vdd), ["headroom.txt"]),
              ("loop", loop_deck(header, vdd, broken_cells, LOOP_TEMPS_C[corner]), ["loop.txt"])]
     (wired,), (lifted,), (headroom,), (loop,) = sweep.run_decks(folder, decks)
-    if wired.shape != (1, 5) or lifted.shape != (1, 5) or headroom.shape != (len(HEADROOM_CODES), 8):
+    if (wired.shape != (1, 5) or lifted.shape != (1, 5)
+            or headroom.shape != (len(HEADROOM_CODES), 8) or loop.ndim != 2 or loop.shape[1] != 3):
         raise sim.SimulationError(f"{folder}: tables do not have the points and columns asked for")
     sweep.require_alive(wired[:, 1], f"{corner} leakage, wired")
     sweep.require_alive(lifted[:, 1], f"{corner} leakage, lifted")
