@@ -27,10 +27,12 @@ rtmp3 dtmp3 ttmp3 1k
 etmp4 dtmp4 0 vdd 0 {bit(code_tmp, 4)}
 rtmp4 dtmp4 ttmp4 1k
 
-* alive reads 1 at half the lowest I1 of a running core, from the drop on r1
-.param r1_nominal=24.7k i1_min=0.7u
-ealive alive 0 xdut.xmacro.b xdut.xmacro.a {1/(r1_nominal*i1_min)}
+* alive reads 1 at 50 nA of I1, from the drop on r1
+* a running core never goes below 0.6 uA, even at -40 C on a low mismatch sample, and a dead one
+* leaks pA, so the threshold sits more than a decade under every running part
+.param r1_nominal=24.7k i1_dead=50n
+ealive alive 0 xdut.xmacro.b xdut.xmacro.a {1/(r1_nominal*i1_dead)}
 
 * start dc points near the running state, never from the dead one
 .nodeset v(xdut.xmacro.a)=0.28 v(xdut.xmacro.b)=0.32 v(xdut.xmacro.d5)=0.3 v(xdut.xmacro.x)=0.4
-+ v(xdut.xmacro.pbias)={vdd-0.55} v(xdut.xmacro.pcas)={vdd-0.75} v(xdut.xmacro.xmirror.ncas)=0.65
++ v(xdut.xmacro.pbias)={vdd-0.55} v(xdut.xmacro.pcas)={vdd-0.75} v(xdut.xmacro.ncas)=0.65

@@ -141,7 +141,7 @@ def check_tables(points, sweep, where):
         raise SimulationError(f"{where}: sweep temperatures are not the ones asked for")
     dead = np.concatenate([points[:, 3], sweep[:, 3]]) < 1.0
     if dead.any():
-        raise SimulationError(f"{where}: I1 under half its lowest running value, the core is not up")
+        raise SimulationError(f"{where}: I1 under the dead-core threshold, the core is not up")
 
 
 def environment():

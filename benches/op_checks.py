@@ -35,21 +35,21 @@ def lifted_startup(folder):
     return path
 
 
-def broken_mirror(folder):
+def broken_core(folder):
     # the copy only opens the cascode regulation loop at the gates of m11 for a voltage injection
-    text = (sim.ROOT / "spice" / "farvis_mirror.spice").read_text()
+    text = (sim.ROOT / "spice" / "farvis_core.spice").read_text()
     for line in REGULATOR:
         if text.count(line) != 1:
-            raise sim.SimulationError(f"spice/farvis_mirror.spice has no single '{line}' line")
+            raise sim.SimulationError(f"spice/farvis_core.spice has no single '{line}' line")
         text = text.replace(line, line.replace(" d5 ", " d5_probe "))
-    text = text.replace(".ends farvis_mirror", "vprobe d5_probe d5 dc 0 ac 1\n.ends farvis_mirror")
-    path = folder / "farvis_mirror_broken.spice"
-    path.write_text("* copy of spice/farvis_mirror.spice, regulation loop opened at d5\n" + text)
+    text = text.replace(".ends farvis_core", "vprobe d5_probe d5 dc 0 ac 1\n.ends farvis_core")
+    path = folder / "farvis_core_broken.spice"
+    path.write_text("* copy of spice/farvis_core.spice, regulation loop opened at d5\n" + text)
     return path
 
 
 def loop_deck(header, vdd, cells, temp):
-    near, far = f"v({sweep.MACRO}.d5)", f"v({sweep.MACRO}.xmirror.d5_probe)"
+    near, far = f"v({sweep.MACRO}.d5)", f"v({sweep.MACRO}.xcore.d5_probe)"
     control = ["op", "if v(alive) < 1", "echo core not running", "quit 1", "end",
                "ac dec 40 1 1g", f"let loop = -{near} / {far}",
                "let loop_db = db(loop)", "let loop_deg = 180 / pi * cph(loop)",
@@ -100,7 +100,7 @@ def main():
     header, vdd = sweep.corner_setup(corner, folder)
     cells = {cell: sim.ROOT / "spice" / f"{cell}.spice" for cell in sweep.CELLS}
     lifted_cells = dict(cells, farvis_startup=lifted_startup(folder))
-    broken_cells = dict(cells, farvis_mirror=broken_mirror(folder))
+    broken_cells = dict(cells, farvis_core=broken_core(folder))
 
     decks = [("leak_wired", leak_deck(header, vdd, cells), ["leak.txt"]),
              ("leak_lifted", leak_deck(header, vdd, lifted_cells), ["leak.txt"]),

@@ -22,12 +22,10 @@ alter @vsup[pwl] = [ 0 0 10u $&supply ]
 
 * ramp from 0 V, read at 30 us
 tran 0.05u 30u
+* a core still dead at 30 us prints its error, near 100%, so that the row fails
 meas tran vref_30us find v(vref) at=30u
 meas tran alive_30us find v(alive) at=30u
-if alive_30us < 1
-  echo "startup: core not running at 30 us"
-  quit 1
-end
+echo "alive_30us = $&alive_30us"
 let error = 100 * abs(vref_30us - $final_v) / $final_v
 echo "vref_err_pct = $&error"
 .endc

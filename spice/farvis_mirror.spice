@@ -1,4 +1,4 @@
-.subckt farvis_mirror vdd vss a d5 b x t pbias pcas
+.subckt farvis_mirror vdd vss a d5 ncas b x t pbias pcas
 
 * input, diode-connected through its cascode
 xm3 n3 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -27,18 +27,15 @@ xm8 pcas pcas vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm9a pcas a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm9b pcas a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* cascode regulation, m11 at the density of m1 holds d5 at a against the supply
+* cascode regulation, I1 into ncas for m11 in the core, which holds d5 at a against the supply
 * a plain cascode left d5 moving 15 to 35 mV/V, which the loop turned into 40 dB of supply rejection
 * the large gate of m5c on ncas is the dominant pole of this local loop
 xm10 n10 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm10c ncas pcas n10 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm11a ncas d5 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm11b ncas d5 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire loads, estimates
 cwpb pbias vss 10f
 cwpc pcas vss 10f
-cwnc ncas vss 5f
 cwn3 n3 vss 2f
 cwn4 n4 vss 2f
 .ends farvis_mirror

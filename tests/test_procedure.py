@@ -209,6 +209,15 @@ def test_unequal_parts_keep_their_own_codes(sheet):
             expected_codes(one, sheet), expected_codes(two, sheet)]
 
 
+def test_byte_order_mark_is_read_as_such(sheet):
+    assert (CASES / "byte_order_mark.csv").read_bytes().startswith(b"\xef\xbb\xbf")
+    marked = read_measurements(CASES / "byte_order_mark.csv")
+    assert marked == read_measurements(CASES / "part_a.csv")
+    mid, others = split_rows(marked, sheet)
+    result = verify(mid, others, sheet)
+    assert (result.codes.ref_code, result.codes.tmp_code) == (21, 12)
+
+
 def test_mid_codes_as_result(sheet):
     rows = read_measurements(CASES / "mid_codes.csv")
     mid, others = split_rows(rows, sheet)

@@ -82,6 +82,8 @@ class Verification:
 
 def parse_measurements(text, source="<text>", part=None):
     """Parse measurement CSV text into readings of one part."""
+    # spreadsheets often save UTF-8 with a byte-order mark, which is no part of the first column's name
+    text = text.removeprefix("\ufeff")
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
         raise TrimReject(f"{source}: no header line and no readings")
@@ -128,7 +130,7 @@ def parse_measurements(text, source="<text>", part=None):
 def read_measurements(path, part=None):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise TrimReject(f"cannot read {path}: {error}") from error
     return parse_measurements(text, str(path), part)

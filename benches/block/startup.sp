@@ -17,8 +17,8 @@ farvis_startup block testbench
 * the operating point takes the dc value, the transient the ramp
 vdd vdd 0 dc {supply} pwl(0 0 {ramp} {supply})
 
-xcore 0 a b x d5 t r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 farvis_core
-xmirror vdd 0 a d5 b x t pbias pcas farvis_mirror
+xcore 0 a b x d5 ncas t r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 farvis_core
+xmirror vdd 0 a d5 ncas b x t pbias pcas farvis_mirror
 
 * start-up behind ammeters
 * set with_startup to 0 for the fault run. The core then stays dead at tread at 27 C and below,
