@@ -1,16 +1,21 @@
 PYTHON ?= python3
 BENCHES = trim line psrr buffer_ac startup idd
 CORNER ?= tt
+# another draw than the 30 samples of signoff/farvis.toml
+MISMATCH_SEED ?= 11
+MISMATCH_SAMPLES ?= 200
+JOBS ?= 8
 
-.PHONY: all test netlists datasheet core-sweep op-checks crossings clean
+.PHONY: all test netlists datasheet layout rules core-sweep op-checks crossings mismatch d5-sweep clean
 
 all: netlists datasheet
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/farvis.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done
 
-test: netlists datasheet
+test: netlists datasheet layout rules
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/farvis_core.toml
 	signoff run signoff/farvis.toml
 
 netlists: spice/farvis_core.spice spice/farvis_tapsel.spice
@@ -25,6 +30,13 @@ spice/farvis_tapsel.spice: spice/make_tapsel.py
 datasheet: netlists
 	$(PYTHON) benches/make_datasheet.py trim/datasheet.json
 
+# the gds is built from source every time and never committed
+layout:
+	$(PYTHON) layout/farvis_core.py
+
+rules: layout
+	$(PYTHON) layout/check_rules.py build/layout/farvis_core.gds
+
 core-sweep: netlists
 	$(PYTHON) benches/core_sweep.py $(CORNER)
 
@@ -35,6 +47,14 @@ op-checks: netlists
 
 crossings: netlists datasheet
 	$(PYTHON) benches/crossings.py
+
+mismatch: netlists datasheet
+	signoff sim signoff/farvis.toml trim --corner tt --samples $(MISMATCH_SAMPLES) \
+		--seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch
+	$(PYTHON) benches/mismatch_summary.py build/mismatch
+
+d5-sweep: netlists datasheet
+	$(PYTHON) benches/d5_sweep.py
 
 clean:
 	rm -rf build

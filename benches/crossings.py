@@ -17,6 +17,9 @@ CROSSINGS = {
     "ss_bcs_cold": ("mos_ss", "res_bcs", "cap_bcs", 1.08, -40),
     "ff_wcs_hot": ("mos_ff", "res_wcs", "cap_wcs", 1.32, 125),
     "ff_low_hot": ("mos_ff", "res_bcs", "cap_bcs", 1.08, 125),
+    "ff_wcs_cold": ("mos_ff", "res_wcs", "cap_wcs", 1.08, -40),
+    "sf_typ": ("mos_sf", "res_typ", "cap_typ", 1.2, 27),
+    "fs_typ": ("mos_fs", "res_typ", "cap_typ", 1.2, 27),
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -49,8 +52,12 @@ def run_deck(name, folder, header, cells):
 
 
 def main():
+    names = sys.argv[1:] or list(CROSSINGS)
+    unknown = [name for name in names if name not in CROSSINGS]
+    if unknown:
+        sys.exit(f"crossings: unknown crossing {' '.join(unknown)}, known: {' '.join(CROSSINGS)}")
     failed = False
-    for name in CROSSINGS:
+    for name in names:
         folder = sim.ROOT / "build" / "crossings" / name
         header, cells, vdd = setup(name, folder)
         print(f"[{name}]")
