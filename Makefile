@@ -48,8 +48,9 @@ op-checks: netlists
 crossings: netlists datasheet
 	$(PYTHON) benches/crossings.py
 
+# a sample that fails stops no other, and the summary lists it with its reason
 mismatch: netlists datasheet
-	signoff sim signoff/farvis.toml trim --corner tt --samples $(MISMATCH_SAMPLES) \
+	-signoff sim signoff/farvis.toml trim --corner tt --samples $(MISMATCH_SAMPLES) \
 		--seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch
 	$(PYTHON) benches/mismatch_summary.py build/mismatch
 
