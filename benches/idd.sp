@@ -7,7 +7,8 @@ xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 ttmp0 ttmp1 ttmp2 ttmp3 ttmp
 
 .control
 set num_threads=1
-tran 0.1u 100u
+* a 50 ns step limit, because the ramp stopped on 'timestep too small' with the extracted core at slow_cold
+tran 0.1u 100u 0 0.05u
 meas tran alive_end find v(alive) at=100u
 if alive_end < 1
   echo "idd: core not running at the end"
