@@ -121,6 +121,68 @@ Corner crossings
      - 50.9
      - 70.4
 
+Running-core threshold
+----------------------
+
+Every bench first called a core dead below half the lowest running I1, 0.7 uA. A low-current mismatch sample reaches that at -40 C while it runs normally, so the threshold now lies at 50 nA. With the start-up removed, ``benches/block/startup.sp`` at tt leaves I1 at 0.32 nA at 27 C and 0.04 nA at -40 C after the ramp, and the planted start-up fault leaves 0.2 to 2.7 nA at 30 us (``signoff sim ... startup`` on the patched copy, all three corners). Both stay far below the threshold, so a dead core still fails every bench.
+
+Start-up fault
+--------------
+
+The start-up deck quit when the core was dead at 30 us, which signoff counts as a crash and not as a catch. It now prints the error of a dead core and quits only when the started DC solution is missing. The planted fault ``kick_gates_on_sense`` wires both gates of the kick stack to sense instead of kick, so a dead core is never kicked. It reads 99.1, 98.9 and 99.2% at -40 C at tt, slow_cold and fast_hot. At 125 C the core starts from leakage alone, and because the kick then stays on, the running VREF moves to 0.51 to 0.70 V in both the transient and the DC solution, which the row cannot see.
+
+The regulator in the core
+-------------------------
+
+M11 moved from the mirror into farvis_core, where it is drawn in the array with M1, M2 and M5, and ncas became a core port. The netlists are otherwise unchanged and every figure stayed the same. ``make d5-sweep`` moves d5 against a at fast_hot with a source in series with the gates of M11 and trims each case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - shift (mV)
+     - d5 - a at 27 C (mV)
+     - d5 - a at 125 C (mV)
+     - trimmed VREF TC (ppm/C)
+     - VTEMP error (C)
+   * - -5
+     - -13.5
+     - -15.7
+     - 95.9
+     - 1.42
+   * - -2.5
+     - -11.0
+     - -13.2
+     - 99.7
+     - 0.66
+   * - 0
+     - -8.5
+     - -10.7
+     - 98.3
+     - 0.40
+   * - +2.5
+     - -6.0
+     - -8.1
+     - 106.7
+     - 0.80
+   * - +5
+     - -3.5
+     - -5.6
+     - 103.9
+     - 0.23
+
+The regulated d5 sits about 9 to 11 mV below a at fast_hot. Over 10 mV the trimmed coefficient moves by less than 11 ppm/C, with the steps of the chosen code showing through, and the VTEMP error stays within 1.5 C. That is far below the 2.4 ppm/C and 0.6 C per mV that the earlier 20 mV run suggested, so a few mV of systematic offset at M11 are harmless. The VTEMP column was read with the nominal curve, before the readout change described below.
+
+Drawn core
+----------
+
+``layout/farvis_core.py`` draws farvis_core from the kit's nmos, rppd and ptap1 PCells. The eight active units of M1, M2, M5 and M11 sit in two rows of six at a 3 um gate pitch, M1 M2 M5 M11 in one row and M11 M5 M2 M1 in the other, each row closed by a dummy at both ends and every unit in the same orientation. All 149 string segments and 19 dummies are the same rppd unit in one array of 8 rows of 21 slots. The VREF string fills the first three rows and RT the other five, the strings turn at the row ends, and each row has a dummy at both ends. Every tap rises from its Metal1 strap to a Metal3 track in the gap between rows and leaves at the cell's side, so no tap wire crosses a resistor body. One substrate-tie ring surrounds each array, and the two rings share a bar, so vss is one net. The cell measures 67.7 by 158.4 um (10,730 um2).
+
+The script types its own unit counts and tap positions instead of importing them from ``spice/make_core.py``, so LVS sees a slip in either file. The planted layout fault ``ttap_one_segment_low`` straps every VTEMP tap one segment low, and LVS refuses it (``signoff run signoff/farvis_core.toml``).
+
+The core's configuration first listed all five cells in the trim bench, as the macro's configuration does. In kind analog signoff then fails the core's row as long as any listed cell of the bench has no layout, even though the extracted core was simulated. The bench now holds farvis_core alone, as its locked row does, and the four undrawn cells reach its decks through the ``include`` of ``[spice]``, from their schematics.
+
+``layout/check_rules.py`` measures LU.b and the wide-line spacings on the built GDS. It follows the kit's own definitions where they are more precise: M1.e also needs a parallel run above 1 um, the 0.6 um rule covers Metal1 as well, and LU.b flags every part of an N+ area beyond 20 um of a tie, where the kit's deck flags only an area wholly out of reach. The spacing is measured with shielding off, because with it on, two wide Metal1 lines 0.2 um apart were not flagged by KLayout 0.30.12. The drawn core passes both, with every N+ area within 8 um of a tie.
+
 Simulation
 ----------
 
@@ -130,7 +192,9 @@ The start-up bench first gave its operating point through that same fallback, wh
 
 A loop break of a 1 GH inductor and a 1 F capacitor stopped the operating point from converging at slow_cold. A series voltage source between VREF and the buffer's inverting input measures the same loop gain, because that input drives only gates.
 
-A command bench receives only the cells named in its ``cell`` key, so the trim bench lists all five. signoff notes the transient fallback only in plain decks, so the trim bench fails any run of its own that reaches an operating point that way.
+A command bench receives only the cells named in its ``cell`` key, so the trim bench lists all five.
+
+With the extracted core, the power-up transient of the idd bench stopped at slow_cold with 'timestep too small' 3.9 us into the ramp, on a node inside the RT string. A step limit of 50 ns lets it through, and the supply current at slow_cold is 13.07 uA as on the schematic (``signoff sim signoff/farvis.toml idd`` at the three corners). signoff notes the transient fallback only in plain decks, so the trim bench fails any run of its own that reaches an operating point that way.
 
 Trim procedure
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and hand calculation only, and a second reading of the plan added three cases (R1 to R3). The table keeps each failing case, the fix in the design and the test or run that now covers it. No limit was eased for any of them.
+The architecture was reviewed before any circuit was designed, by reading and hand calculation only, and a second reading of the plan added three cases (R1 to R3). A second round (DR9 to DR15) ran the landed schematic macro against cases that its configuration does not hold, and read the plan of the layout, the model and the faults. The table keeps each failing case, the fix in the design and the test or run that now covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -68,4 +68,30 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - Both chord targets are corrected for the recorded temperatures (the curvature for VREF, the nominal curve for VTEMP), and a verification chord within one code step is accepted.
      - ``test_procedure.py`` (verification 2 K off the set points with a code rounded by 0.4 step). Over the three corners and 30 samples at tt the verification errors stayed within 0.51 step.
 
-Not covered by any review yet: the start-up over supply dips, supply rejection at 1 MHz, noise, layout, extraction and the model's fit.
+   * - DR9
+     - The running-core threshold sat at half the lowest running I1 (0.7 uA), so a low-current mismatch sample at -40 C was called dead and its run gave no figure.
+     - fails a good part at random
+     - The ``alive`` monitor reads 1 at 50 nA. The dead state leaks 0.32 nA at 27 C and 0.04 nA at -40 C (``benches/block/startup.sp`` with the start-up removed, tt), and the planted start-up fault leaves 0.2 to 2.7 nA at 30 us.
+     - Every bench. ``make mismatch`` records the lowest running I1 of 200 samples.
+   * - DR11
+     - A measurement file saved with a byte-order mark was refused as lacking the column ``part``.
+     - refuses a good file with a misleading reason
+     - The reader drops a leading byte-order mark.
+     - ``test_procedure.py`` (``byte_order_mark.csv`` gives the same readings and codes as ``part_a.csv``).
+   * - DR13
+     - A planted start-up fault would have crashed the start-up deck, which quit when the core was dead at 30 us, and a crash is no catch.
+     - the start-up fault could not be caught
+     - The deck prints the error of a dead core (near 100%) and fails hard only when the started DC solution cannot be found.
+     - The planted fault ``kick_gates_on_sense`` in ``signoff/farvis.toml``, which reads 98.9 to 99.2% at -40 C at every corner.
+   * - DR14
+     - A model that imports the unit counts from the core generator moves with a slip in the generator and misses it.
+     - the model-moving fault could be missed
+     - The model will type the unit counts of R1, the VREF string and RT as its own parameters.
+     - Not built yet. The model, its row and the model-moving fault are listed in ``signoff/pending``.
+   * - DR15
+     - M11, which sets d5 - a, sat in the mirror outside the matched array.
+     - erodes the VREF and VTEMP rows once drawn
+     - M11 is part of farvis_core, drawn in the common-centroid array with M1, M2 and M5, and ncas is a core port. At fast_hot d5 sits 8.5 mV below a at 27 C and 10.7 mV below at 125 C. Moving it 5 mV either way gives 96 to 107 ppm/C and 0.23 to 1.42 C after trim, far less than the review's hand estimate of 2.4 ppm/C and 0.6 C per mV.
+     - ``make d5-sweep`` and the extracted core at every corner.
+
+Not covered by any review yet: the start-up over supply dips, supply rejection at 1 MHz, noise and the model's fit.
