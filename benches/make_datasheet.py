@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Writes trim/datasheet.json from a typical-corner sweep of the schematic macro."""
+"""Writes trim/datasheet.json from sweeps of the schematic macro at tt and at eight corners."""
 import importlib.util
 import json
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,9 +12,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import farvis_sim as sim  # noqa: E402
 from trim import constants as datasheet  # noqa: E402
-from trim import measure  # noqa: E402
+from trim import measure, procedure  # noqa: E402
 
 MID = 16
+VDD = 1.2
+# process and passives of the shape sweeps, tt with typ passives first
+SHAPE_CORNERS = tuple((mos, res) for mos in ("tt", "ss", "ff") for res in ("typ", "wcs", "bcs"))
+WORKERS = 3
 
 
 def design_ratios():
@@ -30,16 +35,37 @@ def chord(temps, volts, low, high):
     return (values[1] - values[0]) / (high - low)
 
 
-def main(out):
-    folder = sim.ROOT / "build" / "datasheet"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = sim.write_header(folder, "mos_tt", "res_typ", "cap_typ", 1.2)
-    includes = [header] + [sim.ROOT / "spice" / f"{cell}.spice" for cell in sim.CELLS]
+def normalized_vtemp(table_temps, temps, points, sweep):
+    """VTEMP in kelvin of the chord, 0 at the cold set point, with the set points placed exactly."""
     low, high = sim.SET_POINTS_C
+    volts = np.interp(table_temps, temps, sweep[:, 2])
+    volts[table_temps == low] = points[0, 2]
+    volts[table_temps == high] = points[1, 2]
+    return (high - low) * (volts - points[0, 2]) / (points[1, 2] - points[0, 2])
 
-    deck = sim.macro_deck("farvis datasheet sweep", includes, 1.2, MID, MID, taps=True)
-    points, sweep = sim.run_macro(folder, "typical", deck)
+
+def sweep_corner(corner):
+    mos, res = corner
+    folder = sim.ROOT / "build" / "datasheet" / f"{mos}_{res}"
+    cap = "cap_typ" if res == "typ" else f"cap_{res}"
+    header = sim.write_header(folder, f"mos_{mos}", f"res_{res}", cap, VDD)
+    includes = [header] + [sim.ROOT / "spice" / f"{cell}.spice" for cell in sim.CELLS]
+    taps = corner == SHAPE_CORNERS[0]
+    deck = sim.macro_deck(f"farvis datasheet sweep, {mos} {res}", includes, VDD, MID, MID, taps=taps)
+    return sim.run_macro(folder, "mid", deck)
+
+
+def tester_readings(corner, points):
+    return [procedure.Reading(f"{corner[0]}_{corner[1]}", float(temp), MID, MID, float(vref), float(vtemp))
+            for temp, vref, vtemp in points[:, :3]]
+
+
+def main(out):
+    low, high = sim.SET_POINTS_C
     temps = sim.sweep_temperatures()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = dict(zip(SHAPE_CORNERS, pool.map(sweep_corner, SHAPE_CORNERS)))
+    points, sweep = runs[SHAPE_CORNERS[0]]
 
     # pin curves: taps plus the buffer's own drift at the mid code
     offset = sweep[:, 1] - sweep[:, 4 + MID]
@@ -60,19 +86,14 @@ def main(out):
     chords = [chord(temps, pin, low, high) for pin in pins]
     step = (chords[-1] - chords[0]) / (sim.TAPS - 1)
 
-    # nominal vtemp curve, the set points placed exactly
-    vtemp = sweep[:, 2]
+    # nominal vtemp curve
     table_temps = np.unique(np.concatenate([temps, [low, high]]))
-    table_volts = np.interp(table_temps, temps, vtemp)
-    table_volts[table_temps == low] = points[0, 2]
-    table_volts[table_temps == high] = points[1, 2]
+    h_values = normalized_vtemp(table_temps, temps, points, sweep)
     s_tmp = (points[1, 2] - points[0, 2]) / (high - low)
-    h_values = (table_volts - points[0, 2]) / s_tmp
     a0, a1 = design_ratios()
 
     data = {
-        "generator": "benches/make_datasheet.py, typical corner (tt, 1.2 V), schematic macro, "
-                     f"box-optimal setting {best_setting:.2f} at {best_tc:.1f} ppm/C",
+        "generator": "provisional, shape tables not yet fitted",
         "set_points_c": [low, high],
         "temp_tolerance_k": 2.0,
         "min_separation_k": 50.0,
@@ -90,14 +111,48 @@ def main(out):
         "s_tmp": float(s_tmp),
         "h_temps_c": [float(value) for value in table_temps],
         "h_values_k": [float(value) for value in h_values],
+        "shape_center": float(MID),
+        "shape_range": [0.0, float(sim.TAPS - 1)],
+        "shape_above_k": [0.0] * table_temps.size,
+        "shape_below_k": [0.0] * table_temps.size,
         "vtemp_slope_tolerance": 0.3,
         "verify_steps": 1.0,
     }
+
+    # shape tables: each corner's unrounded VREF code, as the procedure finds it, against the
+    # bend of its VTEMP curve from the nominal one
+    provisional = datasheet.from_dict(data)
+    indices, deviations = [], []
+    for corner, (corner_points, corner_sweep) in runs.items():
+        codes = procedure.compute_codes(tester_readings(corner, corner_points), provisional)
+        indices.append(codes.ref_exact)
+        deviations.append(normalized_vtemp(table_temps, temps, corner_points, corner_sweep) - h_values)
+    center = indices[0]
+    above, below = datasheet.fit_shape(np.array(indices) - center, deviations)
+    data.update(
+        shape_center=float(center),
+        shape_range=[float(min(indices)), float(max(indices))],
+        shape_above_k=[float(value) for value in above],
+        shape_below_k=[float(value) for value in below],
+    )
+
+    names = ", ".join(f"{mos} {res}" for mos, res in SHAPE_CORNERS[1:])
+    data["generator"] = (
+        f"benches/make_datasheet.py, schematic macro at {VDD:g} V: typical corner (tt), "
+        f"box-optimal setting {best_setting:.2f} at {best_tc:.1f} ppm/C; VTEMP shape tables "
+        f"fitted over the unrounded VREF code {min(indices):.2f} to {max(indices):.2f} "
+        f"of mid-code sweeps at tt and {names}")
     datasheet.from_dict(data)
     pathlib.Path(out).write_text(json.dumps(data, indent=1) + "\n")
     print(f"box-optimal setting {best_setting:.2f}, {best_tc:.1f} ppm/C, "
           f"s_ref {s_ref * 1e6:.3f} uV/K, step {step * 1e6:.3f} uV/K, s_tmp {s_tmp * 1e3:.4f} mV/K")
+    for (mos, res), index, deviation in zip(SHAPE_CORNERS, indices, deviations):
+        print(f"shape {mos} {res}: unrounded VREF code {index:.2f}, "
+              f"VTEMP curve {deviation[0]:+.2f} K at {table_temps[0]:g} C")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else sim.ROOT / "trim" / "datasheet.json")
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else sim.ROOT / "trim" / "datasheet.json")
+    except (sim.SimulationError, datasheet.ConstantsError, procedure.TrimReject) as error:
+        sys.exit(f"make_datasheet: {error}")

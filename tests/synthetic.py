@@ -5,11 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from trim.constants import from_dict
+from trim.constants import fit_shape, from_dict
 from trim.procedure import COLUMNS, Reading, compute_codes
 
 KELVIN = 273.15
 EXPONENT = 1.8
+# a synthetic process: VTEMP grows as T^e, and e leaves EXPONENT with the square of the unrounded
+# VREF code's distance from the mid code, faster above it, as the corners move both in the macro
+SQUARE_ABOVE = -1.0 / 256.0
+SQUARE_BELOW = 1.0 / 512.0
+SHAPE_INDICES = (16.0, 8.0, 12.0, 20.0, 24.0)
 SET_POINTS = (27.0, 125.0)
 GRID = np.linspace(-40.0, 125.0, 331)
 DATASHEET = Path(__file__).with_name("cases") / "datasheet_synthetic.json"
@@ -28,9 +33,12 @@ class Part:
     g16: float = 4.0
     a0: float = 0.76
     a1: float = 0.015
+    offset: float = 0.0
 
     def dv(self, temp_c):
-        return self.dv0 * ((np.asarray(temp_c, dtype=float) + KELVIN) / 300.15) ** self.exponent
+        """VGS2 - VGS1, with offset standing for a threshold difference between m1 and m2."""
+        scaled = ((np.asarray(temp_c, dtype=float) + KELVIN) / 300.15) ** self.exponent
+        return self.dv0 * scaled + self.offset
 
     def vb(self, temp_c):
         offset = np.asarray(temp_c, dtype=float) - 27.0
@@ -91,19 +99,24 @@ def nominal_h(temps_c, part=NOMINAL):
     return (hot - cold) * (dv(temps_c) - dv(cold)) / (dv(hot) - dv(cold))
 
 
+def table_temps():
+    return np.union1d(np.arange(-40.0, 126.0, 5.0), SET_POINTS)
+
+
 def datasheet_dict(part=NOMINAL):
     return json.loads(datasheet_json(part))
 
 
 @lru_cache(maxsize=None)
-def datasheet_json(part=NOMINAL):
+def base_sheet(part=NOMINAL):
+    """Datasheet of the nominal part with flat shape tables."""
     cold, hot = SET_POINTS
     ratio = box_optimal_ratio(part)
     s_ref = chord(lambda temp: part.vb(temp) + ratio * part.dv(temp), cold, hot)
     kappa = float(np.polyfit(GRID, part.vref(GRID, 16), 2)[0])
     s_tmp = chord(lambda temp: part.vtemp(temp, 16), cold, hot)
-    table = np.union1d(np.arange(-40.0, 126.0, 5.0), SET_POINTS)
-    sheet = {
+    table = table_temps()
+    return {
         "generator": "written for the tests from the synthetic part in tests/synthetic.py "
                      "(python -m tests.synthetic)",
         "set_points_c": list(SET_POINTS),
@@ -123,9 +136,52 @@ def datasheet_json(part=NOMINAL):
         "s_tmp": round(s_tmp, 12),
         "h_temps_c": [float(temp) for temp in table],
         "h_values_k": [round(float(value), 9) for value in nominal_h(table, part)],
+        "shape_center": 16.0,
+        "shape_range": [0.0, 31.0],
+        "shape_above_k": [0.0] * table.size,
+        "shape_below_k": [0.0] * table.size,
         "vtemp_slope_tolerance": 0.30,
         "verify_steps": 1.0,
     }
+
+
+def process_exponent(index):
+    offset = index - 16.0
+    return EXPONENT + (SQUARE_ABOVE if offset > 0 else SQUARE_BELOW) * offset**2
+
+
+def process_part(name, ref_code, tmp_code, ref_offset=0.0, tmp_offset=0.0, **changes):
+    """Like make_part, with the exponent that the synthetic process gives its VREF code."""
+    base = replace(NOMINAL, exponent=process_exponent(ref_code + ref_offset), **changes)
+    return make_part(name, ref_code, tmp_code, ref_offset, tmp_offset, base=base)
+
+
+def shape_part(name, index, **changes):
+    """A part of the synthetic process at an unrounded VREF code, its VTEMP code exactly at mid code."""
+    return process_part(name, 16, 16, index - 16.0, **changes)
+
+
+def shape_deviation(part):
+    return nominal_h(table_temps(), part) - nominal_h(table_temps())
+
+
+@lru_cache(maxsize=None)
+def datasheet_json(part=NOMINAL):
+    """Datasheet with shape tables fitted to the corners of the synthetic process, as the
+    generator fits them to the macro's corner sweeps."""
+    sheet = base_sheet(part)
+    provisional = from_dict(sheet)
+    corners = [shape_part(f"c{index:g}", index) for index in SHAPE_INDICES]
+    indices = [compute_codes(corner.readings(SET_POINTS), provisional).ref_exact for corner in corners]
+    center = indices[0]
+    above, below = fit_shape(np.array(indices) - center, [shape_deviation(corner) for corner in corners])
+    sheet = dict(sheet)
+    sheet.update(
+        shape_center=round(center, 9),
+        shape_range=[round(min(indices), 9), round(max(indices), 9)],
+        shape_above_k=[round(float(value), 12) for value in above],
+        shape_below_k=[round(float(value), 12) for value in below],
+    )
     return json.dumps(sheet, indent=2) + "\n"
 
 
@@ -135,7 +191,7 @@ def make_part(name, ref_code, tmp_code, ref_offset=0.0, tmp_offset=0.0, base=NOM
     The VTEMP scale is set through dv0 and the VREF chord through the linear
     term of Vb, because the resistor ratios are design constants.
     """
-    sheet = datasheet_dict()
+    sheet = base_sheet()
     cold, hot = SET_POINTS
 
     scale = sheet["s_tmp"] / (base.a0 + base.a1 * (tmp_code + tmp_offset))
@@ -165,7 +221,16 @@ PART_B = make_part("B", 9, 19, -0.3, 0.25)
 PART_MID = make_part("M", 16, 16, 0.1, -0.1)
 PART_SWAPPED = make_part("S", 20, 16)
 PART_CLAMPED = make_part("R", -3, 16)
-PART_OFFSET = make_part("O", 18, 14, -0.4, -0.4)
+PART_OFFSET = process_part("O", 18, 14, -0.4, -0.4)
+PART_SHAPE = shape_part("E", 22.0)
+PART_VGS_OFFSET = shape_part("D", 16.0, offset=0.004)
+
+
+def trimmed_readings(part, mid_temps=(27.2, 124.7), verify_temps=(26.6, 125.3)):
+    """Mid-code pair, then the verification pair at the codes that it gives."""
+    mid = part.readings(mid_temps)
+    codes = compute_codes(mid, from_dict(datasheet_dict()))
+    return mid + part.readings(verify_temps, codes.ref_code, codes.tmp_code)
 
 
 def part_a_readings():
@@ -211,6 +276,8 @@ def case_files():
         "empty_field.csv": "\n".join(lines_a[:1] + [lines_a[1].rsplit(",", 1)[0] + ","] + lines_a[2:]) + "\n",
         "garbled_line.csv": "\n".join(lines_a[:2] + [lines_a[2].rsplit(",", 1)[0]] + lines_a[3:]) + "\n",
         "missing_column.csv": csv_text(a, header=COLUMNS[:-1]),
+        "shape_part.csv": csv_text(trimmed_readings(PART_SHAPE)),
+        "vgs_offset_part.csv": csv_text(trimmed_readings(PART_VGS_OFFSET)),
     }
     return files
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from synthetic import GRID, make_part
-from trim.measure import best_code_box_tc, box_tc_ppm, max_abs_error
+from trim.measure import best_code_box_tc, box_tc_ppm, lowest_current_ua, max_abs_error
 
 TEMPS = np.linspace(-40.0, 125.0, 34)
 
@@ -105,3 +105,35 @@ def test_max_abs_error():
 def test_max_abs_error_fails(true, measured):
     with pytest.raises(ValueError):
         max_abs_error(true, measured)
+
+
+# lowest loop current
+
+def test_lowest_current_known_answer():
+    mid = np.array([30.2, 22.4, 45.0])
+    trimmed = np.array([31.0, 21.3, 44.1])
+    assert lowest_current_ua([mid, trimmed], 0.05) == pytest.approx(1.065, abs=1e-12)
+    assert lowest_current_ua([mid], 0.05) == pytest.approx(1.12, abs=1e-12)
+    assert lowest_current_ua([[-0.2, 3.0]], 0.05) == pytest.approx(-0.01, abs=1e-12)
+
+
+def test_lowest_current_unequal_columns_in_both_orders():
+    low = np.array([24.0, 17.2, 30.0])
+    high = np.array([25.0, 23.9, 31.0])
+    for columns in ([low, high], [high, low], [low[::-1], high[::-1]], [high[::-1], low]):
+        assert lowest_current_ua(columns, 0.05) == pytest.approx(0.86, abs=1e-12)
+
+
+@pytest.mark.parametrize("columns, unit, message", [
+    ([], 0.05, "at least one"),
+    ([[22.0], []], 0.05, "at least one non-empty"),
+    ([[22.0, math.nan]], 0.05, "not finite"),
+    ([[[22.0, 23.0]]], 0.05, "one-dimensional"),
+    ([[22.0]], 0.0, "positive"),
+    ([[22.0]], -0.05, "positive"),
+    ([[22.0]], math.nan, "positive"),
+    ([[22.0]], "0.05", "positive"),
+])
+def test_lowest_current_fails(columns, unit, message):
+    with pytest.raises(ValueError, match=message):
+        lowest_current_ua(columns, unit)

@@ -10,9 +10,9 @@ import numpy as np
 import pytest
 
 import synthetic
-from synthetic import GRID, NOMINAL, SET_POINTS, make_part
+from synthetic import GRID, NOMINAL, SET_POINTS, make_part, shape_part
 from trim.__main__ import main
-from trim.constants import ConstantsError, from_dict, load
+from trim.constants import ConstantsError, fit_shape, from_dict, load
 from trim.procedure import (
     CodeOutOfRange,
     Reading,
@@ -94,6 +94,17 @@ def _swap_h(data):
     data["h_values_k"][3], data["h_values_k"][4] = data["h_values_k"][4], data["h_values_k"][3]
 
 
+def _shift_shape_end(data):
+    hot = data["h_temps_c"].index(125.0)
+    data["shape_above_k"][hot] = 0.01
+
+
+def _set_shape_scale(factor):
+    def edit(data):
+        data["shape_above_k"] = [value * factor for value in data["shape_above_k"]]
+    return edit
+
+
 @pytest.mark.parametrize("edit, message", [
     (_drop("kappa"), "missing key"),
     (_drop("generator"), "missing key"),
@@ -108,6 +119,14 @@ def _swap_h(data):
     (_set("a1", 0.016), "a0 \\+ mid_code \\* a1"),
     (_set("vref_max_v", 0.1), "vref window"),
     (_set("s_tmp", -1e-3), "s_tmp must be positive"),
+    (_drop("shape_above_k"), "missing key"),
+    (_set("shape_range", [8.0]), "exactly 2"),
+    (_set("shape_range", [17.0, 24.0]), "hold shape_center"),
+    (_set("shape_range", [24.0, 8.0]), "hold shape_center"),
+    (_set("shape_center", "16"), "must be a number"),
+    (_set("shape_below_k", [0.0, 0.0]), "one value for each of h_temps_c"),
+    (_shift_shape_end, "0 at both set points"),
+    (_set_shape_scale(40.0), "not strictly increasing at shape index"),
 ])
 def test_load_fails_loudly(tmp_path, edit, message):
     data = synthetic.datasheet_dict()
@@ -502,7 +521,7 @@ def test_curve_read_beats_straight_line(sheet):
     temps = np.linspace(-40.0, 125.0, 166)
     vtemp = part.vtemp(temps, 21)
 
-    read = read_temperature(vtemp, result.v0, sheet)
+    read = read_temperature(vtemp, result.v0, sheet, result.codes.shape_index)
     assert np.max(np.abs(read - temps)) < 0.5
 
     cold, hot = SET_POINTS
@@ -516,41 +535,153 @@ def test_read_error_after_rounding(sheet, tmp_offset):
     part = make_part("V", 16, 14, 0.0, tmp_offset)
     result = trim_and_verify(part, sheet, verify_temps=(26.0, 124.0))
     temps = np.linspace(-40.0, 125.0, 166)
-    read = read_temperature(part.vtemp(temps, result.codes.tmp_code), result.v0, sheet)
+    read = read_temperature(part.vtemp(temps, result.codes.tmp_code), result.v0, sheet,
+                            result.codes.shape_index)
     assert np.max(np.abs(read - temps)) < 1.5
 
 
 def test_read_temperature_inverts_the_table(sheet):
     temps = np.array(sheet.h_temps_c)
+    center = sheet.shape_center
     volts = 0.2 + sheet.s_tmp * np.array(sheet.h_values_k)
-    assert np.allclose(read_temperature(volts, 0.2, sheet), temps, atol=1e-9)
-    assert read_temperature(0.2, 0.2, sheet) == pytest.approx(27.0, abs=1e-9)
-    assert isinstance(read_temperature(0.2, 0.2, sheet), float)
-    assert read_temperature(0.2 + sheet.s_tmp * 100.0, 0.2, sheet) > 125.0
+    assert np.allclose(read_temperature(volts, 0.2, sheet, center), temps, atol=1e-9)
+    assert read_temperature(0.2, 0.2, sheet, center) == pytest.approx(27.0, abs=1e-9)
+    assert isinstance(read_temperature(0.2, 0.2, sheet, center), float)
+    assert read_temperature(0.2 + sheet.s_tmp * 100.0, 0.2, sheet, center) > 125.0
+
+    bent = 0.2 + sheet.s_tmp * sheet.shape_values(22.0)
+    assert np.allclose(read_temperature(bent, 0.2, sheet, 22.0), temps, atol=1e-9)
+    assert not np.allclose(read_temperature(bent, 0.2, sheet, center), temps, atol=0.5)
 
 
 def test_read_temperature_fails_on_bad_input(sheet):
     with pytest.raises(TrimReject, match="not finite"):
-        read_temperature(np.array([0.2, math.nan]), 0.2, sheet)
+        read_temperature(np.array([0.2, math.nan]), 0.2, sheet, 16.0)
     with pytest.raises(TrimReject, match="not finite"):
-        read_temperature(0.2, math.nan, sheet)
+        read_temperature(0.2, math.nan, sheet, 16.0)
+    for shape in (math.nan, math.inf, None, "16", True):
+        with pytest.raises(TrimReject, match="shape index"):
+            read_temperature(0.2, 0.2, sheet, shape)
 
     broken = replace(sheet)
     values = list(sheet.h_values_k)
     values[5] = values[4]
     object.__setattr__(broken, "h_values_k", tuple(values))
     with pytest.raises(ConstantsError, match="not strictly increasing"):
-        read_temperature(0.25, 0.2, broken)
+        read_temperature(0.25, 0.2, broken, 16.0)
 
 
 def test_fit_offset(sheet):
     temps = [26.0, 124.0]
-    vtemps = [0.15 + sheet.s_tmp * float(sheet.h(temp)) for temp in temps]
-    assert fit_offset(temps, vtemps, sheet) == pytest.approx(0.15, abs=1e-12)
+    for shape in (sheet.shape_center, 10.0, 22.0):
+        vtemps = [0.15 + sheet.s_tmp * float(sheet.h(temp, shape)) for temp in temps]
+        assert fit_offset(temps, vtemps, sheet, shape) == pytest.approx(0.15, abs=1e-12)
     with pytest.raises(TrimReject):
-        fit_offset([26.0], [0.1, 0.2], sheet)
+        fit_offset([26.0], [0.1, 0.2], sheet, 16.0)
     with pytest.raises(TrimReject):
-        fit_offset([26.0, math.nan], [0.1, 0.2], sheet)
+        fit_offset([26.0, math.nan], [0.1, 0.2], sheet, 16.0)
+    with pytest.raises(TrimReject, match="shape index"):
+        fit_offset(temps, [0.1, 0.2], sheet, math.nan)
+
+
+# the part's own curve
+
+def readout_error(part, sheet, shape_index=None):
+    """Largest read error from -40 to 125 C after the trim, with the part's shape index or another."""
+    result = trim_and_verify(part, sheet)
+    shape = result.codes.shape_index if shape_index is None else shape_index
+    tmp_code = result.codes.tmp_code
+    v0 = fit_offset(list(SET_POINTS), [part.vtemp(temp, tmp_code) for temp in SET_POINTS], sheet, shape)
+    temps = np.linspace(-40.0, 125.0, 166)
+    read = read_temperature(part.vtemp(temps, tmp_code), v0, sheet, shape)
+    return float(np.max(np.abs(read - temps)))
+
+
+def test_shape_tables_reproduce_the_corners(sheet):
+    assert sheet.shape_center == 16.0 and sheet.shape_range == (8.0, 24.0)
+    temps = np.array(sheet.h_temps_c)
+    for index in synthetic.SHAPE_INDICES:
+        part = shape_part("C", index)
+        assert compute_codes(part.readings(SET_POINTS), sheet).shape_index == pytest.approx(index, abs=1e-6)
+        assert np.allclose(sheet.h(temps, index), synthetic.nominal_h(temps, part), atol=0.05)
+    for name in ("shape_above_k", "shape_below_k"):
+        values = dict(zip(sheet.h_temps_c, getattr(sheet, name)))
+        assert values[27.0] == 0.0 and values[125.0] == 0.0
+        assert values[-40.0] != 0.0
+
+
+@pytest.mark.parametrize("index", [22.0, 10.0])
+def test_two_known_shapes(sheet, index):
+    part = shape_part("K", index)
+    result = trim_and_verify(part, sheet)
+    assert (result.codes.ref_code, result.codes.tmp_code) == (index, 16)
+    assert result.codes.shape_index == pytest.approx(index, abs=0.01)
+    assert readout_error(part, sheet) < 0.05
+
+    # the nominal curve, and a shape index off by a factor of 2 either way or of the wrong sign
+    offset = index - sheet.shape_center
+    assert readout_error(part, sheet, sheet.shape_center) > 1.2
+    for wrong in (2.0 * offset, 0.5 * offset, -offset):
+        assert readout_error(part, sheet, sheet.shape_center + wrong) > 0.8
+
+
+def test_vgs_offset_does_not_move_the_shape(sheet):
+    """A threshold offset between m1 and m2 moves the ratio of the two VTEMP readings as much as a
+    real shape change that the nominal curve reads 2 C wrong, but not the part's shape index."""
+    nominal = shape_part("N", 16.0)
+    shifted = shape_part("D", 16.0, offset=0.004)
+    bent = shape_part("B", 21.0)
+
+    def ratio(part):
+        return part.vtemp(125.0, 16) / part.vtemp(27.0, 16)
+    assert abs(ratio(shifted) - ratio(nominal)) > abs(ratio(bent) - ratio(nominal))
+    assert readout_error(bent, sheet, sheet.shape_center) > 1.5
+
+    for part, index in ((shifted, 16.0), (bent, 21.0), (shape_part("E", 21.0, offset=0.004), 21.0)):
+        result = trim_and_verify(part, sheet)
+        assert result.codes.shape_index == pytest.approx(index, abs=0.01)
+        assert readout_error(part, sheet) < 0.05
+
+
+def test_shape_index_is_held_in_the_fitted_range(sheet):
+    for index, held in ((26.0, 24.0), (6.0, 8.0)):
+        codes = compute_codes(shape_part("X", index).readings(SET_POINTS), sheet)
+        assert codes.ref_exact == pytest.approx(index, abs=0.01)
+        assert codes.shape_index == held
+    assert np.array_equal(sheet.shape_values(30.0), sheet.shape_values(24.0))
+
+
+def test_shape_part_files(sheet):
+    for file_name, index in (("shape_part.csv", 22.0), ("vgs_offset_part.csv", 16.0)):
+        mid, others = split_rows(read_measurements(CASES / file_name), sheet)
+        result = verify(mid, others, sheet)
+        assert result.codes.shape_index == pytest.approx(index, abs=0.02)
+        assert abs(result.vtemp_error_steps) < 0.05
+
+
+def test_fit_shape_known_tables():
+    offsets = np.array([0.0, -4.0, 3.0, 8.0, -6.0])
+    above = np.array([-0.025, 0.012, 0.0])
+    below = np.array([0.008, -0.003, 0.0])
+    deviations = (np.outer(np.maximum(offsets, 0.0)**2, above)
+                  + np.outer(np.maximum(-offsets, 0.0)**2, below))
+    for order in (slice(None), slice(None, None, -1)):
+        found = fit_shape(offsets[order], deviations[order])
+        assert np.allclose(found[0], above, atol=1e-12)
+        assert np.allclose(found[1], below, atol=1e-12)
+
+
+@pytest.mark.parametrize("offsets, deviations, message", [
+    ([0.0, 2.0, 3.0], [[0.0], [0.1], [0.2]], "both sides"),
+    ([0.0, -2.0, -3.0], [[0.0], [0.1], [0.2]], "both sides"),
+    ([0.0, 2.0, -3.0], [[0.0], [0.1]], "one row of deviations"),
+    ([0.0, 2.0, -3.0], [0.0, 0.1, 0.2], "one row of deviations"),
+    ([0.0, math.nan, -3.0], [[0.0], [0.1], [0.2]], "not finite"),
+    ([0.0, 2.0, -3.0], [[0.0], [math.inf], [0.2]], "not finite"),
+])
+def test_fit_shape_fails(offsets, deviations, message):
+    with pytest.raises(ConstantsError, match=message):
+        fit_shape(offsets, deviations)
 
 
 # command line
@@ -570,16 +701,40 @@ def test_cli_codes(capsys, tmp_path):
     written = json.loads(out.read_text())
     assert (written["part"], written["ref_code"], written["tmp_code"], written["margin_ok"]) == ("A", 21, 12, True)
 
+    code, stdout, _ = run(capsys, "codes", str(CASES / "shape_part.csv"))
+    figures = dict(line.split(" = ") for line in stdout.splitlines())
+    assert code == 0 and figures["ref_code"] == "22"
+    assert float(figures["shape_index"]) == pytest.approx(22.0, abs=0.01)
+
 
 def test_cli_verify(capsys, tmp_path, sheet):
     out = tmp_path / "verify.json"
     code, stdout, _ = run(capsys, "verify", str(CASES / "part_a.csv"), "--out", str(out))
     assert code == 0
     assert stdout.splitlines()[-1] == "accepted"
-    rows = read_measurements(CASES / "part_a.csv")[2:]
-    v0 = fit_offset([row.temp_c for row in rows], [row.vtemp_v for row in rows], sheet)
+    rows = read_measurements(CASES / "part_a.csv")
+    shape = compute_codes(rows[:2], sheet).shape_index
+    v0 = fit_offset([row.temp_c for row in rows[2:]], [row.vtemp_v for row in rows[2:]], sheet, shape)
     assert f"v0 = {v0:.7f} V\n" in stdout
-    assert json.loads(out.read_text())["v0_v"] == pytest.approx(v0, abs=1e-15)
+    assert f"shape_index = {shape:.4f}\n" in stdout
+    written = json.loads(out.read_text())
+    assert written["v0_v"] == pytest.approx(v0, abs=1e-15)
+    assert written["shape_index"] == pytest.approx(shape, abs=1e-12)
+
+
+def test_cli_gives_the_readout(capsys, tmp_path, sheet):
+    out = tmp_path / "verify.json"
+    code, stdout, _ = run(capsys, "verify", str(CASES / "shape_part.csv"), "--out", str(out))
+    assert code == 0 and stdout.splitlines()[-1] == "accepted"
+    written = json.loads(out.read_text())
+    assert written["shape_index"] == pytest.approx(22.0, abs=0.01)
+
+    # the tester's readout from the printed figures alone
+    part = synthetic.PART_SHAPE
+    temps = np.linspace(-40.0, 125.0, 34)
+    read = read_temperature(part.vtemp(temps, written["tmp_code"]), written["v0_v"], sheet,
+                            written["shape_index"])
+    assert np.max(np.abs(read - temps)) < 0.05
 
 
 def test_cli_part_selector(capsys):

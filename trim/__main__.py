@@ -11,7 +11,9 @@ DEFAULT_CONSTANTS = Path(__file__).with_name("datasheet.json")
 
 def build_parser():
     parser = argparse.ArgumentParser(
-        prog="python -m trim", description="Production trim of the VREF and VTEMP codes.")
+        prog="python -m trim", description="Production trim of the VREF and VTEMP codes.",
+        epilog="A trimmed part reads T = h^-1((VTEMP - v0) / s_tmp), with v0 and the curve h "
+               "of its shape_index, which the constants file's tables give.")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (
         ("codes", "compute both codes from the mid-code readings"),
@@ -58,6 +60,7 @@ def main(argv=None):
         "margin_ok": codes.margin_ok,
         "ref_code_exact": codes.ref_exact,
         "tmp_code_exact": codes.tmp_exact,
+        "shape_index": codes.shape_index,
     }
     if verification is not None:
         result.update(
@@ -72,6 +75,7 @@ def main(argv=None):
     print(f"ref_margin = {codes.ref_margin}")
     print(f"tmp_margin = {codes.tmp_margin}")
     print(f"margin_ok = {'yes' if codes.margin_ok else 'no'}")
+    print(f"shape_index = {codes.shape_index:.4f}")
     if verification is not None:
         print(f"vref_error_steps = {verification.vref_error_steps:+.3f}")
         print(f"vtemp_error_steps = {verification.vtemp_error_steps:+.3f}")

@@ -30,6 +30,10 @@ class Constants:
     s_tmp: float
     h_temps_c: tuple[float, ...]
     h_values_k: tuple[float, ...]
+    shape_center: float
+    shape_range: tuple[float, float]
+    shape_above_k: tuple[float, ...]
+    shape_below_k: tuple[float, ...]
     vtemp_slope_tolerance: float
     verify_steps: float
 
@@ -81,13 +85,50 @@ class Constants:
                 f"h must be 0 at {cold:g} C and {hot - cold:g} at {hot:g} C, "
                 f"got {span[0]:.4f} and {span[1]:.4f}")
 
-    def h(self, temps_c):
-        """Nominal VTEMP curve in kelvin, extrapolated linearly past the table ends."""
-        return _interpolate(temps_c, self.h_temps_c, self.h_values_k)
+        # shape tables
+        low, high = self.shape_range
+        if not low <= self.shape_center <= high or not low < high:
+            raise ConstantsError("shape_range must be increasing and hold shape_center")
+        for name in ("shape_above_k", "shape_below_k"):
+            table = np.asarray(getattr(self, name), dtype=float)
+            if table.size != temps.size:
+                raise ConstantsError(f"{name} must have one value for each of h_temps_c")
+            ends = np.interp([cold, hot], temps, table)
+            if np.any(np.abs(ends) > 1e-6):
+                raise ConstantsError(f"{name} must be 0 at both set points")
+        for index in np.linspace(low, high, 65):
+            if np.any(np.diff(self.shape_values(index)) <= 0):
+                raise ConstantsError(
+                    f"h is not strictly increasing at shape index {index:.2f}")
 
-    def h_inverse(self, values_k):
+    def shape_values(self, shape_index=None):
+        """Table of h in kelvin at h_temps_c for a part's shape index, the nominal one for None."""
+        values = np.asarray(self.h_values_k, dtype=float)
+        if shape_index is None:
+            return values
+        above, below = _square_terms(self.clamp_shape(shape_index) - self.shape_center)
+        return values + above * np.asarray(self.shape_above_k) + below * np.asarray(self.shape_below_k)
+
+    def clamp_shape(self, shape_index):
+        """Shape index held inside the range that the tables were fitted over."""
+        if not _is_number(shape_index) or not math.isfinite(shape_index):
+            raise ConstantsError(f"shape index {shape_index!r} is not a finite number")
+        low, high = self.shape_range
+        return min(max(float(shape_index), low), high)
+
+    def h(self, temps_c, shape_index=None):
+        """VTEMP curve in kelvin, extrapolated linearly past the table ends."""
+        return _interpolate(temps_c, self.h_temps_c, self.shape_values(shape_index))
+
+    def h_inverse(self, values_k, shape_index=None):
         """Temperature in C at which h takes the given values."""
-        return _interpolate(values_k, self.h_values_k, self.h_temps_c)
+        return _interpolate(values_k, self.shape_values(shape_index), self.h_temps_c)
+
+
+def _square_terms(offset):
+    """Squares of the shape index's distance above and below the nominal one."""
+    offset = np.asarray(offset, dtype=float)
+    return np.maximum(offset, 0.0) ** 2, np.maximum(-offset, 0.0) ** 2
 
 
 def _interpolate(x, xp, fp):
@@ -126,6 +167,10 @@ _KINDS = {
     "s_tmp": _NUMBER,
     "h_temps_c": (_NUMBER, None),
     "h_values_k": (_NUMBER, None),
+    "shape_center": _NUMBER,
+    "shape_range": (_NUMBER, 2),
+    "shape_above_k": (_NUMBER, None),
+    "shape_below_k": (_NUMBER, None),
     "vtemp_slope_tolerance": _NUMBER,
     "verify_steps": _NUMBER,
 }
@@ -193,3 +238,22 @@ def load(path):
 
 def _reject_constant(name):
     raise ConstantsError(f"{name} is not allowed in the constants file")
+
+
+def fit_shape(offsets, deviations):
+    """Tables of h per square of the shape index above and below the nominal one, by least squares.
+
+    offsets holds each sweep's shape index less the nominal one, and deviations
+    its normalized VTEMP curve less the nominal curve, one row a sweep.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    deviations = np.asarray(deviations, dtype=float)
+    if offsets.ndim != 1 or deviations.ndim != 2 or deviations.shape[0] != offsets.size:
+        raise ConstantsError("shape fit needs one row of deviations for each shape index")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(deviations))):
+        raise ConstantsError("shape fit got a value that is not finite")
+    if not (np.any(offsets > 0) and np.any(offsets < 0)):
+        raise ConstantsError("shape fit needs sweeps on both sides of the nominal shape index")
+    design = np.column_stack(_square_terms(offsets))
+    tables, *_ = np.linalg.lstsq(design, deviations, rcond=None)
+    return tables[0], tables[1]

@@ -48,3 +48,14 @@ def max_abs_error(true, measured):
     if true.size == 0 or true.size != measured.size:
         raise ValueError(f"need equal, non-empty inputs, got {true.size} and {measured.size}")
     return float(np.max(np.abs(measured - true)))
+
+
+def lowest_current_ua(alive_columns, unit_ua):
+    """Lowest loop current in uA over alive columns that read 1 at unit_ua."""
+    number = isinstance(unit_ua, (int, float)) and not isinstance(unit_ua, bool)
+    if not number or not (unit_ua > 0 and np.isfinite(unit_ua)):
+        raise ValueError(f"unit_ua must be a positive number, got {unit_ua!r}")
+    columns = [_finite_vector(column, "alive") for column in alive_columns]
+    if not columns or any(column.size == 0 for column in columns):
+        raise ValueError("need at least one non-empty alive column")
+    return float(min(column.min() for column in columns) * unit_ua)

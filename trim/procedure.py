@@ -60,6 +60,7 @@ class Codes:
     margin_ok: bool
     target_slope: float
     vref_step: float
+    shape_index: float
     chords: Chords
 
     @property
@@ -242,6 +243,13 @@ def target_slope(temp_cold_c, temp_hot_c, constants):
         (temp_cold_c + temp_hot_c) - sum(constants.set_points_c))
 
 
+def vtemp_scale(chords, constants, shape_index):
+    """VTEMP scale in V/K of one pair, through the part's own curve."""
+    cold, hot = chords.temp_cold_c, chords.temp_hot_c
+    span = float(constants.h(hot, shape_index) - constants.h(cold, shape_index))
+    return chords.vtemp_slope * (hot - cold) / span
+
+
 def _round(value):
     return math.floor(value + 0.5)
 
@@ -259,7 +267,12 @@ def compute_codes(readings, constants):
     target = target_slope(chords.temp_cold_c, chords.temp_hot_c, constants)
     step = constants.c_r * chords.vtemp_slope
     ref_exact = mid + (target - chords.vref_slope) / step
-    tmp_exact = (constants.s_tmp / chords.vtemp_scale - constants.a0) / constants.a1
+
+    # the unrounded VREF code picks the part's own VTEMP curve. A VGS offset between m1 and m2
+    # moves it only through I1, where the ratio of the two VTEMP readings follows the offset itself
+    shape_index = constants.clamp_shape(ref_exact)
+    tmp_exact = (constants.s_tmp / vtemp_scale(chords, constants, shape_index)
+                 - constants.a0) / constants.a1
 
     low, high = constants.code_min, constants.code_max
     ref_code = min(max(_round(ref_exact), low), high)
@@ -278,6 +291,7 @@ def compute_codes(readings, constants):
         margin_ok=min(ref_margin, tmp_margin) >= constants.margin_codes,
         target_slope=target,
         vref_step=step,
+        shape_index=shape_index,
         chords=chords,
     )
 
@@ -304,6 +318,7 @@ def verify(mid_readings, verify_readings, constants):
                 f"{reading.tmp_code}, the trim gave {codes.ref_code}/{codes.tmp_code}")
     chords = check_pair(verify_readings, constants, "verification")
     cold, hot = chords.temp_cold_c, chords.temp_hot_c
+    shape = codes.shape_index
 
     vref_target = target_slope(cold, hot, constants)
     vref_error = (chords.vref_slope - vref_target) / abs(codes.vref_step)
@@ -313,7 +328,8 @@ def verify(mid_readings, verify_readings, constants):
             f"{vref_error:+.2f} code steps from its target {vref_target * 1e6:.2f} uV/K "
             f"(limit {constants.verify_steps:g})")
 
-    vtemp_nominal = constants.s_tmp * float(constants.h(hot) - constants.h(cold)) / (hot - cold)
+    span = float(constants.h(hot, shape) - constants.h(cold, shape))
+    vtemp_nominal = constants.s_tmp * span / (hot - cold)
     vtemp_error = (chords.vtemp_slope - vtemp_nominal) / abs(constants.a1 * constants.s_tmp)
     if abs(vtemp_error) > constants.verify_steps:
         raise TrimReject(
@@ -330,24 +346,32 @@ def verify(mid_readings, verify_readings, constants):
         vref_error_steps=vref_error,
         vtemp_nominal=vtemp_nominal,
         vtemp_error_steps=vtemp_error,
-        v0=fit_offset(temps, vtemps, constants),
+        v0=fit_offset(temps, vtemps, constants, shape),
     )
 
 
-def fit_offset(temps_c, vtemps_v, constants):
-    """VTEMP offset V0 fitted to trimmed readings: mean of VTEMP - S_tmp * h(T)."""
+def _check_shape(shape_index, what):
+    number = isinstance(shape_index, (int, float)) and not isinstance(shape_index, bool)
+    if not number or not math.isfinite(shape_index):
+        raise TrimReject(f"{what} got the shape index {shape_index!r}, not a finite number")
+
+
+def fit_offset(temps_c, vtemps_v, constants, shape_index):
+    """VTEMP offset V0 fitted to trimmed readings: mean of VTEMP - S_tmp * h(T) on the part's curve."""
     temps = np.asarray(temps_c, dtype=float)
     vtemps = np.asarray(vtemps_v, dtype=float)
     if temps.shape != vtemps.shape or temps.size == 0:
         raise TrimReject("offset fit needs equal, non-empty lists of temperatures and VTEMP readings")
     if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(vtemps))):
         raise TrimReject("offset fit got a reading that is not finite")
-    return float(np.mean(vtemps - constants.s_tmp * constants.h(temps)))
+    _check_shape(shape_index, "offset fit")
+    return float(np.mean(vtemps - constants.s_tmp * constants.h(temps, shape_index)))
 
 
-def read_temperature(vtemp, v0, constants):
-    """Temperature in C from VTEMP of a trimmed part, through the inverse nominal curve."""
+def read_temperature(vtemp, v0, constants, shape_index):
+    """Temperature in C from VTEMP of a trimmed part, through the inverse of the part's curve."""
     vtemp = np.asarray(vtemp, dtype=float)
     if not (np.all(np.isfinite(vtemp)) and math.isfinite(v0)):
         raise TrimReject("temperature readout got a value that is not finite")
-    return constants.h_inverse((vtemp - v0) / constants.s_tmp)
+    _check_shape(shape_index, "temperature readout")
+    return constants.h_inverse((vtemp - v0) / constants.s_tmp, shape_index)
