@@ -11,7 +11,7 @@ SWEEP_C = (-40.0, 125.0, 5.0)
 SET_POINTS_C = (27.0, 125.0)
 TAPS = 32
 # the same simulator options as the [spice] table of signoff/farvis.toml
-OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
+OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15"
 PINS = ("xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 "
         "ttmp0 ttmp1 ttmp2 ttmp3 ttmp4 farvis")
 CELLS = ("farvis_core", "farvis_mirror", "farvis_tapsel", "farvis_startup", "farvis_buffer")
@@ -82,7 +82,9 @@ def macro_deck(title, includes, vdd, code_ref, code_tmp, taps=False):
         "set wr_singlescale",
         f"dc temp {low} {high} {high - low}",
         "wrdata points.txt v(vref) v(vtemp) v(alive)",
-        f"dc temp {start} {stop} {step}",
+        # hot to cold: an operating point that starts at -40 C failed gmin and source stepping
+        # at ss, and each point of the sweep starts from the one before
+        f"dc temp {stop} {start} {-step}",
         f"wrdata sweep.txt {saved}",
         ".endc",
         ".end",
@@ -114,7 +116,8 @@ def run_ngspice(folder, name, deck):
     if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
         raise SimulationError(f"ngspice failed in {work}, see run.log")
     # the transient fallback ramps the supply and can leave a self-biased loop anywhere
-    if re.search(r"transient op started", result.stdout, re.I):
+    # ngspice writes its notes to stderr
+    if re.search(r"transient op started", result.stdout + result.stderr, re.I):
         raise SimulationError(f"{work}: operating point only by the transient fallback")
     return result.stdout
 
@@ -127,7 +130,7 @@ def run_macro(folder, name, deck):
     run_ngspice(folder, name, deck)
     saved_taps = "xdut.xmacro.rtap" in deck
     points = read_table(work / "points.txt", 3)
-    sweep = read_table(work / "sweep.txt", 3 + (TAPS if saved_taps else 0))
+    sweep = read_table(work / "sweep.txt", 3 + (TAPS if saved_taps else 0))[::-1]
     check_tables(points, sweep, work)
     return points, sweep
 

@@ -7,8 +7,9 @@ xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 ttmp0 ttmp1 ttmp2 ttmp3 ttmp
 
 .control
 set num_threads=1
-* downwards, the first point at 1.32 V converges by source stepping at slow_cold
-dc vsup 1.32 1.08 -0.01
+* upwards from 1.08 V: the nodesets follow the corner's vdd, and at slow_cold a first point at
+* 1.32 V came only from the transient fallback
+dc vsup 1.08 1.32 0.01
 if vecmin(v(alive)) < 1
   echo "line: core not running at some supply point"
   quit 1

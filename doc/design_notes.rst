@@ -87,7 +87,7 @@ Longer cascodes raise the gain but take headroom at slow_cold, where pbias is on
 Corner crossings
 ----------------
 
-``make crossings`` ran every bench once at ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C) and ff with bcs passives at 1.08 V and 125 C. Every bench ran and every row was met but one. At ff with wcs passives the VTEMP error after trim is 3.41 C against the 3 C limit. The error is -3.4 C at -40 C and +1.2 C near 100 C, so the VTEMP curve there is less convex than the nominal curve of tt, which the slope code and the offset fit cannot correct. The case is listed as pending. A read that also takes the curvature from the measured chord, or a third trim temperature, would mend it.
+``make crossings`` runs every bench once on the schematic macro at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). The figures below are from its run with the shape readout of the next section and the simulation changes of section Simulation; the last column gives the same parts read through the nominal curve alone, as before that change. The first run, with the nominal curve, read 3.41 C wrong at ff with wcs passives and 1.32 V, against the 3 C limit, and that crossing was listed as pending until the readout change. Every row is met at every crossing. One bench did not give its figure in that run: at ss with bcs passives, 1.08 V and -40 C, the buffer_ac deck reached its operating point only through ngspice's transient fallback, which the crossing run refuses (section Simulation), so ``make crossings`` ends with 'a bench failed' and the crossing is listed in ``signoff/pending``. The phase margin in the table, 73.35 degrees, comes from a copy of that deck with ``.option noopiter`` added, whose operating point came through gmin stepping; the run before the simulation changes, with the fallback's point, read 73.4 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -99,32 +99,153 @@ Corner crossings
      - line (mV)
      - PSRR (dB)
      - phase margin (deg)
+     - supply current (uA)
+     - VTEMP error, nominal curve (C)
    * - ss, bcs, 1.08 V, -40 C
      - 82.2
-     - 0.33
+     - 0.32
      - 9, 10
      - 0.06
-     - 66.8
-     - 73.4
+     - 66.9
+     - 73.3 (see below)
+     - 17.2
+     - 0.33
    * - ff, wcs, 1.32 V, 125 C
-     - 86.1
-     - 3.41
+     - 86.2
+     - 0.89
      - 24, 24
      - 1.13
      - 43.1
      - 78.3
+     - 25.0
+     - 3.41
    * - ff, bcs, 1.08 V, 125 C
      - 105.7
-     - 0.71
+     - 0.69
      - 13, 14
      - 0.93
      - 50.9
      - 70.4
+     - 33.0
+     - 0.71
+   * - ff, wcs, 1.08 V, -40 C
+     - 86.9
+     - 0.51
+     - 25, 25
+     - 0.21
+     - 66.4
+     - 80.9
+     - 12.9
+     - 3.33
+   * - sf, typ, 1.2 V, 27 C
+     - 89.5
+     - 0.20
+     - 15, 15
+     - 0.05
+     - 74.0
+     - 76.8
+     - 19.9
+     - 0.20
+   * - fs, typ, 1.2 V, 27 C
+     - 90.8
+     - 0.35
+     - 17, 17
+     - 0.18
+     - 63.2
+     - 77.0
+     - 19.6
+     - 0.37
+
+The start-up error stayed below 0.002% at every crossing. The least code margin is 6, at ff with wcs passives and -40 C, where the VREF code is 25. Supply rejection at 1 MHz lies between 25.8 and 27.6 dB at every crossing, short of the 30 dB stretch row as at the three corners.
+
+VTEMP readout across process and mismatch
+-----------------------------------------
+
+The trim reads temperature as T = h^-1((VTEMP - V0)/S). With one nominal curve h from tt, the read at ff with wcs passives was 3.41 C wrong at 1.32 V and 125 C and 3.33 C at 1.08 V and -40 C (``make crossings``, nominal column above), because the VTEMP curve there is less convex: its shape follows the inversion level of M1 and M2, which process, the resistor corner and mismatch all move. The trim stays two-point, so the shape must come from the two mid-code readings that the tester already takes.
+
+The ratio of the two VTEMP readings cannot serve. A 2 mV threshold offset between M1 and M2 moves it as much as the whole ff wcs change, so parts at two sigma would read several degrees wrong. The unrounded VREF code of the mid-code pair, which the procedure already computes from the VREF chord, moves with an offset only through I1, and it follows the corners: 8.5 at ss bcs, 16.1 at tt, 24.9 at ff wcs (``make datasheet``). It is the part's shape index. ``benches/make_datasheet.py`` sweeps the schematic macro at the mid codes at tt and at the eight other pairs of ss, tt, ff with typ, wcs and bcs passives, takes each sweep's shape index as the procedure finds it, and fits two tables by least squares: the change of h per square of the index's distance above the tt index, and per square below it. Both tables are zero at the set points, so the slope code and the offset fit keep their meaning, and the loader refuses tables that make h non-monotonic anywhere in the fitted range. A part's index is held inside the fitted range, 8.52 to 24.92. The procedure reads a part through its own curve, and ``python3 -m trim`` prints ``shape_index`` beside the codes for the tester. ``tests/test_procedure.py`` trims synthetic parts of two known shapes, reads them within 0.05 C with their own index and fails a read with an index wrong by a factor of 2 or of the wrong sign, and shows that a 4 mV VGS offset moves the ratio of the VTEMP readings more than a real shape change while the shape index stays put.
+
+Attempts, each judged on every crossing and on the 200 samples of ``make mismatch``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - worst crossing (C)
+     - worst of 200 samples (C)
+     - result
+   * - nominal curve h of tt alone
+     - 3.41 (ff, wcs, 1.32 V, 125 C)
+     - 1.76 (sample 110157)
+     - misses the 3 C limit at two crossings
+   * - two earlier fits of shape tables
+     - not recorded
+     - not recorded
+     - their scratch runs were not kept, so no figure of them is given here
+   * - one-sided square tables against the unrounded VREF code, fitted over nine corner pairs (adopted)
+     - 0.89 (ff, wcs, 1.32 V, 125 C)
+     - 1.93 (sample 110157)
+     - within 3 C everywhere
+
+The nominal and adopted figures come from the same runs (``make crossings``, ``make mismatch`` with seed 11), in which the trim bench prints ``vtemp_err_nominal_c``, the same part read through the nominal curve. The readout meets the 3 C limit at every corner, crossing and sample. The design target of 1.5 C is met at every corner and crossing, and missed on two of the 200 samples, 110157 with 1.93 C and 110077 with 1.52 C. Under mismatch the shape index tells little about the VTEMP curve: its spread (sigma 1.29 codes) comes with no like change of shape, and 59 samples read more than 0.01 C worse than through the nominal curve and 56 better, with mean errors of 0.574 and 0.570 C. A third trim temperature would take the shape of each part directly; the plan keeps the trim two-point.
+
+Long mismatch run
+-----------------
+
+``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the extracted core and the shape readout, and summarises them with ``benches/mismatch_summary.py``. The figures are from its run with gmin 1e-15 and the hot-to-cold tester sweeps (section Simulation), in which the trim bench fails any sample whose operating point comes from the transient fallback. No sample failed, and every sample meets the rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least
+     - greatest
+     - mean
+     - sigma
+     - greatest at
+   * - trimmed VREF TC (ppm/C)
+     - 81.4
+     - 105.4
+     - 92.1
+     - 4.53
+     - sample 110148
+   * - VTEMP error (C)
+     - 0.03
+     - 1.93
+     - 0.57
+     - 0.34
+     - sample 110157
+   * - VREF code
+     - 13
+     - 19
+     - 16.4
+     - 1.29
+     -
+   * - VTEMP code
+     - 11
+     - 22
+     - 16.4
+     - 1.90
+     -
+   * - code margin
+     - 9
+     - 15
+     - 13.8
+     - 1.31
+     -
+   * - lowest I1 over the sweeps (uA)
+     - 0.567
+     - 1.52
+     - 1.12
+     - 0.17
+     - least at sample 110173
+
+The untrimmed VREF at 27 C spreads 17.9 mV (sigma), from 293 to 391 mV, and the untrimmed coefficient 63.7 ppm/C (3 sigma).
 
 Running-core threshold
 ----------------------
 
-Every bench first called a core dead below half the lowest running I1, 0.7 uA. A low-current mismatch sample reaches that at -40 C while it runs normally, so the threshold now lies at 50 nA. With the start-up removed, ``benches/block/startup.sp`` at tt leaves I1 at 0.32 nA at 27 C and 0.04 nA at -40 C after the ramp, and the planted start-up fault leaves 0.2 to 2.7 nA at 30 us (``signoff sim ... startup`` on the patched copy, all three corners). Both stay far below the threshold, so a dead core still fails every bench.
+Every bench first called a core dead below half the lowest running I1, 0.7 uA. A low-current mismatch sample reaches that at -40 C while it runs normally, so the threshold now lies at 50 nA. With the start-up removed, ``benches/block/startup.sp`` at tt leaves I1 at 0.32 nA at 27 C and 0.04 nA at -40 C after the ramp, and the planted start-up fault leaves 0.2 to 2.7 nA at 30 us (``signoff sim ... startup`` on the patched copy, all three corners). Both stay far below the threshold, so a dead core still fails every bench. The lowest running I1 is 0.567 uA, at -40 C on sample 110173 of ``make mismatch``, and 1.07 uA over the corners and crossings (``i1_min_ua`` of the trim bench), so 50 nA lies a decade below every running part.
 
 Start-up fault
 --------------
@@ -148,29 +269,29 @@ M11 moved from the mirror into farvis_core, where it is drawn in the array with 
      - -13.5
      - -15.7
      - 95.9
-     - 1.42
+     - 1.54
    * - -2.5
      - -11.0
      - -13.2
      - 99.7
-     - 0.66
+     - 0.82
    * - 0
      - -8.5
      - -10.7
      - 98.3
-     - 0.40
+     - 0.38
    * - +2.5
      - -6.0
      - -8.1
      - 106.7
-     - 0.80
+     - 1.06
    * - +5
      - -3.5
      - -5.6
      - 103.9
-     - 0.23
+     - 0.07
 
-The regulated d5 sits about 9 to 11 mV below a at fast_hot. Over 10 mV the trimmed coefficient moves by less than 11 ppm/C, with the steps of the chosen code showing through, and the VTEMP error stays within 1.5 C. That is far below the 2.4 ppm/C and 0.6 C per mV that the earlier 20 mV run suggested, so a few mV of systematic offset at M11 are harmless. The VTEMP column was read with the nominal curve, before the readout change described below.
+The regulated d5 sits about 9 to 11 mV below a at fast_hot. Over 10 mV the trimmed coefficient moves by less than 11 ppm/C, with the steps of the chosen code showing through, and the VTEMP error stays within 1.6 C. That is far below the 2.4 ppm/C and 0.6 C per mV that the earlier 20 mV run suggested, so a few mV of systematic offset at M11 are harmless. The table is from ``make d5-sweep`` on the schematic macro with the shape readout; the VTEMP column moves with the chosen VTEMP code as much as with d5.
 
 Drawn core
 ----------
@@ -183,10 +304,45 @@ The core's configuration first listed all five cells in the trim bench, as the m
 
 ``layout/check_rules.py`` measures LU.b and the wide-line spacings on the built GDS. It follows the kit's own definitions where they are more precise: M1.e also needs a parallel run above 1 um, the 0.6 um rule covers Metal1 as well, and LU.b flags every part of an N+ area beyond 20 um of a tie, where the kit's deck flags only an area wholly out of reach. The spacing is measured with shielding off, because with it on, two wide Metal1 lines 0.2 um apart were not flagged by KLayout 0.30.12. The drawn core passes both, with every N+ area within 8 um of a tie.
 
+Extraction's effect
+-------------------
+
+The rows marked extracted core, on the schematic core and on the extracted one, with the other four cells from their schematics in both (``signoff sim signoff/farvis.toml trim line psrr --corner tt,slow_cold,fast_hot --samples 0``, once with ``--schematic`` and once without). The extraction is capacitance only, and the core's wiring adds 800.6 fF, of which 596 fF is on vss; a has 14.3, b 19.1, d5 13.6, ncas 8.0, x 3.1 and t 2.7 fF, and each tap 2.4 to 4.8 fF (``signoff run signoff/farvis_core.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt, schematic / extracted
+     - slow_cold, schematic / extracted
+     - fast_hot, schematic / extracted
+   * - trimmed VREF TC (ppm/C)
+     - 90.82 / 90.82
+     - 77.62 / 77.62
+     - 98.26 / 98.26
+   * - VREF shift over the supply (mV)
+     - 0.093 / 0.093
+     - 0.041 / 0.041
+     - 0.927 / 0.927
+   * - supply rejection at DC (dB)
+     - 69.0 / 69.0
+     - 70.1 / 70.1
+     - 45.2 / 45.2
+   * - supply rejection at 1 MHz (dB, stretch)
+     - 26.9 / 27.0
+     - 26.9 / 27.0
+     - 26.4 / 26.5
+   * - VTEMP error after trim (C)
+     - 0.000 / 0.000
+     - 0.17 / 0.17
+     - 0.38 / 0.38
+
+The codes are the same on both (16/16, 20/19, 12/13). A capacitance cannot move a DC figure. The first run of this table, before the changes of section Simulation, gave a line shift at slow_cold of 0.043 mV on the schematic and 0.049 mV on the extracted core, with the operating points from the transient fallback; the figures above are from the run after those changes, where both come through Newton's method and differ by 0.05 uV. At 1 MHz the extracted core gains 0.1 dB. The rows not marked extracted core barely move either (``signoff sim ... buffer_ac idd startup`` the same two ways): the phase margin is 76.9, 80.4 and 70.6 degrees on both, within 0.03 degree, the supply current 19.76, 13.07 and 33.37 uA on both, and the start-up error stays below 0.003% on both.
+
 Simulation
 ----------
 
-A DC operating point at slow_cold failed gmin and source stepping and fell back to ngspice's transient operating point, which signoff reports as unsettled. A 1 TOhm shunt on every node (``rshunt=1e12``, under 1 pA at these voltages) lets source stepping converge.
+A DC operating point at slow_cold failed gmin and source stepping and fell back to ngspice's transient operating point, which signoff notes as possibly unsettled. A 1 TOhm shunt on every node (``rshunt=1e12``) was added then and was thought to let source stepping converge; the next note shows that it did not do so everywhere. Measured later against no shunt on the 31 slow_cold runs of the psrr deck, it moves VREF by 7 to 17 uV, far inside every row.
 
 The start-up bench first gave its operating point through that same fallback, which ramps a PWL supply from its value at time zero, so the final value was that of a dead core. The supply is now held at VDD for the operating point and given its ramp with ``alter`` before the transient.
 
@@ -194,7 +350,13 @@ A loop break of a 1 GH inductor and a 1 F capacitor stopped the operating point 
 
 A command bench receives only the cells named in its ``cell`` key, so the trim bench lists all five.
 
-With the extracted core, the power-up transient of the idd bench stopped at slow_cold with 'timestep too small' 3.9 us into the ramp, on a node inside the RT string. A step limit of 50 ns lets it through, and the supply current at slow_cold is 13.07 uA as on the schematic (``signoff sim signoff/farvis.toml idd`` at the three corners). signoff notes the transient fallback only in plain decks, so the trim bench fails any run of its own that reaches an operating point that way.
+With the extracted core, the power-up transient of the idd bench stopped at slow_cold with 'timestep too small' 3.9 us into the ramp, on a node inside the RT string. A step limit of 50 ns lets it through, and the supply current at slow_cold is 13.07 uA as on the schematic (``signoff sim signoff/farvis.toml idd`` at the three corners). signoff notes the transient fallback only in plain decks, so the trim bench is meant to fail any run of its own that reaches an operating point that way.
+
+That check of the trim bench never fired. It searched ngspice's standard output for the fallback's note, and ngspice writes its notes to standard error. Searching both, the datasheet generator failed at once: at ss, a temperature sweep that starts at -40 C got its first point only from the fallback. A search of the run logs of ``signoff sim signoff/farvis.toml trim line psrr buffer_ac startup idd --corner tt,slow_cold,fast_hot --samples 30`` (the extracted core) found the fallback in the plain decks at slow_cold only: with gmin at 1e-15 (below), in line and buffer_ac at the nominal point and on 12 to 15 of the 30 samples in each of line, psrr, buffer_ac and startup. With the debug output on, gmin stepping stops near 0.63 nS and source stepping near 24% of the supply, where the self-biased loop's solution turns, and the first Newton step from the nodesets ends in a non-number.
+
+The fallback is not exact. Where one set of nodesets reached Newton's point and another took the fallback, on the same slow_cold psrr run, the fallback sat 6.9 to 9.2 uV lower in VREF on all 13 such runs, and a longer transient (100 us and 1 ms, on 5 of them) did not close the gap. The gap follows gmin, which the transient holds on every node: at gmin 1e-15 in place of the default 1e-12 the two agree within 0.52 uV on 6 of 14 such runs and within 5 uV on all 14. Nodesets (none, core only, core and buffer), the iteration limits ``itl1`` and ``itl2``, ``abstol``, ``vntol`` and other shunts were each tried on the 31 slow_cold psrr runs; none brought every run through Newton's method, and a 1 nS shunt left 30 of the 31 without a running point.
+
+The fixes: the tester sweeps of the trim bench and the datasheet generator run from 125 C down to -40 C, each point starting from the one before, and reach every point by Newton's method at every corner and on every sample of that run; the line deck sweeps the supply upwards from 1.08 V, where the nodesets fit the corner's supply; nodesets on the buffer's nodes bring the nominal psrr point through; and all decks run at gmin 1e-15, which also ended a hard failure of the buffer_ac deck on slow_cold sample 30 (the transient itself stopped on a too-small step). What stays: the buffer_ac deck at slow_cold and at the ss bcs -40 C crossing (section Corner crossings) still takes its operating point from the fallback, and signoff notes it at slow_cold; its phase margin is 80.416 degrees both there and in a variant of the deck whose analysis point came through source stepping. Skipping the first Newton try (``.option noopiter``) brought both of those points through in a copy of the deck under the project's own start-up file, but not the slow_cold point under signoff's start-up file, which loads the models in another order, and under the project's file it left more slow_cold samples to the fallback (17 of 31 against 13), so the deck does not use it. On the slow_cold mismatch samples, which no row of the specification holds (the mismatch rows run at typical), line, psrr, buffer_ac and startup take about half their points from the fallback, within the 5 uV above.
 
 Trim procedure
 --------------

@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -77,3 +78,44 @@ def test_chord_of_a_parabola_between_grid_points():
     temps = np.arange(-40.0, 126.0, 1.0)
     volts = 1e-6 * temps ** 2
     assert chord(temps, volts, 27.0, 125.0) == pytest.approx(1e-6 * (27.0 + 125.0), rel=1e-9)
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """Puts a stand-in ngspice on PATH that runs the given shell lines in the run folder."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    program = bin_dir / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+
+
+def test_transient_fallback_on_stderr_fails(tmp_path, monkeypatch):
+    # ngspice writes its notes to standard error; the check once read only standard output
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started' >&2\necho done\n")
+    with pytest.raises(sim.SimulationError, match="transient fallback"):
+        sim.run_ngspice(tmp_path, "run", "deck\n")
+
+
+def test_transient_fallback_on_stdout_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started'\n")
+    with pytest.raises(sim.SimulationError, match="transient fallback"):
+        sim.run_ngspice(tmp_path, "run", "deck\n")
+
+
+def test_newton_point_passes(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Source stepping completed' >&2\necho done\n")
+    assert sim.run_ngspice(tmp_path, "run", "deck\n") == "done\n"
+
+
+def test_sweep_runs_hot_to_cold_and_reads_back_in_order(tmp_path, monkeypatch):
+    deck = sim.macro_deck("case", [], 1.2, 16, 16)
+    assert "dc temp 125.0 -40.0 -5.0" in deck
+    points, sweep = tables()
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in sweep[::-1])
+    tester = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in points)
+    fake_ngspice(tmp_path, monkeypatch,
+                 f"cat > points.txt <<'END'\n{tester}\nEND\ncat > sweep.txt <<'END'\n{rows}\nEND\n")
+    read_points, read_sweep = sim.run_macro(tmp_path, "run", deck)
+    assert np.allclose(read_sweep, sweep) and np.allclose(read_points, points)
