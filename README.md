@@ -54,6 +54,8 @@ The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) an
 | supply rejection at 1 MHz (dB, stretch) | 30 | 27.0 | 27.0 | 26.5 | extracted | missed |
 | VREF at 27 C after trim (mV, reported) | | 353.2 | 395.7 | 313.4 | extracted | |
 
+At slow_cold the buffer_ac deck reaches its operating point only through ngspice's transient fallback, which signoff notes as possibly unsettled; its phase margin, 80.42 degrees, is the same in a copy of the deck whose analysis point came through source stepping (doc/design_notes.rst, section Simulation).
+
 The drawn core alone is signed off by `signoff run signoff/farvis_core.toml`: DRC clean, LVS matched on 180 devices and 71 ports, 800.6 fF of wiring, 67.7 by 158.4 um, and a trimmed coefficient of 90.8, 77.6 and 98.3 ppm/C. The six corner crossings of `make crossings` (schematic) meet every binding row, with a worst VTEMP error of 0.89 C; at ss with bcs passives and -40 C the buffer_ac run reached its operating point only through ngspice's transient fallback, which the crossing run refuses, so that crossing stays in `signoff/pending` with the phase margin of a copy of the deck that converged (73.35 degrees). The 200 samples of `make mismatch` (extracted core, seed 11) all trim and meet the rows: trimmed coefficient 81.4 to 105.4 ppm/C, VTEMP error up to 1.93 C, VREF codes 13 to 19 and VTEMP codes 11 to 22, untrimmed VREF spread 17.9 mV (sigma) at 27 C and untrimmed coefficient spread 63.7 ppm/C (3 sigma). Every open item, with its reason, is listed in `signoff/pending`, which CI prints.
 
 ![farvis_core layout](doc/farvis_core_layout.png)
