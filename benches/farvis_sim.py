@@ -3,6 +3,7 @@ import os
 import pathlib
 import re
 import subprocess
+import tomllib
 
 import numpy as np
 
@@ -10,11 +11,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SWEEP_C = (-40.0, 125.0, 5.0)
 SET_POINTS_C = (27.0, 125.0)
 TAPS = 32
-# the same simulator options as the [spice] table of signoff/farvis.toml
-OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15"
+# the simulator options and the cells of signoff/farvis.toml, read from it so that runs outside
+# signoff keep to the same
+CONFIG = tomllib.loads((ROOT / "signoff" / "farvis.toml").read_text())
+OPTIONS = ".option " + CONFIG["spice"]["options"]
 PINS = ("xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 "
         "ttmp0 ttmp1 ttmp2 ttmp3 ttmp4 farvis")
-CELLS = ("farvis_core", "farvis_mirror", "farvis_tapsel", "farvis_startup", "farvis_buffer")
+CELLS = tuple(CONFIG["library"]["cells"])
 
 
 class SimulationError(RuntimeError):
