@@ -15,6 +15,10 @@ vinject fb vref dc 0 ac 1
 
 .control
 set num_threads=1
+
+* undamped newton steps from the nodesets exceed 10 V and drive the core's rppd nodes to nan;
+* damping shortens only such steps and the point still meets the same tolerances
+option nodedamping
 op
 if v(alive) < 1
   echo "buffer_ac: core not running"
@@ -24,6 +28,8 @@ ac dec 40 10 100meg
 let loop = -v(vref) / v(fb)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+set wr_singlescale
+wrdata loop_gain.txt loop_db loop_deg
 meas ac ugf_hz when loop_db=0
 meas ac phase_deg find loop_deg at=ugf_hz
 let pm = 180 + phase_deg
