@@ -6,14 +6,14 @@ MISMATCH_SEED ?= 11
 MISMATCH_SAMPLES ?= 200
 JOBS ?= 8
 
-.PHONY: all test netlists datasheet layout rules core-sweep op-checks crossings mismatch d5-sweep clean
+.PHONY: all test netlists datasheet layout rules model model-sweep core-sweep op-checks crossings mismatch d5-sweep clean
 
 all: netlists datasheet
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/farvis.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done
 
-test: netlists datasheet layout rules
+test: netlists datasheet layout rules model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/farvis_core.toml
 	signoff run signoff/farvis.toml
@@ -34,6 +34,13 @@ datasheet: netlists
 layout:
 	$(PYTHON) layout/farvis_core.py
 
+# generic code, because the osdi file may run on another host than the one that built it
+model: build/model/farvis.osdi
+
+build/model/farvis.osdi: model/farvis.va
+	mkdir -p build/model
+	openvaf --target_cpu generic -o $@ $<
+
 rules: layout
 	$(PYTHON) layout/check_rules.py build/layout/farvis_core.gds
 
@@ -53,6 +60,10 @@ mismatch: netlists datasheet
 	-signoff sim signoff/farvis.toml trim --corner tt --samples $(MISMATCH_SAMPLES) \
 		--seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch
 	$(PYTHON) benches/mismatch_summary.py build/mismatch
+
+# the model's every code at the three corners, fitted by the model bench on the drawn core
+model-sweep: netlists datasheet layout model
+	$(PYTHON) benches/model_sweep.py
 
 d5-sweep: netlists datasheet
 	$(PYTHON) benches/d5_sweep.py
