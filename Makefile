@@ -6,7 +6,7 @@ MISMATCH_SEED ?= 11
 MISMATCH_SAMPLES ?= 200
 JOBS ?= 8
 
-.PHONY: all test netlists datasheet layout rules model model-sweep core-sweep op-checks crossings mismatch d5-sweep clean
+.PHONY: all test netlists datasheet layout rules model model-sweep plots core-sweep op-checks crossings mismatch d5-sweep clean
 
 all: netlists datasheet
 	@for bench in $(BENCHES); do \
@@ -64,6 +64,10 @@ mismatch: netlists datasheet
 # the model's every code at the three corners, fitted by the model bench on the drawn core
 model-sweep: netlists datasheet layout model
 	$(PYTHON) benches/model_sweep.py
+
+# datasheet plots from their own corner runs and the last make mismatch, which they read and do not rerun
+plots: netlists datasheet
+	$(PYTHON) benches/make_plots.py
 
 d5-sweep: netlists datasheet
 	$(PYTHON) benches/d5_sweep.py

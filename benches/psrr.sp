@@ -14,6 +14,8 @@ if v(alive) < 1
 end
 ac dec 10 1 10meg
 let rejection = -db(v(vref))
+set wr_singlescale
+wrdata psrr.txt rejection
 meas ac rejection_dc find rejection at=1
 meas ac rejection_1mhz find rejection at=1e6
 echo "psrr_dc_db = $&rejection_dc"

@@ -22,6 +22,7 @@ alter @vsup[pwl] = [ 0 0 10u $&supply ]
 
 * ramp from 0 V, read at 30 us
 tran 0.05u 30u
+wrdata startup.txt v(vref) v(vdd)
 * a core still dead at 30 us prints its error, near 100%, so that the row fails
 meas tran vref_30us find v(vref) at=30u
 meas tran alive_30us find v(alive) at=30u

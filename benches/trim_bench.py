@@ -81,6 +81,8 @@ def main():
 
     vref, vtemp = sweep[:, 1], sweep[:, 2]
     read = procedure.read_temperature(vtemp, result.v0, constants, codes.shape_index)
+    np.savetxt(folder / "readout.txt", np.column_stack([temps, read]), fmt="%.9f",
+               header="temperature_c read_c")
     print(f"vref_mv = {points[0, 1] * 1e3:.4f}")
     print(f"vref_tc_ppm = {measure.box_tc_ppm(temps, vref):.3f}")
     print(f"vtemp_err_c = {measure.max_abs_error(temps, read):.6g}")
