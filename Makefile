@@ -6,7 +6,7 @@ MISMATCH_SEED ?= 11
 MISMATCH_SAMPLES ?= 200
 JOBS ?= 8
 
-.PHONY: all test netlists datasheet layout rules model model-sweep plots core-sweep op-checks crossings mismatch d5-sweep clean
+.PHONY: all test netlists datasheet layout rules model model-sweep plots noise core-sweep op-checks crossings mismatch d5-sweep clean
 
 all: netlists datasheet
 	@for bench in $(BENCHES); do \
@@ -68,6 +68,10 @@ model-sweep: netlists datasheet layout model
 # datasheet plots from their own corner runs and the last make mismatch, which they read and do not rerun
 plots: netlists datasheet
 	$(PYTHON) benches/make_plots.py
+
+# small-signal estimate from .noise, on the schematic macro
+noise: netlists
+	$(PYTHON) benches/noise.py
 
 d5-sweep: netlists datasheet
 	$(PYTHON) benches/d5_sweep.py

@@ -51,17 +51,18 @@ def sweep_temperatures():
 
 
 def write_spiceinit(folder, header_text):
-    # osdi models sit beside the model cards that the header names
+    # the kit's osdi models in name order, as signoff loads them for its own decks, because the
+    # order of the device types can move a hard operating point at slow_cold
     match = re.search(r"^\.lib\s+(\S+)/models/\S+", header_text, re.M)
     if not match:
         raise SimulationError("header names no model library")
-    osdi = pathlib.Path(match.group(1)) / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        path = osdi / name
-        if not path.exists():
-            raise SimulationError(f"missing {path}")
-        lines.append(f"osdi {path}")
+    osdi = sorted((pathlib.Path(match.group(1)) / "osdi").glob("*.osdi"))
+    names = {path.name for path in osdi}
+    for needed in ("psp103.osdi", "r3_cmc.osdi"):
+        if needed not in names:
+            raise SimulationError(f"missing {needed} beside {match.group(1)}/models")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
