@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BENCHES = trim line psrr buffer_ac startup idd
+BENCHES = trim line psrr buffer_ac startup idd model
 CORNER ?= tt
 # another draw than the 30 samples of signoff/farvis.toml
 MISMATCH_SEED ?= 11
@@ -8,7 +8,7 @@ JOBS ?= 8
 
 .PHONY: all test netlists datasheet layout rules model model-sweep plots noise core-sweep op-checks crossings mismatch d5-sweep clean
 
-all: netlists datasheet
+all: netlists datasheet layout model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/farvis.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done

@@ -87,7 +87,7 @@ Longer cascodes raise the gain but take headroom at slow_cold, where pbias is on
 Corner crossings
 ----------------
 
-``make crossings`` runs every bench once on the schematic macro at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). The figures below are from its run with the shape readout of the next section and the simulation changes of section Simulation; the last column gives the same parts read through the nominal curve alone, as before that change. The first run, with the nominal curve, read 3.41 C wrong at ff with wcs passives and 1.32 V, against the 3 C limit, and that crossing was listed as pending until the readout change. Every row is met at every crossing. One bench did not give its figure in that run: at ss with bcs passives, 1.08 V and -40 C, the buffer_ac deck reached its operating point only through ngspice's transient fallback, which the crossing run refuses (section Simulation), so ``make crossings`` ends with 'a bench failed' and the crossing is listed in ``signoff/pending``. The phase margin in the table, 73.35 degrees, comes from a copy of that deck with ``.option noopiter`` added, whose operating point came through gmin stepping; the run before the simulation changes, with the fallback's point, read 73.4 degrees.
+``make crossings`` runs every bench once on the schematic macro at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). The figures below are from its run with the shape readout of the next section and the simulation changes of section Simulation; the last column gives the same parts read through the nominal curve alone, as before that change. The first run, with the nominal curve, read 3.41 C wrong at ff with wcs passives and 1.32 V, against the 3 C limit, and that crossing was listed as pending until the readout change. Every row is met at every crossing. At ss with bcs passives, 1.08 V and -40 C the buffer_ac deck first reached its operating point only through ngspice's transient fallback, which the crossing run refuses, so that crossing stood in ``signoff/pending``. With node damping in the deck (section Simulation) it comes by Newton's method, and the last ``make crossings`` ran every bench at every crossing; the table is from that run.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ Corner crossings
      - 9, 10
      - 0.06
      - 66.9
-     - 73.3 (see below)
+     - 73.3
      - 17.2
      - 0.33
    * - ff, wcs, 1.32 V, 125 C
@@ -356,7 +356,7 @@ That check of the trim bench never fired. It searched ngspice's standard output 
 
 The fallback is not exact. Where one set of nodesets reached Newton's point and another took the fallback, on the same slow_cold psrr run, the fallback sat 6.9 to 9.2 uV lower in VREF on all 13 such runs, and a longer transient (100 us and 1 ms, on 5 of them) did not close the gap. The gap follows gmin, which the transient holds on every node: at gmin 1e-15 in place of the default 1e-12 the two agree within 0.52 uV on 6 of 14 such runs and within 5 uV on all 14. Nodesets (none, core only, core and buffer), the iteration limits ``itl1`` and ``itl2``, ``abstol``, ``vntol`` and other shunts were each tried on the 31 slow_cold psrr runs; none brought every run through Newton's method, and a 1 nS shunt left 30 of the 31 without a running point.
 
-The fixes: the tester sweeps of the trim bench and the datasheet generator run from 125 C down to -40 C, each point starting from the one before, and reach every point by Newton's method at every corner and on every sample of that run; the line deck sweeps the supply upwards from 1.08 V, where the nodesets fit the corner's supply; nodesets on the buffer's nodes bring the nominal psrr point through; and all decks run at gmin 1e-15, which also ended a hard failure of the buffer_ac deck on slow_cold sample 30 (the transient itself stopped on a too-small step). What stays: the buffer_ac deck at slow_cold and at the ss bcs -40 C crossing (section Corner crossings) still takes its operating point from the fallback, and signoff notes it at slow_cold; its phase margin is 80.416 degrees both there and in a variant of the deck whose analysis point came through source stepping. Skipping the first Newton try (``.option noopiter``) brought both of those points through in a copy of the deck under the project's own start-up file, but not the slow_cold point under signoff's start-up file, which loads the models in another order, and under the project's file it left more slow_cold samples to the fallback (17 of 31 against 13), so the deck does not use it. On the slow_cold mismatch samples, which no row of the specification holds (the mismatch rows run at typical), line, psrr, buffer_ac and startup take about half their points from the fallback, within the 5 uV above.
+The fixes: the tester sweeps of the trim bench and the datasheet generator run from 125 C down to -40 C, each point starting from the one before, and reach every point by Newton's method at every corner and on every sample of that run; the line deck sweeps the supply upwards from 1.08 V, where the nodesets fit the corner's supply; nodesets on the buffer's nodes bring the nominal psrr point through; and all decks run at gmin 1e-15, which also ended a hard failure of the buffer_ac deck on slow_cold sample 30 (the transient itself stopped on a too-small step). What stayed: the buffer_ac deck at slow_cold and at the ss bcs -40 C crossing (section Corner crossings) took its operating point from the fallback. Skipping the first Newton try (``.option noopiter``) brought both points through in a copy of the deck under the project's own start-up file, but not the slow_cold point under signoff's start-up file, which loads the models in another order, and it left more slow_cold samples to the fallback (17 of 31 against 13). With the debug output on, the first undamped Newton steps from the nodesets exceed 10 V and drive nodes of the core's rppd strings to a non-number, in psrr and line too, which reach their points only by gmin or source stepping. For buffer_ac the extra node of the loop break decides by rounding whether the last gmin step lands. The deck now sets ``option nodedamping``, which scales a Newton update larger than 10 V down before it is applied, so the equations and the convergence test are unchanged. The operating point then comes by plain Newton at slow_cold and at that crossing, with a phase margin of 80.416 and 73.349 degrees, and the other corners and crossings move by at most 0.01 degree (``signoff sim signoff/farvis.toml buffer_ac`` at the three corners and on 30 samples at tt, ``python3 benches/crossings.py`` at all six crossings). Twenty other variants of the loop break, the nodesets and the stepping options were tried on the slow_cold point first; six came through by stepping and none by plain Newton. On the slow_cold mismatch samples, which no row of the specification holds (the mismatch rows run at typical), line, psrr, buffer_ac and startup take about half their points from the fallback, within the 5 uV above.
 
 Trim procedure
 --------------
@@ -367,3 +367,67 @@ Buffer tail
 -----------
 
 The plan asked for a tail saturation voltage of at most 80 mV. Every device gated from pbias shares the mirror's overdrive, so the tail's saturation voltage is 0.21 V at tt and 0.16 V at slow_cold whatever its width. The rule exists for the input range at slow_cold, and that is met, with VDS - VDSAT = 77 mV at 0.45 V input (``benches/block/buffer.sp`` at slow_cold). The input pair needs only 0.39 V of source-gate voltage there.
+
+Verilog-A model
+---------------
+
+``model/farvis.va`` writes VREF and VTEMP as the core's equations. VGS1 and VGS2 are quartics in temperature with a linear supply term, I1 = (VGS2 - VGS1)/R1, and the VREF tap sits at VGS2 plus the string current times the units above b. The string currents are copies of I1 through M5 and the mirror. The buffer adds its offset, VTEMP is the RT current times the tap's units, and both outputs have their source resistance. The unit counts (17 units of R1, code 0 six units above b, 62 units of RT under code 0) are typed in the model and never read from ``spice/make_core.py``. Every other parameter is fitted at the corner by the model bench from block runs of the drawn core with the mirror, start-up and both selectors as its loads (``benches/model_bench.py``). ``make model`` compiles the model with ``openvaf --target_cpu generic`` into build/model, because OpenVAF otherwise compiles for the building host's own processor.
+
+The first fit fell short in four places, each seen in ``signoff sim signoff/farvis.toml model`` at the three corners:
+
+- A cubic in temperature left 34 uV on VGS1 and 58 uV on VGS2 at tt, at the hot end. A quartic leaves 15 and 25 uV, inside the 50 uV that the fit accepts.
+- The tap voltage sat 0.2 to 0.4 mV below VGS2 + rk (VGS2 - VGS1) at code 16. The mirror copies M5's current to within 0.02%, but M5 runs with d5 8 to 11 mV below a and carries 0.6% less than M1 (a one-unit device run at VDS = VGS and 8.85 mV lower gives 0.61%). The block bench therefore runs one unit of M1 at a and one at d5, driven from the core's own nodes, and the model takes their ratio as copy5. The ratio must not come from the string voltages, because it would then absorb any error in R1's count and hide the slip that the model's own counts are there to show.
+- VTEMP sat up to 0.82, 0.66 and 1.45 mV above the model at tt, slow_cold and fast_hot. The RT string carries 0.07% more current in its bottom units than at t: the VTEMP selector leaks into the taps (with the selector taken out of the block deck, RT measures 94.00 units at tt), 0.7 to 1.2 nA over most of the range at tt, rising to 5 nA at 120 C. The model adds that leakage to the RT current as a quadratic plus an exponential whose e-fold the fit searches (15 K at every corner), which leaves a 2 to 3 uV residual on the block's tap, and VTEMP then tracks within 0.07 to 0.36 mV. The VREF string takes a like current, which moves VREF by under 0.3 mV, and the model leaves it out.
+- At slow_cold the block runs at -40 C failed gmin and source stepping from the nodesets, and ``.option noopiter`` helped on the nominal part but not on the part with the planted R1 fault. The block bench first sweeps temperature from 125 C, where the loop converges, and starts the corner's runs from that sweep's own point at the corner's temperature, with a nodeset on every node of the deck, 603 of them. Each run then converges at once.
+
+``model_tracking`` is met at every corner: 0.22, 0.18 and 0.29 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.10, 0.07 and 0.36 mV and the supply term within 0.02, 0.01 and 0.18 mV over 1.08 to 1.32 V (``make model-sweep``, whose first step is ``signoff sim signoff/farvis.toml model`` at the three corners).
+
+Model sweep
+-----------
+
+``make model-sweep`` runs the fitted model at every code pair from -40 to 125 C at each corner and writes build/model_sweep/model_sweep.csv. A code step is the change of the least-squares slope over -40 to 125 C from one code to the next, so it is smaller than the 11.0 uV/K of the 27 to 125 C chord that the trim uses, because VGS2 - VGS1 is convex. The model's figures, with the model fitted as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VREF code step (uV/K)
+     - VREF code step (ppm/C)
+     - best VREF code
+     - its box coefficient (ppm/C)
+     - VTEMP code step (% of its slope)
+   * - tt
+     - 9.86
+     - 25.4 to 31.1
+     - 16
+     - 91.3
+     - 1.09 to 1.61
+   * - slow_cold
+     - 9.53
+     - 22.7 to 27.1
+     - 20
+     - 77.9
+     - 1.09 to 1.61
+   * - fast_hot
+     - 10.25
+     - 28.6 to 35.9
+     - 12
+     - 96.5
+     - 1.09 to 1.61
+
+The VREF step in uV/K is the same at every code, because the tap moves by one unit of the same string, and in ppm/C it falls as VREF rises with the code. The VTEMP step is one unit over 62 to 93 units. The best codes are the ones the trim bench finds on the transistors at each corner, and the model's best coefficients lie within 2 ppm/C of the transistors' best-code figures, 90.6, 77.4 and 98.5 ppm/C (``vref_tc_best_ppm`` of the trim bench in the corner runs of ``make plots``). The model has no mismatch term, so the populations stay on the transistors (section Long mismatch run).
+
+Model-moving fault
+------------------
+
+The planted fault ``r1_one_unit_short`` makes R1 16 units in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy (``signoff run signoff/farvis_core.toml --only lvs``). The model keeps its own 17 units, and ``model_tracking`` reads 7.96, 7.69 and 8.30 mV at tt, slow_cold and fast_hot (``signoff sim signoff/farvis.toml model`` on the patched copy), far outside 2 mV at every corner. The review estimated 2 to 4 mV at code 15. The bench also runs code 31, where the step of rk is largest, and the trimmed codes move to 12/9, 15/12 and 8/6, so the worst difference is larger. The procedure still accepts the faulty part at every corner.
+
+Noise
+-----
+
+The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners: VREF carries 142 to 220 uV rms from 0.1 to 10 Hz and 2.1 to 3.3 uV/rtHz at 1 kHz, almost all flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. The units were sized for the least curvature (section Core sizing and curvature), and a larger unit area would lower the flicker noise at the cost of a new curvature and trim range. The analysis needed ``option sparse``, because ngspice-45 refuses ``.noise`` under KLU, and ``option nodedamping`` for the operating point at slow_cold, as in the buffer_ac deck. One rppd unit gives sqrt(4kTR) within 1% at each corner, so the strings' thermal noise is in the figures.
+
+Logic
+-----
+
+The specification asks for no logic. The macro therefore holds no logic, and the project has no logic model, no Icarus test and no OpenROAD flow. A trim-search state machine for tester-free calibration is later work.

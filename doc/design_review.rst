@@ -96,8 +96,8 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR14
      - A model that imports the unit counts from the core generator moves with a slip in the generator and misses it.
      - the model-moving fault could be missed
-     - The model will type the unit counts of R1, the VREF string and RT as its own parameters.
-     - Not built yet. The model, its row and the model-moving fault are listed in ``signoff/pending``.
+     - The model types the unit counts of R1, the VREF string and RT as its own parameters, and the fit takes the copy of I1 into the strings from device currents, never from the string voltages, which would absorb an error in R1.
+     - The planted fault ``r1_one_unit_short`` in ``signoff/farvis.toml`` (R1 of 16 units in the generator and the layout alike, LVS clean), caught by ``model_tracking`` at every corner with 7.7 to 8.3 mV; ``tests/test_model_fit.py``.
    * - DR15
      - M11, which sets d5 - a, sat in the mirror outside the matched array.
      - erodes the VREF and VTEMP rows once drawn
@@ -118,6 +118,21 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - Found while the corners were closed: the trim bench's check for ngspice's transient operating point read only standard output, where ngspice does not write that note, so it never fired. Read on both streams, operating points at slow_cold, -40 C, came from the transient on the nominal line and buffer_ac decks, in the datasheet generator at ss, and on about half of the slow_cold mismatch samples, 6.9 to 9.2 uV below Newton's point in VREF.
      - small errors in the slow_cold figures, and a check that could not fail
      - The check reads both streams. The tester sweeps run from 125 C down to -40 C, the line sweep runs upwards from 1.08 V, the buffer's nodes have nodesets, and every deck runs at gmin 1e-15, which brings the transient's point within 5 uV of Newton's. The buffer_ac deck at slow_cold still takes the transient's point, which signoff notes.
-     - ``test_benches.py`` (a note on standard error fails the run), the trim bench at every corner and ``make mismatch``, which now fail any run that falls back.
+     - ``test_benches.py`` (a note on standard error fails the run), the trim bench at every corner and ``make mismatch``, which now fail any run that falls back. Since node damping in the buffer_ac deck, its operating point comes by Newton at slow_cold and at every crossing.
+   * - MF1
+     - Found while the model was fitted: the tap voltages sat 0.2 to 0.4 mV below the core's equation, because M5 runs with d5 below a and copies 0.6% less than M1. Taking that copy from the string voltages would hide a slip in R1's count.
+     - the model misses the transistors or hides the R1 fault
+     - The block bench runs one unit of M1 at a and one at d5 from the core's own nodes, and the model takes their current ratio.
+     - The model bench at every corner, and the fault ``r1_one_unit_short``.
+   * - MF2
+     - Found while the model was fitted: VTEMP read 0.66 to 1.45 mV above the model, because the VTEMP selector leaks 0.1 to 12 nA into the RT taps.
+     - the VTEMP figure of the model is off by up to 1.7 C
+     - The model adds a fitted leakage (a quadratic and an exponential in temperature) to the RT current.
+     - The model bench, which prints ``vtemp_err_mv`` at every corner (0.07 to 0.36 mV).
+   * - MF3
+     - Found while the model was fitted: at slow_cold the block runs at -40 C failed gmin and source stepping from the usual nodesets, on the part with the planted R1 fault even with ``noopiter``.
+     - the model bench crashes, and the fault is no catch
+     - The corner's block runs start from a temperature sweep's own point, with a nodeset on every node.
+     - The model bench at slow_cold, on the design and under the fault.
 
-Not covered by any test or run of the project: the start-up over supply dips, which only the second review ran, noise, and the model's fit, which waits for the model. Supply rejection at 1 MHz is a stretch row and stays missed, at 25.8 to 27.6 dB over the corners and crossings. L1 and L2 are cases that the layout work found, L3 one that closing the corners found.
+Not covered by any test or run of the project: the start-up over supply dips, which only the second review ran. Noise has an estimate from ``.noise`` only (``make noise``). Supply rejection at 1 MHz is a stretch row and stays missed, at 25.8 to 27.6 dB over the corners and crossings. L1 and L2 are cases that the layout work found, L3 one that closing the corners found, and MF1 to MF3 cases that the model's fit found.
