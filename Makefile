@@ -67,7 +67,7 @@ model-sweep: netlists datasheet layout model
 
 # datasheet plots from their own corner runs and the last make mismatch, which they read and do not rerun
 plots: netlists datasheet
-	$(PYTHON) benches/make_plots.py
+	$(PYTHON) benches/make_plots.py $(MISMATCH_SAMPLES)
 
 # small-signal estimate from .noise, on the schematic macro
 noise: netlists

@@ -16,8 +16,8 @@ vinject fb vref dc 0 ac 1
 .control
 set num_threads=1
 
-* undamped newton steps from the nodesets exceed 10 V and drive the core's rppd nodes to nan;
-* damping shortens only such steps and the point still meets the same tolerances
+* undamped newton steps from the nodesets exceed 10 V and drive the core's rppd nodes to nan.
+* damping shortens only such steps, and the point meets the same tolerances
 option nodedamping
 op
 if v(alive) < 1

@@ -14,6 +14,7 @@ TAPS = 32
 # the simulator options and the cells of signoff/farvis.toml, read from it so that runs outside
 # signoff keep to the same
 CONFIG = tomllib.loads((ROOT / "signoff" / "farvis.toml").read_text())
+LIMITS = tomllib.loads((ROOT / "signoff" / "farvis.limits.toml").read_text())
 OPTIONS = ".option " + CONFIG["spice"]["options"]
 PINS = ("xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 "
         "ttmp0 ttmp1 ttmp2 ttmp3 ttmp4 farvis")
@@ -41,6 +42,15 @@ def write_header(folder, mos, res, cap, vdd, temp=None):
     return header
 
 
+def corners():
+    """The specification's corners as library sections, supply and temperature."""
+    table = {}
+    for corner in LIMITS["corner"]:
+        table[corner["name"]] = (f"mos_{corner['process']}", f"res_{corner.get('res', 'typ')}",
+                                 f"cap_{corner.get('cap', 'typ')}", corner["vdd"], corner["temp"])
+    return table
+
+
 def tap_node(code):
     return f"xdut.xmacro.rtap{code}"
 
@@ -66,6 +76,20 @@ def write_spiceinit(folder, header_text):
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def macro_netlist(title, includes, vdd, code_ref, code_tmp, supply=None):
+    """The macro with its pin drivers and loads, up to its control block."""
+    lines = [title]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        f".include {ROOT}/spice/farvis.spice",
+        f".param code_ref={code_ref} code_tmp={code_tmp}",
+        f"vsup vdd 0 {supply or vdd}",
+        PINS,
+        f".include {ROOT}/benches/dut.inc",
+    ]
+    return lines
+
+
 def macro_deck(title, includes, vdd, code_ref, code_tmp, taps=False):
     """Deck that runs the tester's two points and the full sweep at one pair of codes."""
     start, stop, step = SWEEP_C
@@ -73,14 +97,8 @@ def macro_deck(title, includes, vdd, code_ref, code_tmp, taps=False):
     saved = "v(vref) v(vtemp) v(alive)"
     if taps:
         saved += " " + " ".join(f"v({tap_node(k)})" for k in range(TAPS))
-    body = [title]
-    body += [f".include {path}" for path in includes]
+    body = macro_netlist(title, includes, vdd, code_ref, code_tmp)
     body += [
-        f".include {ROOT}/spice/farvis.spice",
-        f".param code_ref={code_ref} code_tmp={code_tmp}",
-        f"vsup vdd 0 {vdd}",
-        PINS,
-        f".include {ROOT}/benches/dut.inc",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -117,10 +135,10 @@ def run_ngspice(folder, name, deck):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
                             capture_output=True, text=True, timeout=1800)
     (work / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
+    # ngspice writes its errors and notes to stderr
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
         raise SimulationError(f"ngspice failed in {work}, see run.log")
     # the transient fallback ramps the supply and can leave a self-biased loop anywhere
-    # ngspice writes its notes to stderr
     if re.search(r"transient op started", result.stdout + result.stderr, re.I):
         raise SimulationError(f"{work}: operating point only by the transient fallback")
     return result.stdout

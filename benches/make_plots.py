@@ -16,11 +16,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import farvis_sim as sim  # noqa: E402
+
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CORNER_RUN = ROOT / "build" / "plots" / "corners"
 MISMATCH_RUN = ROOT / "build" / "mismatch"
-MISMATCH_SAMPLES = 200
 SIMULATION = ["signoff", "sim", "signoff/farvis.toml", "trim", "psrr", "buffer_ac", "startup",
               "--corner", ",".join(CORNERS), "--samples", "0", "-j", "3",
               "--out", str(CORNER_RUN.relative_to(ROOT))]
@@ -59,14 +62,12 @@ def folder(*parts):
 
 
 def table(path, columns):
-    if not path.is_file():
-        raise PlotError(f"no file {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PlotError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: expected {columns} columns of finite values, got {data.shape}")
+        data = sim.read_table(path, columns - 1)
+    except sim.SimulationError as error:
+        raise PlotError(str(error)) from None
+    if data.shape[0] < 2:
+        raise PlotError(f"{path}: fewer than two rows")
     return data
 
 
@@ -112,7 +113,7 @@ def plot_readout(output):
     return save(figure, "vtemp_error.png", sources)
 
 
-def mismatch_codes():
+def mismatch_codes(expected):
     values = MISMATCH_RUN / "spec" / "values.csv"
     if not values.is_file():
         raise PlotError(f"no mismatch run at {MISMATCH_RUN}, run make mismatch")
@@ -120,8 +121,8 @@ def mismatch_codes():
         samples = {row["where"].replace(" sample ", "_sample_")
                    for row in csv.DictReader(handle) if " sample " in (row.get("where") or "")}
     samples = sorted(samples, key=lambda name: int(name.rsplit("_", 1)[1]))
-    if len(samples) != MISMATCH_SAMPLES:
-        raise PlotError(f"{values}: {len(samples)} samples, expected {MISMATCH_SAMPLES}")
+    if len(samples) != expected:
+        raise PlotError(f"{values}: {len(samples)} samples, expected {expected}")
     codes = []
     for sample in samples:
         log = MISMATCH_RUN / "spec" / "trim" / sample / "command.log"
@@ -203,8 +204,10 @@ def compress(path):
 
 
 def main():
+    if len(sys.argv) != 2 or not sys.argv[1].isdigit():
+        raise PlotError("usage: make_plots.py SAMPLES, the sample count of the last make mismatch")
     PLOTS.mkdir(parents=True, exist_ok=True)
-    codes, samples = mismatch_codes()
+    codes, samples = mismatch_codes(int(sys.argv[1]))
 
     # layout first, as the corner runs simulate the extracted core
     layout = PLOTS / "layout.png"

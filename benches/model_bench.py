@@ -11,17 +11,23 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import farvis_sim as sim  # noqa: E402
 from benches.trim_bench import tester_rows  # noqa: E402
 from model import fit  # noqa: E402
+from spice.make_core import MOS_UNIT, UNIT  # noqa: E402
 from trim import constants as datasheet  # noqa: E402
 from trim import procedure  # noqa: E402
 
 SOURCE = sim.ROOT / "model" / "farvis.va"
 OSDI = sim.ROOT / "build" / "model" / "farvis.osdi"
-TAPS = " ".join(f"rtap{k}" for k in range(32))
-TTAPS = " ".join(f"ttap{k}" for k in range(32))
 VIN_FIT = 0.35
 BLOCK_CODE = 16
 SUPPLY_SWEEP = (1.08, 1.32, 0.01)
 BITS = 5
+
+# what the block deck writes for each column of the fit's temperature table
+TEMP_VECTORS = {
+    "vgs1": "v(a)", "vgs2": "v(b)", "vd5": "v(d5c)",
+    "i_ref": "i(vref_string)", "i_d5": "i(vd5)", "i_tmp": "i(vtmp_string)", "vos": "vos",
+    "i_m1": "i(vm1)", "i_m5": "i(vm5)", "i_unit": "iunit", "i_leak": "ileak",
+}
 
 BLOCKS = """\
 farvis model blocks, {analysis}
@@ -29,16 +35,17 @@ farvis model blocks, {analysis}
 vsup vdd 0 {vdd}
 
 * core and mirror joined through zero-volt sources, for the copies of I1
-xcore 0 a b xc d5c ncas tc {taps} {ttaps} farvis_core
+xcore 0 a b xc d5c ncas tc {rtaps} {core_ttaps} farvis_core
 xmirror vdd 0 a d5m ncas b xm tm pbias pcas farvis_mirror
 vref_string xm xc 0
 vd5 d5m d5c 0
 vtmp_string tm tc 0
 xstartup vdd 0 pbias b farvis_startup
 
-* selectors as loads, both at code 16
-xselref vdd 0 {taps} 0 0 0 0 vdd vsel farvis_tapsel
-xseltmp vdd 0 {ttaps} 0 0 0 0 vdd vtemp farvis_tapsel
+* selectors as loads at the block code, the vtemp taps through zero-volt sources
+xselref vdd 0 {rtaps} {code_pins} vsel farvis_tapsel
+xseltmp vdd 0 {ttaps} {code_pins} vtemp farvis_tapsel
+{tap_sources}
 cvtemp vtemp 0 1p
 itmp 0 vtemp 0
 
@@ -48,18 +55,18 @@ vin vin 0 {vin}
 cvref vref 0 5p
 ibuf 0 vref 0
 
-* m1 and m5 again at the core's own bias: m5 runs at d5, not at a
+* m1 and m5 again at the core's own bias, m5 at d5 and not at a
 ea1 pa1 0 a 0 1
 ed5 pd5 0 d5c 0 1
 vm1 pa1 dm1 0
-xm1 dm1 pa1 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm1 dm1 pa1 0 0 sg13_lv_nmos {mos}
 vm5 pd5 dm5 0
-xm5 dm5 pa1 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm5 dm5 pa1 0 0 sg13_lv_nmos {mos}
 
 * one string unit at 10 mV
 vunit pu 0 0.31
 vunit_low pl 0 0.30
-xunit pu pl 0 rppd w=2u l=11u
+xunit pu pl 0 rppd {unit}
 
 {nodeset}
 .control
@@ -73,11 +80,13 @@ set wr_singlescale
 TEMP_ANALYSIS = """\
 * hot to cold, each point from the one before
 dc temp 125 -40 -5
+set wr_vecnames
+wrdata nodes.txt all
+unset wr_vecnames
 let vos = v(vref) - v(vin)
 let iunit = -i(vunit)
-wrdata temp.txt v(a) v(b) v(d5c) i(vref_string) i(vd5) i(vtmp_string) vos i(vm1) i(vm5) iunit v(vtemp)
-set wr_vecnames
-wrdata nodes.txt all"""
+let ileak = {leak}
+wrdata temp.txt {vectors}"""
 
 CORNER_ANALYSIS = """\
 dc vsup {supply_start} {supply_stop} {supply_step}
@@ -116,14 +125,7 @@ wrdata sweep.txt v(vref) v(vtemp)
 .end
 """
 
-MACRO_SUPPLY = """\
-farvis macro over supply, codes {code_ref} and {code_tmp}
-{includes}
-.include {root}/spice/farvis.spice
-.param code_ref={code_ref} code_tmp={code_tmp}
-vsup vdd 0 {vdd}
-{pins}
-.include {root}/benches/dut.inc
+SUPPLY_ANALYSIS = """\
 .control
 set num_threads=1
 set wr_singlescale
@@ -149,6 +151,12 @@ def supply_sweep():
     return {"supply_start": start, "supply_stop": stop, "supply_step": step}
 
 
+def fresh(work, *names):
+    """Removes a run's old outputs, so that a failed write cannot pass off the last run's."""
+    for name in names:
+        (work / name).unlink(missing_ok=True)
+
+
 def check_osdi():
     if not OSDI.exists():
         raise sim.SimulationError(f"{OSDI} missing, run make model")
@@ -170,30 +178,48 @@ def sweep_nodeset(path, temp):
     sweep = table[order, 0]
     if not sweep[0] <= temp <= sweep[-1]:
         raise sim.SimulationError(f"{path}: {temp} C lies outside the sweep")
-    # device-internal nodes (named with #) take no nodeset
+    # the scale comes twice, and device-internal nodes and branches (named with #) take no nodeset
     values = [(name, np.interp(temp, sweep, table[order, k]))
-              for k, name in enumerate(names) if k and "#" not in name]
+              for k, name in enumerate(names) if name != names[0] and "#" not in name]
     return ".nodeset " + "\n+ ".join(f"v({name})={value:.9g}" for name, value in values)
 
 
+def block_deck(analysis, includes, vdd, nodeset, analysis_lines):
+    counts = fit.model_counts()
+    code_pins = " ".join("vdd" if (BLOCK_CODE >> bit) & 1 else "0" for bit in range(BITS))
+    taps = range(sim.TAPS)
+    tap_sources = "\n".join(f"vtap{k} ttap{k} ct{k} 0" for k in taps)
+    return BLOCKS.format(
+        analysis=analysis, includes=includes, vdd=vdd, vin=VIN_FIT, mos=MOS_UNIT, unit=UNIT,
+        rtaps=" ".join(f"rtap{k}" for k in taps), ttaps=" ".join(f"ttap{k}" for k in taps),
+        core_ttaps=" ".join(f"ct{k}" for k in taps), code_pins=code_pins, tap_sources=tap_sources,
+        nodeset=nodeset, analysis_lines=analysis_lines.replace(
+            "{leak}", fit.leak_expression(counts, BLOCK_CODE, "i(vtap{tap})")))
+
+
 def run_blocks(folder, includes, vdd, temp):
-    common = {"includes": includes, "vdd": vdd, "vin": VIN_FIT, "taps": TAPS, "ttaps": TTAPS}
-    deck = BLOCKS.format(analysis="temperature", nodeset=START, analysis_lines=TEMP_ANALYSIS, **common)
-    sim.run_ngspice(folder, "blocks_temp", deck)
+    if list(TEMP_VECTORS) != list(fit.TEMP_COLUMNS):
+        raise sim.SimulationError("the block deck's vectors are not the fit's columns")
+    vectors = " ".join(TEMP_VECTORS.values())
+    deck = block_deck("temperature", includes, vdd, START, TEMP_ANALYSIS.replace("{vectors}", vectors))
     work = folder / "blocks_temp"
+    fresh(work, "temp.txt", "nodes.txt")
+    sim.run_ngspice(folder, "blocks_temp", deck)
     tables = {"temp": sim.read_table(work / "temp.txt", len(fit.TEMP_COLUMNS))[::-1]}
     if not np.allclose(tables["temp"][:, 0], sim.sweep_temperatures()):
         raise sim.SimulationError("blocks: sweep temperatures are not the ones asked for")
     # the d5 current is I1 within a percent, and a dead core leaks nA
-    if np.any(tables["temp"][:, 5] < 50e-9):
+    i_d5 = tables["temp"][:, 1 + fit.TEMP_COLUMNS.index("i_d5")]
+    if np.any(i_d5 < 50e-9):
         raise sim.SimulationError("blocks: I1 under the dead-core threshold, the core is not up")
 
-    # every node starts from the sweep's own point at the corner's temperature: at slow_cold, -40 C,
-    # gmin and source stepping failed from the sixteen nodesets of the temperature deck
-    deck = BLOCKS.format(analysis="corner", nodeset=sweep_nodeset(work / "nodes.txt", temp),
-                         analysis_lines=CORNER_ANALYSIS.format(**supply_sweep()), **common)
-    sim.run_ngspice(folder, "blocks_corner", deck)
+    # the corner's runs start every node from the sweep's point at the corner's temperature, because
+    # at slow_cold, -40 C, gmin and source stepping failed from the sixteen nodesets above
+    deck = block_deck("corner", includes, vdd, sweep_nodeset(work / "nodes.txt", temp),
+                      CORNER_ANALYSIS.format(**supply_sweep()))
     work = folder / "blocks_corner"
+    fresh(work, "supply.txt", "input.txt", "load_ref.txt", "load_tmp.txt")
+    sim.run_ngspice(folder, "blocks_corner", deck)
     tables |= {
         "supply": sim.read_table(work / "supply.txt", len(fit.SUPPLY_COLUMNS)),
         "inputs": sim.read_table(work / "input.txt", 1),
@@ -208,6 +234,7 @@ def run_model(folder, card, vdd, temp, code_ref, code_tmp):
     deck = MODEL.format(card=card, vdd=vdd, temp=temp, osdi=OSDI, code_ref=code_ref,
                         code_tmp=code_tmp, code_sources=code_sources(code_ref, code_tmp),
                         **supply_sweep())
+    fresh(folder / name, "sweep.txt", "supply.txt")
     sim.run_ngspice(folder, name, deck)
     sweep = sim.read_table(folder / name / "sweep.txt", 2)[::-1]
     supply = sim.read_table(folder / name / "supply.txt", 2)
@@ -216,8 +243,10 @@ def run_model(folder, card, vdd, temp, code_ref, code_tmp):
 
 def run_macro_supply(folder, includes, vdd, code_ref, code_tmp):
     name = f"macro_supply_{code_ref}_{code_tmp}"
-    deck = MACRO_SUPPLY.format(includes=includes, root=sim.ROOT, code_ref=code_ref, code_tmp=code_tmp,
-                               vdd=vdd, pins=sim.PINS, **supply_sweep())
+    lines = sim.macro_netlist(f"farvis macro over supply, codes {code_ref} and {code_tmp}",
+                              includes, vdd, code_ref, code_tmp)
+    deck = "\n".join(lines) + "\n" + SUPPLY_ANALYSIS.format(**supply_sweep())
+    fresh(folder / name, "supply.txt")
     sim.run_ngspice(folder, name, deck)
     supply = sim.read_table(folder / name / "supply.txt", 3)
     if np.any(supply[:, 3] < 1):
@@ -237,34 +266,35 @@ def trimmed_codes(points, constants, corner):
 
 def main():
     env = sim.environment()
-    temp = float(os.environ.get("SIGNOFF_TEMP", ""))
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise sim.SimulationError("SIGNOFF_TEMP is not set to a temperature") from None
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     sim.write_spiceinit(folder, pathlib.Path(env["SIGNOFF_HEADER"]).read_text())
     check_osdi()
-    includes = "\n".join(f".include {path}" for path in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]]
 
     # blocks and the fit
-    tables = run_blocks(folder, includes, vdd, temp)
+    tables = run_blocks(folder, "\n".join(f".include {path}" for path in includes), vdd, temp)
     params = fit.fit_parameters(**tables, vdd_fit=vdd, temp_fit=temp, vin_fit=VIN_FIT,
                                 code_tmp=BLOCK_CODE)
-    fit.check_blocks(params, tables["temp"], BLOCK_CODE)
+    fit.check_blocks(params, **tables, temp_fit=temp, code_tmp=BLOCK_CODE)
     card = fit.model_card("farvis_fit", params)
     (folder / "farvis_fit.model").write_text(card + "\n")
 
     # the macro at the end codes, mid codes and the procedure's codes
     constants = datasheet.load(sim.ROOT / "trim" / "datasheet.json")
     mid = constants.mid_code
-    pairs = [(0, 0), (mid, mid), (31, 31)]
     macro = {}
-    for code_ref, code_tmp in pairs:
+    for code_ref, code_tmp in [(0, 0), (mid, mid), (31, 31)]:
         deck = sim.macro_deck(f"farvis model bench, codes {code_ref} and {code_tmp}",
-                              [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]], vdd, code_ref, code_tmp)
+                              includes, vdd, code_ref, code_tmp)
         macro[code_ref, code_tmp] = sim.run_macro(folder, f"macro_{code_ref}_{code_tmp}", deck)
     chosen = trimmed_codes(macro[mid, mid][0], constants, env["SIGNOFF_CORNER"])
     if chosen not in macro:
-        deck = sim.macro_deck("farvis model bench, trimmed codes",
-                              [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]], vdd, *chosen)
+        deck = sim.macro_deck("farvis model bench, trimmed codes", includes, vdd, *chosen)
         macro[chosen] = sim.run_macro(folder, f"macro_{chosen[0]}_{chosen[1]}", deck)
     print(f"ref_code = {chosen[0]}")
     print(f"tmp_code = {chosen[1]}")

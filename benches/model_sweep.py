@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Every VREF and VTEMP code of the fitted model at each corner, from -40 to 125 C."""
+"""Every code of the fitted model, both codes equal, at each corner from -40 to 125 C."""
 import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
@@ -20,11 +19,6 @@ FIT_RUN = ["signoff", "sim", "signoff/farvis.toml", "model", "--corner", "tt,slo
 CODES = range(32)
 
 
-def corners():
-    limits = tomllib.loads((sim.ROOT / "signoff" / "farvis.limits.toml").read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
-
-
 def fitted_card(corner):
     path = OUT / "fit" / "spec" / "model" / corner / "farvis_fit.model"
     if not path.exists():
@@ -35,7 +29,7 @@ def fitted_card(corner):
     return card
 
 
-def sweep_corner(name, corner):
+def sweep_corner(name, vdd, temp):
     card = fitted_card(name)
     folder = OUT / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -43,7 +37,7 @@ def sweep_corner(name, corner):
     temps = sim.sweep_temperatures()
     vref, vtemp = [], []
     for code in CODES:
-        sweep, _ = model_bench.run_model(folder, card, corner["vdd"], corner["temp"], code, code)
+        sweep, _ = model_bench.run_model(folder, card, vdd, temp, code, code)
         if not np.allclose(sweep[:, 0], temps):
             raise sim.SimulationError(f"{name} code {code}: sweep temperatures are not the ones asked for")
         vref.append(sweep[:, 1])
@@ -64,8 +58,8 @@ def main():
 
     rows = ["corner,code,vref_27c_mv,vref_slope_uv_k,vref_box_ppm,vref_step_uv_k,vref_step_ppm,"
             "vtemp_27c_mv,vtemp_slope_uv_k,vtemp_step_uv_k,vtemp_step_pct"]
-    for name, corner in corners().items():
-        temps, vref, vtemp = sweep_corner(name, corner)
+    for name, (_, _, _, vdd, temp) in sim.corners().items():
+        temps, vref, vtemp = sweep_corner(name, vdd, temp)
         at27 = np.argmin(np.abs(temps - 27))
         ref_slopes = np.array([slope_uv_per_k(temps, row) for row in vref])
         tmp_slopes = np.array([slope_uv_per_k(temps, row) for row in vtemp])

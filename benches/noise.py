@@ -10,13 +10,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import farvis_sim as sim  # noqa: E402
+from spice.make_core import UNIT  # noqa: E402
 
-# process, resistors, capacitors, supply, temperature
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
-    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -40),
-    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", 1.32, 125),
-}
+CORNERS = sim.corners()
 OUTPUTS = ("vref", "vtemp")
 CODE = 16
 START_HZ = 0.1
@@ -66,9 +62,9 @@ def resistor_check(folder):
         "rppd noise check",
         f".include {folder / 'header.spice'}",
         "vin in 0 dc 0 ac 1",
-        "xr in out 0 rppd w=2u l=11u",
+        f"xr in out 0 rppd {UNIT}",
         "vmeter meter 0 dc 1",
-        "xmeter meter 0 0 rppd w=2u l=11u",
+        f"xmeter meter 0 0 rppd {UNIT}",
         ".control",
         "set num_threads=1",
         "option sparse",
@@ -95,20 +91,15 @@ def resistor_check(folder):
 
 
 def macro_deck(folder, vdd, contributions):
-    lines = ["farvis noise", f".include {folder / 'header.spice'}"]
-    lines += [f".include {sim.ROOT}/spice/{cell}.spice" for cell in sim.CELLS]
+    includes = [folder / "header.spice"] + [sim.ROOT / "spice" / f"{cell}.spice" for cell in sim.CELLS]
+    lines = sim.macro_netlist("farvis noise", includes, vdd, CODE, CODE, supply=f"dc {vdd} ac 1")
     lines += [
-        f".include {sim.ROOT}/spice/farvis.spice",
-        f".param code_ref={CODE} code_tmp={CODE}",
-        f"vsup vdd 0 dc {vdd} ac 1",
-        sim.PINS,
-        f".include {sim.ROOT}/benches/dut.inc",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "option sparse",
         # at slow_cold undamped newton steps from the nodesets left the operating point to the
-        # transient fallback; damping shortens only such steps
+        # transient fallback, and damping shortens only such steps
         "option nodedamping",
         "op",
         "if v(alive) < 1",
@@ -138,14 +129,9 @@ def macro_deck(folder, vdd, contributions):
 
 
 def read_spectrum(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise NoiseError(f"{path}: {error}") from None
-    if data.shape[1] != 2 or data.shape[0] < 2:
-        raise NoiseError(f"{path}: not a two-column spectrum")
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
-        raise NoiseError(f"{path}: noise density not finite or not positive")
+    data = sim.read_table(path, 1)
+    if data.shape[0] < 2 or np.any(data[:, 1] <= 0):
+        raise NoiseError(f"{path}: not a spectrum of positive noise densities")
     return data[:, 0], data[:, 1]
 
 

@@ -99,11 +99,8 @@ Operating conditions
      -
      - 1
      - pF
-   * - code input high level
-     - 0.5 VDD
-     -
-     - VDD
-     - V
+
+The code inputs drive the selectors' own CMOS buffers on VDD. They must be driven to VSS and VDD, as every bench does through 1 kOhm, and levels between the rails were not characterised. The model reads a bit as high above half the supply.
 
 The corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss process with worst-case passives, 1.08 V, -40 C) and fast_hot (ff process with best-case passives, 1.32 V, 125 C).
 
@@ -179,6 +176,13 @@ Every figure below comes from one run, ``signoff run signoff/farvis.toml --relea
      - 0.29
      -
      - model against extracted
+   * - model against transistors, VTEMP, -40 to 125 C (the project's own row)
+     - at most 1 mV
+     - 0.10
+     - 0.07
+     - 0.34
+     -
+     - model against extracted
    * - untrimmed temperature coefficient, mid codes (stretch)
      - at most 300 ppm/C
      - 90.8
@@ -215,7 +219,7 @@ Every figure below comes from one run, ``signoff run signoff/farvis.toml --relea
      - 71.3 ppm/C 3 sigma
      - extracted
 
-The trim chose VREF and VTEMP codes 16/16, 20/19 and 12/13 at tt, slow_cold and fast_hot, each at least 11 codes from the ends of the range, and the best of all 32 VREF codes gives 90.6, 77.4 and 98.5 ppm/C. The buffer's loop crosses unity gain at 0.88, 0.72 and 1.13 MHz. The model tracks VTEMP within 0.10, 0.07 and 0.36 mV and its supply term within 0.02, 0.01 and 0.18 mV over 1.08 to 1.32 V. The drawn core alone is signed off by ``signoff run signoff/farvis_core.toml --release`` (SIGNOFF PASS): DRC clean, LVS matched on 180 devices and 71 ports, 800.6 fF of wiring, 10,727 um2, and the same trimmed coefficients.
+The trim chose VREF and VTEMP codes 16/16, 20/19 and 12/13 at tt, slow_cold and fast_hot, each at least 11 codes from the ends of the range, and the best of all 32 VREF taps, read before the buffer, gives 90.6, 77.4 and 98.5 ppm/C. The buffer's loop crosses unity gain at 0.88, 0.72 and 1.13 MHz. The model's supply term tracks within 0.02, 0.01 and 0.18 mV over 1.08 to 1.32 V. The drawn core alone is signed off by ``signoff run signoff/farvis_core.toml --release`` (SIGNOFF PASS): DRC clean, LVS matched on 180 devices and 71 ports, 800.6 fF of wiring, 10,727 um2, and the same trimmed coefficients.
 
 Outside CI, the six corner crossings of ``make crossings`` meet every binding row, with coefficients of 82.2 to 105.7 ppm/C and VTEMP errors up to 0.89 C, and the 200 samples of ``make mismatch`` (tt, seed 11) all trim, with coefficients of 81.4 to 105.4 ppm/C and VTEMP errors up to 1.93 C.
 
@@ -271,7 +275,7 @@ VREF is driven by the buffer in unity gain, with an output resistance of 116 to 
 Verilog-A model
 ---------------
 
-``model/farvis.va`` gives VREF and VTEMP against temperature, supply and both codes, with the macro's pins, for system simulation and for records too long for the transistors. It reads a code bit as high above half the supply, and it is written as the core's equations: VGS1 and VGS2 against temperature with a supply term, I1 = (VGS2 - VGS1)/R1, the VREF tap, the buffer's offset and output resistance, the RT tap with the selector's leakage into it, and VTEMP's source resistance. The unit counts of the strings are the model's own parameters. Every other parameter is fitted at each corner by the model bench from block simulations of that corner, and ``make model`` compiles the model with OpenVAF into build/model. The model has no mismatch, noise, start-up or supply-current term and no dynamics beyond its output resistances. It tracks the transistors within the figures of the row ``model_tracking`` above.
+``model/farvis.va`` gives VREF and VTEMP against temperature, supply and both codes, with the macro's pins, for system simulation and for records too long for the transistors. It reads a code bit as high above half the supply, and it is written as the core's equations: VGS1 and VGS2 against temperature with a supply term, I1 = (VGS2 - VGS1)/R1, the VREF tap, the buffer's offset and output resistance, the RT tap with the selector's leakage into it, and VTEMP's source resistance. The unit counts of the strings are the model's own parameters. Every other parameter is fitted at each corner by the model bench from block simulations of that corner, and ``make model`` compiles the model with OpenVAF into build/model. The model has no mismatch, noise, start-up or supply-current term and no dynamics beyond its output resistances. It tracks the transistors within the figures of the two model rows above.
 
 Plots
 -----

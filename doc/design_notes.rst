@@ -377,15 +377,15 @@ The first fit fell short in four places, each seen in ``signoff sim signoff/farv
 
 - A cubic in temperature left 34 uV on VGS1 and 58 uV on VGS2 at tt, at the hot end. A quartic leaves 15 and 25 uV, inside the 50 uV that the fit accepts.
 - The tap voltage sat 0.2 to 0.4 mV below VGS2 + rk (VGS2 - VGS1) at code 16. The mirror copies M5's current to within 0.02%, but M5 runs with d5 8 to 11 mV below a and carries 0.6% less than M1 (a one-unit device run at VDS = VGS and 8.85 mV lower gives 0.61%). The block bench therefore runs one unit of M1 at a and one at d5, driven from the core's own nodes, and the model takes their ratio as copy5. The ratio must not come from the string voltages, because it would then absorb any error in R1's count and hide the slip that the model's own counts are there to show.
-- VTEMP sat up to 0.82, 0.66 and 1.45 mV above the model at tt, slow_cold and fast_hot. The RT string carries 0.07% more current in its bottom units than at t: the VTEMP selector leaks into the taps (with the selector taken out of the block deck, RT measures 94.00 units at tt), 0.7 to 1.2 nA over most of the range at tt, rising to 5 nA at 120 C. The model adds that leakage to the RT current as a quadratic plus an exponential whose e-fold the fit searches (15 K at every corner), which leaves a 2 to 3 uV residual on the block's tap, and VTEMP then tracks within 0.07 to 0.36 mV. The VREF string takes a like current, which moves VREF by under 0.3 mV, and the model leaves it out.
-- At slow_cold the block runs at -40 C failed gmin and source stepping from the nodesets, and ``.option noopiter`` helped on the nominal part but not on the part with the planted R1 fault. The block bench first sweeps temperature from 125 C, where the loop converges, and starts the corner's runs from that sweep's own point at the corner's temperature, with a nodeset on every node of the deck, 603 of them. Each run then converges at once.
+- VTEMP sat up to 0.82, 0.66 and 1.45 mV above the model at tt, slow_cold and fast_hot. The RT string carried 0.07% more current in its bottom units than at t at tt, because the VTEMP selector leaks into the taps, 0.7 to 1.2 nA over most of the range at tt and 5 nA at 120 C. An operating point of the block deck at tt with that selector taken out (a scratch run, not kept) gave RT at 94.00 units. The block deck now feeds each VTEMP tap through a zero-volt source and weights each tap's current by the share of RT under the block's tap that it flows through. The model adds that current to the RT current as a quadratic plus an exponential whose e-fold the fit searches (about 15 K at every corner). A first version took the leakage from the tap's voltage instead, and a synthetic part with RT one unit short then fitted a negative leakage that hid the slip, so the leakage is a measured current and the model's VTEMP has a row of the project's own, ``model_vtemp_tracking``, at most 1 mV. VTEMP then tracks within 0.07 to 0.34 mV. The model leaves out the like current into the VREF string, and its VREF error stays under 0.3 mV at every corner.
+- At slow_cold the block runs at -40 C failed gmin and source stepping from the nodesets, and ``.option noopiter`` helped on the nominal part but not on the part with the planted R1 fault. The block bench first sweeps temperature from 125 C, where the loop converges, and starts the corner's runs from that sweep's own point at the corner's temperature, with a nodeset on every node of the deck, 634 of them. Each run then converges at once.
 
-``model_tracking`` is met at every corner: 0.22, 0.18 and 0.29 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.10, 0.07 and 0.36 mV and the supply term within 0.02, 0.01 and 0.18 mV over 1.08 to 1.32 V (``make model-sweep``, whose first step is ``signoff sim signoff/farvis.toml model`` at the three corners).
+``model_tracking`` is met at every corner: 0.22, 0.18 and 0.29 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.10, 0.07 and 0.34 mV and the supply term within 0.02, 0.01 and 0.18 mV over 1.08 to 1.32 V (``make model-sweep``, whose first step is ``signoff sim signoff/farvis.toml model`` at the three corners).
 
 Model sweep
 -----------
 
-``make model-sweep`` runs the fitted model at every code pair from -40 to 125 C at each corner and writes build/model_sweep/model_sweep.csv. A code step is the change of the least-squares slope over -40 to 125 C from one code to the next, so it is smaller than the 11.0 uV/K of the 27 to 125 C chord that the trim uses, because VGS2 - VGS1 is convex. The model's figures, with the model fitted as above:
+``make model-sweep`` runs the fitted model at every code, with both codes equal, from -40 to 125 C at each corner and writes build/model_sweep/model_sweep.csv. A code step is the change of the least-squares slope over -40 to 125 C from one code to the next, so it is smaller than the 11.0 uV/K of the 27 to 125 C chord that the trim uses, because VGS2 - VGS1 is convex. The model's figures, with the model fitted as above:
 
 .. list-table::
    :header-rows: 1
@@ -420,12 +420,12 @@ The VREF step in uV/K is the same at every code, because the tap moves by one un
 Model-moving fault
 ------------------
 
-The planted fault ``r1_one_unit_short`` makes R1 16 units in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy (``signoff run signoff/farvis_core.toml --only lvs``). The model keeps its own 17 units, and ``model_tracking`` reads 7.96, 7.69 and 8.30 mV at tt, slow_cold and fast_hot (``signoff sim signoff/farvis.toml model`` on the patched copy), far outside 2 mV at every corner. The review estimated 2 to 4 mV at code 15. The bench also runs code 31, where the step of rk is largest, and the trimmed codes move to 12/9, 15/12 and 8/6, so the worst difference is larger. The procedure still accepts the faulty part at every corner.
+The planted fault ``r1_one_unit_short`` makes R1 16 units in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy (``signoff run signoff/farvis_core.toml --only lvs``). The model keeps its own 17 units, and ``model_tracking`` reads 7.96, 7.69 and 8.30 mV at tt, slow_cold and fast_hot (``signoff sim signoff/farvis.toml model`` on the patched copy), far outside 2 mV at every corner. The design review estimated 2.0 to 4.0 mV at code 15 (case DR14). The bench also runs code 31, where rk is largest, and the trimmed codes move to 12/9, 15/12 and 8/6, so the worst difference is larger. ``model_vtemp_tracking`` reads 18.9 to 19.8 mV under the same fault. The procedure still accepts the faulty part at every corner.
 
 Noise
 -----
 
-The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners: VREF carries 142 to 220 uV rms from 0.1 to 10 Hz and 2.1 to 3.3 uV/rtHz at 1 kHz, almost all flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. The units were sized for the least curvature (section Core sizing and curvature), and a larger unit area would lower the flicker noise at the cost of a new curvature and trim range. The analysis needed ``option sparse``, because ngspice-45 refuses ``.noise`` under KLU, and ``option nodedamping`` for the operating point at slow_cold, as in the buffer_ac deck. One rppd unit gives sqrt(4kTR) within 1% at each corner, so the strings' thermal noise is in the figures.
+The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners: VREF carries 142 to 220 uV rms from 0.1 to 10 Hz and 2.1 to 3.3 uV/rtHz at 1 kHz. About three quarters of the noise power at 1 kHz at tt is flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. The units were sized for the least curvature (section Core sizing and curvature), and a larger unit area would lower the flicker noise at the cost of a new curvature and trim range. The analysis needed ``option sparse``, because ngspice-45 refuses ``.noise`` under KLU, and ``option nodedamping`` for the operating point at slow_cold, as in the buffer_ac deck. One rppd unit gives sqrt(4kTR) within 1% at each corner, so the strings' thermal noise is in the figures.
 
 Logic
 -----

@@ -94,9 +94,9 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - The deck prints the error of a dead core (near 100%) and fails hard only when the started DC solution cannot be found.
      - The planted fault ``kick_gates_on_sense`` in ``signoff/farvis.toml``, which reads 98.9 to 99.2% at -40 C at every corner.
    * - DR14
-     - A model that imports the unit counts from the core generator moves with a slip in the generator and misses it.
+     - A model that imports the unit counts from the core generator moves with a slip in the generator and misses it. By hand estimate, R1 one unit short gives 2.0 mV at -40 C to 4.0 mV at 125 C at code 15 against a model that types 17 units.
      - the model-moving fault could be missed
-     - The model types the unit counts of R1, the VREF string and RT as its own parameters, and the fit takes the copy of I1 into the strings from device currents, never from the string voltages, which would absorb an error in R1.
+     - The model types the unit counts of R1, the VREF string and RT as its own parameters, and the fit takes the copies of I1 and the selector's leakage into RT from device currents, never from the string voltages, which would absorb an error in a count.
      - The planted fault ``r1_one_unit_short`` in ``signoff/farvis.toml`` (R1 of 16 units in the generator and the layout alike, LVS clean), caught by ``model_tracking`` at every corner with 7.7 to 8.3 mV; ``tests/test_model_fit.py``.
    * - DR15
      - M11, which sets d5 - a, sat in the mirror outside the matched array.
@@ -127,8 +127,8 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - MF2
      - Found while the model was fitted: VTEMP read 0.66 to 1.45 mV above the model, because the VTEMP selector leaks 0.1 to 12 nA into the RT taps.
      - the VTEMP figure of the model is off by up to 1.7 C
-     - The model adds a fitted leakage (a quadratic and an exponential in temperature) to the RT current.
-     - The model bench, which prints ``vtemp_err_mv`` at every corner (0.07 to 0.36 mV).
+     - The block deck measures the current that each VTEMP tap takes from the selector, and the model adds it to the RT current as a quadratic and an exponential in temperature. Taken from the tap voltage instead, it would absorb a slip in RT's count.
+     - The project's row ``model_vtemp_tracking`` (at most 1 mV), met at every corner with 0.07 to 0.34 mV; ``tests/test_model_fit.py``.
    * - MF3
      - Found while the model was fitted: at slow_cold the block runs at -40 C failed gmin and source stepping from the usual nodesets, on the part with the planted R1 fault even with ``noopiter``.
      - the model bench crashes, and the fault is no catch

@@ -33,7 +33,7 @@ module farvis(vdd, vss, vref, vtemp, trim_ref0, trim_ref1, trim_ref2, trim_ref3,
     parameter real vgs2_t4 = 0;                         // V/K^4
     parameter real vgs2_sup = 0;                        // V/V
 
-    // current copies: m5 of m1, then the mirror's outputs into the vref string and rt
+    // copies of i1 into m5, the vref string and rt
     parameter real copy5_0 = 1;
     parameter real copy5_t1 = 0;                        // 1/K
     parameter real copy5_t2 = 0;                        // 1/K^2
@@ -44,7 +44,7 @@ module farvis(vdd, vss, vref, vtemp, trim_ref0, trim_ref1, trim_ref2, trim_ref3,
     parameter real mirror_tmp_t1 = 0;                   // 1/K
     parameter real mirror_tmp_t2 = 0;                   // 1/K^2
 
-    // selector leakage into the rt string: a gate term and a junction term that rises to leak_hot
+    // selector leakage into rt, gate and junction terms
     parameter real leak_0 = 0;                          // A
     parameter real leak_t1 = 0;                         // A/K
     parameter real leak_t2 = 0;                         // A/K^2
@@ -103,13 +103,13 @@ module farvis(vdd, vss, vref, vtemp, trim_ref0, trim_ref1, trim_ref2, trim_ref3,
         iref = i5 * (mirror_ref_0 + dt * (mirror_ref_t1 + dt * mirror_ref_t2));
         itmp = i5 * (mirror_tmp_0 + dt * (mirror_tmp_t1 + dt * mirror_tmp_t2));
 
-        // vref: tap above b, then the buffer
+        // vref tap and buffer
         vtap = vgs2 + iref * (ref_above_b + code_ref) * runit;
         vos = vos_0 + dt * (vos_t1 + dt * vos_t2) + vos_in * (vtap - vin_fit) + vos_sup * (supply - vdd_fit);
         vref_out = vtap + vos;
         I(vref, vss) <+ (V(vref, vss) - vref_out) / rout_ref;
 
-        // vtemp: rt tap, unbuffered
+        // vtemp tap, unbuffered
         ileak = leak_0 + dt * (leak_t1 + dt * leak_t2) + leak_hot * exp((dt + tnom - leak_thot) / leak_tk);
         vtemp_out = (itmp + ileak) * (rt_bottom + code_tmp) * runit;
         rsource = (rt_bottom + code_tmp) * runit + rswitch;

@@ -3,6 +3,7 @@
 import pathlib
 
 UNIT = "w=2u l=11u"        # rppd segment, about 1.46 kOhm
+MOS_UNIT = "w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u"
 R1_UNITS = 17              # sets I1, and with it the headroom of the m5 cascode at slow_cold
 REF_ABOVE_B = 6            # code 0 this many units above b, box-optimal tap near code 16
 REF_TAPS = 32
@@ -18,22 +19,22 @@ HEAD = """\
 * m1 low density, m2 twice its density (mirror gives m2 2 I1), m5 copies m1
 * two 2u/2u units each for the common-centroid array, l=2u for the least curvature
 * m11 sits in the array too, because d5 - a that it sets moves the curvature by about 2 ppm/C per mV
-xm1a a a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm1b a a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm2a b b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm2b b b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm5a d5 a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm5b d5 a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm1a a a vss vss sg13_lv_nmos {mos}
+xm1b a a vss vss sg13_lv_nmos {mos}
+xm2a b b vss vss sg13_lv_nmos {mos}
+xm2b b b vss vss sg13_lv_nmos {mos}
+xm5a d5 a vss vss sg13_lv_nmos {mos}
+xm5b d5 a vss vss sg13_lv_nmos {mos}
 
 * cascode regulation, at the density of m1 so that it holds d5 at a
-xm11a ncas d5 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm11b ncas d5 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm11a ncas d5 vss vss sg13_lv_nmos {mos}
+xm11b ncas d5 vss vss sg13_lv_nmos {mos}
 
 * array end dummies, one at each end of both rows
-xmd1 vss vss vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmd2 vss vss vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmd3 vss vss vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmd4 vss vss vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmd1 vss vss vss vss sg13_lv_nmos {mos}
+xmd2 vss vss vss vss sg13_lv_nmos {mos}
+xmd3 vss vss vss vss sg13_lv_nmos {mos}
+xmd4 vss vss vss vss sg13_lv_nmos {mos}
 """
 
 
@@ -77,7 +78,7 @@ def dummies():
 def main():
     rtaps = " ".join(f"rtap{k}" for k in range(REF_TAPS))
     ttaps = " ".join(f"ttap{j}" for j in range(TMP_TAPS))
-    text = HEAD.format(rtaps=rtaps, ttaps=ttaps)
+    text = HEAD.format(rtaps=rtaps, ttaps=ttaps, mos=MOS_UNIT)
     text += "".join(ref_string() + tmp_string() + dummies())
     text += ".ends farvis_core\n"
     out = pathlib.Path(__file__).with_name("farvis_core.spice")

@@ -104,6 +104,12 @@ def test_transient_fallback_on_stdout_fails(tmp_path, monkeypatch):
         sim.run_ngspice(tmp_path, "run", "deck\n")
 
 
+def test_error_on_stderr_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such vector v(vref)' >&2\necho done\n")
+    with pytest.raises(sim.SimulationError, match="ngspice failed"):
+        sim.run_ngspice(tmp_path, "run", "deck\n")
+
+
 def test_newton_point_passes(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Source stepping completed' >&2\necho done\n")
     assert sim.run_ngspice(tmp_path, "run", "deck\n") == "done\n"

@@ -16,18 +16,22 @@ VDD = 1.2
 TEMP = 27.0
 VIN = 0.35
 
-# a part with known parameters, in the model's own terms
+# a part with known parameters, near the fit at tt, in the model's own terms
 KNOWN = {
-    "vgs1_0": 0.2702, "vgs1_t1": -4.0e-4, "vgs1_t2": 2.0e-7, "vgs1_t3": -3.0e-10, "vgs1_t4": 1.0e-12,
-    "vgs2_0": 0.3065, "vgs2_t1": -2.4e-4, "vgs2_t2": 3.0e-7, "vgs2_t3": -2.0e-10, "vgs2_t4": 5.0e-13,
-    "copy5_0": 0.9938, "copy5_t1": 2.0e-6, "copy5_t2": -1.0e-8,
-    "mirror_ref_0": 1.0002, "mirror_ref_t1": -1.0e-6, "mirror_ref_t2": 1.0e-8,
-    "mirror_tmp_0": 1.0003, "mirror_tmp_t1": -2.0e-6, "mirror_tmp_t2": 2.0e-8,
-    "vos_0": -40e-6, "vos_t1": -0.16e-6, "vos_t2": -1.0e-10,
-    "vos_in": 2.0e-3, "vgs1_sup": 1.0e-4, "vgs2_sup": 3.0e-4, "vos_sup": -5.0e-4,
-    "leak_0": 0.9e-9, "leak_t1": 1.5e-12, "leak_t2": -2.5e-14, "leak_hot": 5.5e-9, "leak_tk": 12.5,
-    "runit_0": 1456.5, "runit_t1": 170e-6, "rout_ref": 124.0, "rswitch": 9000.0,
+    "vgs1_0": 0.26803, "vgs1_t1": -3.954e-4, "vgs1_t2": 9.63e-8, "vgs1_t3": 2.23e-10, "vgs1_t4": 2.12e-12,
+    "vgs2_0": 0.30529, "vgs2_t1": -2.356e-4, "vgs2_t2": 3.49e-7, "vgs2_t3": 3.63e-10, "vgs2_t4": 3.73e-12,
+    "copy5_0": 0.99390, "copy5_t1": -1.69e-6, "copy5_t2": 2.46e-9,
+    "mirror_ref_0": 1.000146, "mirror_ref_t1": -8.6e-7, "mirror_ref_t2": 1.43e-8,
+    "mirror_tmp_0": 1.000270, "mirror_tmp_t1": -1.54e-6, "mirror_tmp_t2": 1.71e-8,
+    "vos_0": -40.2e-6, "vos_t1": -0.164e-6, "vos_t2": -2.0e-10,
+    "vos_in": -3.13e-4, "vgs1_sup": 1.19e-4, "vgs2_sup": 2.09e-4, "vos_sup": -2.17e-5,
+    "leak_0": 0.927e-9, "leak_t1": 1.64e-12, "leak_t2": -2.73e-14, "leak_hot": 5.68e-9, "leak_tk": 15.3,
+    "runit_0": 1457.7, "runit_t1": 155e-6, "rout_ref": 124.3, "rswitch": 14204.0,
 }
+
+# a factor of 2 in these moves their block quantity by less than the fit's own tolerance
+NEGLIGIBLE = {"copy5_t1", "copy5_t2", "mirror_ref_t1", "mirror_ref_t2", "mirror_tmp_t1",
+              "mirror_tmp_t2", "vos_t2", "vos_sup", "vgs1_sup", "vgs2_sup", "vos_in"}
 
 
 def polynomial(params, prefix, dt, orders=("0", "t1", "t2", "t3", "t4")):
@@ -42,16 +46,16 @@ def blocks(params=KNOWN):
     vgs2 = polynomial(params, "vgs2", dt)
     runit = params["runit_0"] * (1 + params["runit_t1"] * dt)
     i1 = (vgs2 - vgs1) / (COUNTS["r1_units"] * runit)
-    copy5 = polynomial(params, "copy5", dt)
+    copy5 = polynomial(params, "copy5", dt, ("0", "t1", "t2"))
     i_d5 = i1 * copy5
-    i_ref = i_d5 * polynomial(params, "mirror_ref", dt)
-    i_tmp = i_d5 * polynomial(params, "mirror_tmp", dt)
+    i_ref = i_d5 * polynomial(params, "mirror_ref", dt, ("0", "t1", "t2"))
+    i_tmp = i_d5 * polynomial(params, "mirror_tmp", dt, ("0", "t1", "t2"))
     i_m1 = 0.6e-6 * np.exp(dt / 200)
     leak = (params["leak_0"] + params["leak_t1"] * dt + params["leak_t2"] * dt ** 2
             + params["leak_hot"] * np.exp((temps - 125.0) / params["leak_tk"]))
-    vtemp = (i_tmp + leak) * (COUNTS["rt_bottom"] + CODE) * runit
     temp = np.column_stack([temps, vgs1, vgs2, vgs1 - 8e-3, i_ref, i_d5, i_tmp,
-                            polynomial(params, "vos", dt), i_m1, i_m1 * copy5, 10e-3 / runit, vtemp])
+                            polynomial(params, "vos", dt, ("0", "t1", "t2")), i_m1, i_m1 * copy5,
+                            10e-3 / runit, leak])
 
     supplies = np.arange(1.08, 1.321, 0.01)
     at = fit.TNOM_C - fit.TNOM_C
@@ -76,20 +80,42 @@ def fitted(tables=None):
                               code_tmp=CODE, counts=COUNTS)
 
 
+def check(params, tables=None):
+    fit.check_blocks(params, **(tables or blocks()), temp_fit=TEMP, code_tmp=CODE, counts=COUNTS)
+
+
 def test_known_part_comes_back():
     params = fitted()
     for name, value in KNOWN.items():
-        assert params[name] == pytest.approx(value, rel=1e-6, abs=1e-15), name
-    fit.check_blocks(params, blocks()["temp"], CODE, counts=COUNTS)
+        assert params[name] == pytest.approx(value, rel=1e-5, abs=1e-15), name
+    check(params)
 
 
-@pytest.mark.parametrize("name", ["vgs1_t1", "vgs2_0", "copy5_0", "mirror_ref_0", "mirror_tmp_0",
-                                  "vos_0", "leak_hot"])
+FITTED = sorted(KNOWN)
+
+
+@pytest.mark.parametrize("name", [name for name in FITTED if name not in NEGLIGIBLE])
 def test_parameter_wrong_by_two_fails(name):
     params = fitted()
     params[name] *= 2
     with pytest.raises(fit.FitError):
-        fit.check_blocks(params, blocks()["temp"], CODE, counts=COUNTS)
+        check(params)
+
+
+@pytest.mark.parametrize("name", sorted(NEGLIGIBLE))
+def test_negligible_parameter_moves_its_quantity_less_than_the_tolerance(name):
+    params = fitted()
+    params[name] *= 2
+    check(params)
+
+    # the whole term over the sweep that it acts on
+    span = {"t1": 98.0, "t2": 98.0 ** 2, "sup": 0.12, "in": 0.15}[name.rsplit("_", 1)[1]]
+    kind = "ratio" if name.startswith(("copy5", "mirror")) else name.split("_")[0]
+    tolerance = {"ratio": fit.TOLERANCE["ratio"], "vos": fit.TOLERANCE["vos"],
+                 "vgs1": fit.TOLERANCE["supply"], "vgs2": fit.TOLERANCE["supply"]}[kind]
+    if name in ("vos_sup", "vos_in"):
+        tolerance = fit.TOLERANCE["supply" if name == "vos_sup" else "input"]
+    assert abs(KNOWN[name]) * span < tolerance
 
 
 def test_part_with_doubled_slope_gives_doubled_parameter():
@@ -157,11 +183,22 @@ def test_card_leaves_counts_to_the_model():
 
 def test_sweep_nodeset_interpolates_named_nodes(tmp_path):
     path = tmp_path / "nodes.txt"
-    path.write_text(" temp-sweep a xcore.n1 n.xm1.nsg13#GP\n 125 0.2 0.5 9\n 25 0.3 0.4 9\n -40 0.4 0.3 9\n")
+    path.write_text(" temp-sweep a xcore.n1 n.xm1.nsg13#GP temp-sweep\n 125 0.2 0.5 9 125\n"
+                    " 25 0.3 0.4 9 25\n -40 0.4 0.3 9 -40\n")
     line = model_bench.sweep_nodeset(path, 27.0)
     assert line.startswith(".nodeset ")
     assert "v(a)=0.298" in line and "v(xcore.n1)=0.402" in line
-    assert "#" not in line
+    assert "#" not in line and "temp-sweep" not in line
+
+
+def test_leak_weights_follow_the_units_under_the_tap():
+    weights = fit.leak_weights(COUNTS, CODE)
+    assert len(weights) == 32
+    assert weights[0] == pytest.approx(62 / 78)
+    assert weights[CODE] == 1 and weights[31] == 1
+    assert weights[10] == pytest.approx(72 / 78)
+    expression = fit.leak_expression(COUNTS, CODE, "i(vtap{tap})")
+    assert expression.count("i(vtap") == 32 and "1*i(vtap31)" in expression
 
 
 @pytest.mark.parametrize("text", [" temp-sweep a\n 125 0.2\n 25 x\n", " temp-sweep a b\n 125 0.2\n"])

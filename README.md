@@ -49,6 +49,7 @@ The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) an
 | VREF error 20 us after the ramp, -40 and 125 C (%) | 1 | < 0.001 | < 0.001 | < 0.001 | | met |
 | supply current (uA) | 80 | 19.8 | | | | met |
 | model against transistors, VREF (mV) | 2 | 0.22 | 0.18 | 0.29 | | met |
+| model against transistors, VTEMP (mV, the project's own row) | 1 | 0.10 | 0.07 | 0.34 | | met |
 | untrimmed temperature coefficient (ppm/C, stretch) | 300 | 90.8 | 134.2 | 175.8 | | met |
 | supply rejection at 1 MHz (dB, stretch) | 30 | 27.0 | 27.0 | 26.5 | | missed |
 | VREF at 27 C after trim (mV, reported) | | 353.2 | 395.7 | 313.4 | | |
@@ -78,7 +79,7 @@ The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M
 | `make mismatch` | the trim bench on 200 mismatch samples at tt with seed 11, and its summary; outside CI |
 | `make d5-sweep` | moves d5 against a by 5 mV either way at fast_hot and trims each case |
 | `make model` | compiles `model/farvis.va` with OpenVAF into build/model/farvis.osdi |
-| `make model-sweep` | fits the model at the three corners through the model bench and runs every code pair of it from -40 to 125 C, into build/model_sweep/model_sweep.csv |
+| `make model-sweep` | fits the model at the three corners through the model bench and runs every code of it, both codes equal, from -40 to 125 C, into build/model_sweep/model_sweep.csv |
 | `make plots` | runs the corner benches that the datasheet plots and writes its PNGs into doc/plots, with the codes of the last `make mismatch` |
 | `make noise` | `.noise` estimate of VREF and VTEMP at the three corners, outside signoff |
 | `make op-checks` | start-up leakage, buffer headroom and the stability of the M5 cascode regulation, at fast_hot, slow_cold and tt |
