@@ -107,7 +107,7 @@ The corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss process with wo
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run, ``signoff run signoff/farvis.toml --release``, which ended in SIGNOFF PASS. farvis_core was simulated from its drawn layout with capacitance-only extraction and the other four cells from their schematics. The mismatch column is the worst of the run's 30 fixed-seed samples at tt, each trimmed by the procedure, or the statistic named. The VTEMP mismatch figure is a row of the project's own, printed and not binding.
+Every figure below comes from one run, ``signoff run signoff/farvis.toml --release``, which ended in SIGNOFF PASS. farvis_core was simulated from its drawn layout with capacitance-only extraction and the other four cells from their schematics. The mismatch column is the worst of the run's 30 fixed-seed samples at tt, each trimmed by the procedure, or the statistic named. The first row holds the specification's three rows of the trimmed coefficient, at tt alone, at every corner and over the mismatch run. The VTEMP mismatch figure is a row of the project's own, printed and not binding, and the model's VTEMP row is a binding row of the project's own.
 
 .. list-table::
    :header-rows: 1

@@ -356,7 +356,9 @@ That check of the trim bench never fired. It searched ngspice's standard output 
 
 The fallback is not exact. Where one set of nodesets reached Newton's point and another took the fallback, on the same slow_cold psrr run, the fallback sat 6.9 to 9.2 uV lower in VREF on all 13 such runs, and a longer transient (100 us and 1 ms, on 5 of them) did not close the gap. The gap follows gmin, which the transient holds on every node: at gmin 1e-15 in place of the default 1e-12 the two agree within 0.52 uV on 6 of 14 such runs and within 5 uV on all 14. Nodesets (none, core only, core and buffer), the iteration limits ``itl1`` and ``itl2``, ``abstol``, ``vntol`` and other shunts were each tried on the 31 slow_cold psrr runs; none brought every run through Newton's method, and a 1 nS shunt left 30 of the 31 without a running point.
 
-The fixes: the tester sweeps of the trim bench and the datasheet generator run from 125 C down to -40 C, each point starting from the one before, and reach every point by Newton's method at every corner and on every sample of that run; the line deck sweeps the supply upwards from 1.08 V, where the nodesets fit the corner's supply; nodesets on the buffer's nodes bring the nominal psrr point through; and all decks run at gmin 1e-15, which also ended a hard failure of the buffer_ac deck on slow_cold sample 30 (the transient itself stopped on a too-small step). What stayed: the buffer_ac deck at slow_cold and at the ss bcs -40 C crossing (section Corner crossings) took its operating point from the fallback. Skipping the first Newton try (``.option noopiter``) brought both points through in a copy of the deck under the project's own start-up file, but not the slow_cold point under signoff's start-up file, which loads the models in another order, and it left more slow_cold samples to the fallback (17 of 31 against 13). With the debug output on, the first undamped Newton steps from the nodesets exceed 10 V and drive nodes of the core's rppd strings to a non-number, in psrr and line too, which reach their points only by gmin or source stepping. For buffer_ac the extra node of the loop break decides by rounding whether the last gmin step lands. The deck now sets ``option nodedamping``, which scales a Newton update larger than 10 V down before it is applied, so the equations and the convergence test are unchanged. The operating point then comes by plain Newton at slow_cold and at that crossing, with a phase margin of 80.416 and 73.349 degrees, and the other corners and crossings move by at most 0.01 degree (``signoff sim signoff/farvis.toml buffer_ac`` at the three corners and on 30 samples at tt, ``python3 benches/crossings.py`` at all six crossings). Twenty other variants of the loop break, the nodesets and the stepping options were tried on the slow_cold point first; six came through by stepping and none by plain Newton. On the slow_cold mismatch samples, which no row of the specification holds (the mismatch rows run at typical), line, psrr, buffer_ac and startup take about half their points from the fallback, within the 5 uV above.
+The fixes: the tester sweeps of the trim bench and the datasheet generator run from 125 C down to -40 C, each point starting from the one before, and reach every point by Newton's method at every corner and on every sample of that run; the line deck sweeps the supply upwards from 1.08 V, where the nodesets fit the corner's supply; nodesets on the buffer's nodes bring the nominal psrr point through; and all decks run at gmin 1e-15, which also ended a hard failure of the buffer_ac deck on slow_cold sample 30 (the transient itself stopped on a too-small step). What stayed: the buffer_ac deck at slow_cold and at the ss bcs -40 C crossing (section Corner crossings) took its operating point from the fallback. Skipping the first Newton try (``.option noopiter``) brought both points through in a copy of the deck under the project's own start-up file, but not the slow_cold point under signoff's start-up file, which loads the models in another order, and it left more slow_cold samples to the fallback (17 of 31 against 13). With the debug output on, the first undamped Newton steps from the nodesets exceed 10 V and drive nodes of the core's rppd strings to a non-number, in psrr and line too, which reach their points only by gmin or source stepping. For buffer_ac the extra node of the loop break decides by rounding whether the last gmin step lands. The deck now sets ``option nodedamping``, which scales a Newton update larger than 10 V down before it is applied, so the equations and the convergence test are unchanged. The operating point then comes by plain Newton at slow_cold and at that crossing, with a phase margin of 80.416 and 73.349 degrees, and the other corners and crossings move by at most 0.01 degree (``signoff sim signoff/farvis.toml buffer_ac`` at the three corners and on 30 samples at tt, ``python3 benches/crossings.py`` at all six crossings). Seventeen other variants of the loop break, the nodesets and the stepping options were tried on the slow_cold point first. Six came through by stepping and none by plain Newton. On the slow_cold mismatch samples, which no row of the specification holds (the mismatch rows run at typical), line, psrr, buffer_ac and startup take about half their points from the fallback, within the 5 uV above.
+
+The project's own runs (the command benches, the datasheet generator, the crossings, the noise estimate) wrote a start-up file of their own that loaded the kit's OSDI models in another order than signoff's and left out ``norefvalue``. It now loads them in name order, as signoff does. ``trim/datasheet.json`` came out identical, and ``make crossings`` and ``make mismatch`` gave the same figures as before to every digit that the design notes show.
 
 Trim procedure
 --------------
@@ -378,9 +380,9 @@ The first fit fell short in four places, each seen in ``signoff sim signoff/farv
 - A cubic in temperature left 34 uV on VGS1 and 58 uV on VGS2 at tt, at the hot end. A quartic leaves 15 and 25 uV, inside the 50 uV that the fit accepts.
 - The tap voltage sat 0.2 to 0.4 mV below VGS2 + rk (VGS2 - VGS1) at code 16. The mirror copies M5's current to within 0.02%, but M5 runs with d5 8 to 11 mV below a and carries 0.6% less than M1 (a one-unit device run at VDS = VGS and 8.85 mV lower gives 0.61%). The block bench therefore runs one unit of M1 at a and one at d5, driven from the core's own nodes, and the model takes their ratio as copy5. The ratio must not come from the string voltages, because it would then absorb any error in R1's count and hide the slip that the model's own counts are there to show.
 - VTEMP sat up to 0.82, 0.66 and 1.45 mV above the model at tt, slow_cold and fast_hot. The RT string carried 0.07% more current in its bottom units than at t at tt, because the VTEMP selector leaks into the taps, 0.7 to 1.2 nA over most of the range at tt and 5 nA at 120 C. An operating point of the block deck at tt with that selector taken out (a scratch run, not kept) gave RT at 94.00 units. The block deck now feeds each VTEMP tap through a zero-volt source and weights each tap's current by the share of RT under the block's tap that it flows through. The model adds that current to the RT current as a quadratic plus an exponential whose e-fold the fit searches (about 15 K at every corner). A first version took the leakage from the tap's voltage instead, and a synthetic part with RT one unit short then fitted a negative leakage that hid the slip, so the leakage is a measured current and the model's VTEMP has a row of the project's own, ``model_vtemp_tracking``, at most 1 mV. VTEMP then tracks within 0.07 to 0.34 mV. The model leaves out the like current into the VREF string, and its VREF error stays under 0.3 mV at every corner.
-- At slow_cold the block runs at -40 C failed gmin and source stepping from the nodesets, and ``.option noopiter`` helped on the nominal part but not on the part with the planted R1 fault. The block bench first sweeps temperature from 125 C, where the loop converges, and starts the corner's runs from that sweep's own point at the corner's temperature, with a nodeset on every node of the deck, 634 of them. Each run then converges at once.
+- At slow_cold the block runs at -40 C failed gmin and source stepping from the nodesets, and ``.option noopiter`` helped on the nominal part but not on the part with the planted R1 fault. The block bench first sweeps temperature from 125 C, where the loop converges, and starts the corner's runs from that sweep's own point at the corner's temperature, with a nodeset on every node of the deck, 634 of them. Each run then converges without the transient fallback, at tt and slow_cold by Newton's method at once and at fast_hot once through gmin stepping.
 
-``model_tracking`` is met at every corner: 0.22, 0.18 and 0.29 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.10, 0.07 and 0.34 mV and the supply term within 0.02, 0.01 and 0.18 mV over 1.08 to 1.32 V (``make model-sweep``, whose first step is ``signoff sim signoff/farvis.toml model`` at the three corners).
+``model_tracking`` is met at every corner: 0.22, 0.18 and 0.29 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.10, 0.07 and 0.34 mV and the supply term within 0.02, 0.01 and 0.18 mV over 1.08 to 1.32 V (``signoff run signoff/farvis.toml --release``, and the same in the fitting step of ``make model-sweep``).
 
 Model sweep
 -----------
