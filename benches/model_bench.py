@@ -302,14 +302,15 @@ def main():
     # model against macro over temperature
     vref_err = vtemp_err = 0.0
     for (code_ref, code_tmp), (_, sweep) in macro.items():
-        model, _ = run_model(folder, card, vdd, temp, code_ref, code_tmp)
+        model, supply = run_model(folder, card, vdd, temp, code_ref, code_tmp)
         if not np.allclose(model[:, 0], sweep[:, 0]):
             raise sim.SimulationError("model and macro sweeps are at other temperatures")
         vref_err = max(vref_err, np.max(np.abs(model[:, 1] - sweep[:, 1])))
         vtemp_err = max(vtemp_err, np.max(np.abs(model[:, 2] - sweep[:, 2])))
+        if (code_ref, code_tmp) == (mid, mid):
+            model_supply = supply
 
     # and over supply at the corner's temperature, mid codes
-    _, model_supply = run_model(folder, card, vdd, temp, mid, mid)
     macro_supply = run_macro_supply(folder, includes, vdd, mid, mid)
     if not np.allclose(model_supply[:, 0], macro_supply[:, 0]):
         raise sim.SimulationError("model and macro supply sweeps are at other points")

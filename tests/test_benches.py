@@ -91,22 +91,15 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
 
 
-def test_transient_fallback_on_stderr_fails(tmp_path, monkeypatch):
-    # ngspice writes its notes to standard error; the check once read only standard output
-    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started' >&2\necho done\n")
-    with pytest.raises(sim.SimulationError, match="transient fallback"):
-        sim.run_ngspice(tmp_path, "run", "deck\n")
-
-
-def test_transient_fallback_on_stdout_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started'\n")
-    with pytest.raises(sim.SimulationError, match="transient fallback"):
-        sim.run_ngspice(tmp_path, "run", "deck\n")
-
-
-def test_error_on_stderr_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such vector v(vref)' >&2\necho done\n")
-    with pytest.raises(sim.SimulationError, match="ngspice failed"):
+# ngspice writes its notes and errors to standard error, and the check once read only standard output
+@pytest.mark.parametrize("line, stream, reason", [
+    ("Note: Transient op started", " >&2", "transient fallback"),
+    ("Note: Transient op started", "", "transient fallback"),
+    ("Error: no such vector v(vref)", " >&2", "ngspice failed"),
+])
+def test_fallback_or_error_fails(tmp_path, monkeypatch, line, stream, reason):
+    fake_ngspice(tmp_path, monkeypatch, f"echo '{line}'{stream}\necho done\n")
+    with pytest.raises(sim.SimulationError, match=reason):
         sim.run_ngspice(tmp_path, "run", "deck\n")
 
 
