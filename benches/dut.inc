@@ -30,13 +30,13 @@ rtmp4 dtmp4 ttmp4 1k
 * alive reads 1 at 50 nA of I1, from the drop on r1
 * the lowest running I1 is 0.57 uA (make mismatch, 200 samples at tt; 1.07 uA over the corners and
 * crossings) and a dead core leaks under 3 nA, so the threshold sits a decade under every running part
-.param r1_nominal=24.7k i1_dead=50n
+.param r1_nominal=22.6k i1_dead=50n
 ealive alive 0 xdut.xmacro.b xdut.xmacro.a {1/(r1_nominal*i1_dead)}
 
 * start dc points near the running state, never from the dead one, and the buffer near its
 * working point: at slow_cold, -40 C, the operating point failed gmin and source stepping without
 * the buffer's nodes and came only from the transient fallback
-.nodeset v(xdut.xmacro.a)=0.28 v(xdut.xmacro.b)=0.32 v(xdut.xmacro.d5)=0.3 v(xdut.xmacro.x)=0.4
+.nodeset v(xdut.xmacro.a)=0.28 v(xdut.xmacro.b)=0.32 v(xdut.xmacro.d5)=0.3 v(xdut.xmacro.x)=0.5
 + v(xdut.xmacro.pbias)={vdd-0.55} v(xdut.xmacro.pcas)={vdd-0.75} v(xdut.xmacro.ncas)=0.65
 + v(vref)=0.35 v(xdut.xmacro.vsel)=0.35 v(xdut.xmacro.xbuffer.tail)={vdd-0.3}
 + v(xdut.xmacro.xbuffer.s6)={vdd-0.19} v(xdut.xmacro.xbuffer.d1)=0.32 v(xdut.xmacro.xbuffer.d2)=0.32

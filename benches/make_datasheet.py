@@ -50,9 +50,23 @@ def sweep_corner(corner):
     cap = "cap_typ" if res == "typ" else f"cap_{res}"
     header = sim.write_header(folder, f"mos_{mos}", f"res_{res}", cap, VDD)
     includes = [header] + [sim.ROOT / "spice" / f"{cell}.spice" for cell in sim.CELLS]
-    taps = corner == SHAPE_CORNERS[0]
-    deck = sim.macro_deck(f"farvis datasheet sweep, {mos} {res}", includes, VDD, MID, MID, taps=taps)
+    deck = sim.macro_deck(f"farvis datasheet sweep, {mos} {res}", includes, VDD, MID, MID, taps=True)
     return sim.run_macro(folder, "mid", deck)
+
+
+def box_optimal(temps, sweep):
+    """Box-optimal setting between taps of one mid-code sweep, with the buffer's own drift."""
+    offset = sweep[:, 1] - sweep[:, 4 + MID]
+    pins = sweep[:, 4:].T + offset
+    weights = np.linspace(0.0, 1.0, 21)
+    best = None
+    for code in range(sim.TAPS - 1):
+        for weight in weights:
+            curve = (1 - weight) * pins[code] + weight * pins[code + 1]
+            value = measure.box_tc_ppm(temps, curve)
+            if best is None or value < best[0]:
+                best = (value, code + weight, curve)
+    return best, pins
 
 
 def tester_readings(corner, points):
@@ -67,20 +81,8 @@ def main(out):
         runs = dict(zip(SHAPE_CORNERS, pool.map(sweep_corner, SHAPE_CORNERS)))
     points, sweep = runs[SHAPE_CORNERS[0]]
 
-    # pin curves: taps plus the buffer's own drift at the mid code
-    offset = sweep[:, 1] - sweep[:, 4 + MID]
-    pins = sweep[:, 4:].T + offset
-
-    # box-optimal setting between taps, and its chord
-    weights = np.linspace(0.0, 1.0, 21)
-    best = None
-    for code in range(sim.TAPS - 1):
-        for weight in weights:
-            curve = (1 - weight) * pins[code] + weight * pins[code + 1]
-            value = measure.box_tc_ppm(temps, curve)
-            if best is None or value < best[0]:
-                best = (value, code + weight, curve)
-    best_tc, best_setting, best_curve = best
+    # box-optimal setting between the pin curves of tt, and its chord
+    (best_tc, best_setting, best_curve), pins = box_optimal(temps, sweep)
     s_ref = chord(temps, best_curve, low, high)
     kappa = float(np.polyfit(temps, best_curve, 2)[0])
     chords = [chord(temps, pin, low, high) for pin in pins]
@@ -104,6 +106,7 @@ def main(out):
         "vref_min_v": 0.2,
         "vref_max_v": 0.6,
         "s_ref": float(s_ref),
+        "s_ref_shape": 0.0,
         "kappa": kappa,
         "c_r": float(step / s_tmp),
         "a0": a0,
@@ -119,17 +122,21 @@ def main(out):
         "verify_steps": 1.0,
     }
 
-    # shape tables: each corner's unrounded VREF code, as the procedure finds it, against the
-    # bend of its VTEMP curve from the nominal one
+    # shape tables: each corner's shape index, as the procedure finds it, against the bend of its
+    # VTEMP curve from the nominal one and against the chord of its own box-optimal setting
     provisional = datasheet.from_dict(data)
-    indices, deviations = [], []
+    indices, deviations, chord_shifts = [], [], []
     for corner, (corner_points, corner_sweep) in runs.items():
         codes = procedure.compute_codes(tester_readings(corner, corner_points), provisional)
-        indices.append(codes.ref_exact)
+        indices.append(codes.shape_index)
         deviations.append(normalized_vtemp(table_temps, temps, corner_points, corner_sweep) - h_values)
+        corner_curve = box_optimal(temps, corner_sweep)[0][2]
+        chord_shifts.append(chord(temps, corner_curve, low, high) - s_ref)
     center = indices[0]
-    above, below = datasheet.fit_shape(np.array(indices) - center, deviations)
+    offsets = np.array(indices) - center
+    above, below = datasheet.fit_shape(offsets, deviations)
     data.update(
+        s_ref_shape=datasheet.fit_target_shape(offsets, chord_shifts),
         shape_center=float(center),
         shape_range=[float(min(indices)), float(max(indices))],
         shape_above_k=[float(value) for value in above],
@@ -145,10 +152,12 @@ def main(out):
     datasheet.from_dict(data)
     pathlib.Path(out).write_text(json.dumps(data, indent=1) + "\n")
     print(f"box-optimal setting {best_setting:.2f}, {best_tc:.1f} ppm/C, "
-          f"s_ref {s_ref * 1e6:.3f} uV/K, step {step * 1e6:.3f} uV/K, s_tmp {s_tmp * 1e3:.4f} mV/K")
-    for (mos, res), index, deviation in zip(SHAPE_CORNERS, indices, deviations):
-        print(f"shape {mos} {res}: unrounded VREF code {index:.2f}, "
-              f"VTEMP curve {deviation[0]:+.2f} K at {table_temps[0]:g} C")
+          f"s_ref {s_ref * 1e6:.3f} uV/K, step {step * 1e6:.3f} uV/K, s_tmp {s_tmp * 1e3:.4f} mV/K, "
+          f"target {data['s_ref_shape'] * 1e6:+.4f} uV/K per code of shape index")
+    for (mos, res), index, deviation, shift in zip(SHAPE_CORNERS, indices, deviations, chord_shifts):
+        print(f"shape {mos} {res}: shape index {index:.2f}, "
+              f"VTEMP curve {deviation[0]:+.2f} K at {table_temps[0]:g} C, "
+              f"box-optimal chord {shift * 1e6:+.3f} uV/K from s_ref")
 
 
 if __name__ == "__main__":

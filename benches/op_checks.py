@@ -2,6 +2,7 @@
 """Operating-point checks of the start-up leakage and the buffer headroom at one corner."""
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -21,7 +22,13 @@ BUFFER_DEVICES = ("xbuffer.xmt", "xbuffer.xm1a", "xbuffer.xm2a")
 ACCURATE = "option gmin=1e-15 abstol=1e-15 vntol=1e-9 reltol=1e-6"
 LOOP_TEMPS_C = {"tt": 27.0, "slow_cold": -40.0, "fast_hot": 125.0}
 LOOP_PM_MIN = 60.0
-REGULATOR = ("xm11a ncas d5 vss", "xm11b ncas d5 vss")
+REGULATOR = re.compile(r"^(xm11[a-z]+ ncas) d5 (vss .*)$", re.M)
+MARGIN_MIN = 0.05
+MARGIN_SAMPLES = 30
+# the headroom budget is held at slow_cold, 1.08 V, the other corners report theirs
+MISMATCH = {"slow_cold": ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch")}
+GATE_C = 125.0
+DEVICE = re.compile(r"^(x\S+) (\S+) (\S+) (\S+) \S+ sg13_lv_(nmos|pmos) ", re.M)
 
 
 def lifted_startup(folder):
@@ -38,10 +45,9 @@ def lifted_startup(folder):
 def broken_core(folder):
     # the copy only opens the cascode regulation loop at the gates of m11 for a voltage injection
     text = (sim.ROOT / "spice" / "farvis_core.spice").read_text()
-    for line in REGULATOR:
-        if text.count(line) != 1:
-            raise sim.SimulationError(f"spice/farvis_core.spice has no single '{line}' line")
-        text = text.replace(line, line.replace(" d5 ", " d5_probe "))
+    text, count = REGULATOR.subn(r"\1 d5_probe \2", text)
+    if count == 0:
+        raise sim.SimulationError("spice/farvis_core.spice has no m11 unit with its gate on d5")
     text = text.replace(".ends farvis_core", "vprobe d5_probe d5 dc 0 ac 1\n.ends farvis_core")
     path = folder / "farvis_core_broken.spice"
     path.write_text("* copy of spice/farvis_core.spice, regulation loop opened at d5\n" + text)
@@ -90,6 +96,66 @@ def headroom_deck(header, vdd):
                     "wrdata headroom.txt " + " ".join(saves), "set appendwrite"]
     return sweep.macro_deck("farvis buffer headroom", header, vdd, HEADROOM_CODES[0], HEADROOM_C,
                             saves, control)
+
+
+def mirror_devices():
+    """Every transistor of the mirror, the units, their cascodes and the cascode bias."""
+    text = (sim.ROOT / "spice" / "farvis_mirror.spice").read_text()
+    devices = [(match.group(1), match.group(5)) for match in DEVICE.finditer(text)]
+    if not devices:
+        raise sim.SimulationError("spice/farvis_mirror.spice holds no transistor")
+    return devices
+
+
+def pbias_gates():
+    """Every transistor of the macro whose gate sits on pbias, by its instance path."""
+    gates = []
+    for cell, prefix in (("farvis_mirror", "xmirror"), ("farvis_buffer", "xbuffer"),
+                         ("farvis_startup", "xstartup")):
+        text = (sim.ROOT / "spice" / f"{cell}.spice").read_text()
+        gates += [(f"{prefix}.{match.group(1)}", match.group(5))
+                  for match in DEVICE.finditer(text) if match.group(3) == "pbias"]
+    if not gates:
+        raise sim.SimulationError("no gate on pbias found in the cells")
+    return gates
+
+
+def margin_deck(header, vdd, devices, temp):
+    saves = ["v(alive)"]
+    for instance, kind in devices:
+        saves += [sweep.device_value(f"xmirror.{instance}", "vds", kind),
+                  sweep.device_value(f"xmirror.{instance}", "vdss", kind)]
+    control = ["op", "wrdata margin.txt " + " ".join(saves)]
+    return sweep.macro_deck("farvis mirror margins", header, vdd, sweep.MID, temp, saves, control)
+
+
+def gate_deck(header, vdd, gates):
+    saves = ["v(alive)"] + [sweep.device_value(instance, "ige", kind) for instance, kind in gates]
+    control = [ACCURATE, "op", "wrdata gate.txt " + " ".join(saves)]
+    return sweep.macro_deck("farvis gate current into pbias", header, vdd, sweep.MID, GATE_C, saves, control)
+
+
+def mirror_margins(corner, folder, vdd, devices):
+    """VDS - VDSAT of every mirror device, nominal first and then each mismatch sample, in V."""
+    header = folder / "header.spice"
+    temp = LOOP_TEMPS_C[corner]
+    decks = [("margin", margin_deck(header, vdd, devices, temp), ["margin.txt"])]
+    if corner in MISMATCH:
+        mos, res, cap = MISMATCH[corner]
+        for seed in range(1, MARGIN_SAMPLES + 1):
+            sample = folder / f"sample_{seed}"
+            sample_header = sim.write_header(sample, mos, res, cap, vdd)
+            sample_header.write_text(sample_header.read_text() + f".option seed={seed}\n")
+            decks.append((f"sample_{seed}/margin", margin_deck(sample_header, vdd, devices, temp),
+                          ["margin.txt"]))
+    rows = []
+    for (table,), (name, _, _) in zip(sweep.run_decks(folder, decks), decks):
+        if table.shape != (1, 1 + 2 * len(devices)):
+            raise sim.SimulationError(f"{folder / name}: margin table has the wrong shape")
+        sweep.require_alive(table[:, 0], f"{corner} mirror margins, {name}")
+        values = table[0, 1:]
+        rows.append(np.abs(values[0::2]) - np.abs(values[1::2]))
+    return np.array(rows)
 
 
 def main():
@@ -155,7 +221,35 @@ def main():
     for code, row, margin in zip(HEADROOM_CODES, headroom, margins):
         print(f"{code:4}  {row[0]:.6f}  " + "  ".join(f"{value * 1e3:6.1f}" for value in margin))
 
-    if not (leak_pass and headroom_pass and loop_pass):
+    # mirror and cascode margins, and the gate current into pbias
+    devices = mirror_devices()
+    margins = mirror_margins(corner, folder, vdd, devices)
+    (gate,) = sweep.run_decks(folder, [("gate", gate_deck(header, vdd, pbias_gates()), ["gate.txt"])])[0]
+    sweep.require_alive(gate[:, 0], f"{corner} gate current")
+    gate_na = float(abs(np.sum(gate[0, 1:])) * 1e9)
+    judged = corner in MISMATCH
+    margin_pass = bool(np.all(margins >= MARGIN_MIN)) or not judged
+    worst = np.argmin(margins.min(axis=0))
+    print()
+    print(f"margin_temp_c = {LOOP_TEMPS_C[corner]:.0f}")
+    print(f"mirror_margin_min_mv = {margins[0].min() * 1e3:.1f}")
+    if margins.shape[0] > 1:
+        print(f"mirror_margin_samples = {margins.shape[0] - 1}")
+        print(f"mirror_margin_samples_min_mv = {margins[1:].min() * 1e3:.1f}")
+    print(f"mirror_margin_least_device = {devices[worst][0]}")
+    print(f"mirror_margin_limit_mv = {MARGIN_MIN * 1e3:.0f}")
+    print(f"mirror_margin = {('pass' if margin_pass else 'fail') if judged else 'reported'}")
+    print(f"gate_temp_c = {GATE_C:.0f}")
+    print(f"pbias_gate_current_na = {gate_na:.3f}")
+    print()
+    print("device  vds - vdsat in mV, nominal" + (", least of the samples" if margins.shape[0] > 1 else ""))
+    for index, (instance, _) in enumerate(devices):
+        line = f"{instance:8}  {margins[0, index] * 1e3:7.1f}"
+        if margins.shape[0] > 1:
+            line += f"  {margins[1:, index].min() * 1e3:7.1f}"
+        print(line)
+
+    if not (leak_pass and headroom_pass and loop_pass and margin_pass):
         sys.exit("op_checks: fail")
 
 

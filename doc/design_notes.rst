@@ -40,6 +40,173 @@ Pulling d5 below a straightens the curve at tt because M5 loses current as it ne
 
 The box-optimal tap lies 22 units above b, so the VREF string starts 6 units above b and b is no longer a tap. The code step is 11.0 uV/K, about 31 ppm/C at 353 mV, against 25 ppm/C in the plan. Half a step is inside the budget, and a finer step needs a smaller unit throughout.
 
+Curvature correction and larger units
+-------------------------------------
+
+The first core left a curve of 89 ppm/C at tt after the first-order cancellation, and its 2u/2u units set the untrimmed spread and the flicker noise of VREF. The rework below changes the core for those figures and keeps the trim at two codes from two temperatures.
+
+**Mismatch breakdown.** ``benches/mismatch_breakdown.py`` turns the kit's mismatch off (``mm_ok=0``) on every device outside one group and trims 30 samples at tt (seeds 1 to 30, schematic). On the first core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - VREF at 27 C, sigma (mV)
+     - untrimmed coefficient, 3 sigma (ppm/C)
+     - worst trimmed coefficient (ppm/C)
+     - worst VTEMP error (C)
+   * - M1 and M2
+     - 10.00
+     - 15.8
+     - 97.9
+     - 0.96
+   * - M5 and M11
+     - 13.68
+     - 28.1
+     - 101.2
+     - 0.99
+   * - mirror PMOS units and cascodes
+     - 3.48
+     - 14.3
+     - 95.5
+     - 0.93
+   * - VREF string
+     - 0.14
+     - 2.9
+     - 94.5
+     - 0.59
+   * - RT
+     - 0.00
+     - 0.0
+     - 92.6
+     - 0.36
+   * - buffer input pair
+     - 0.37
+     - 1.1
+     - 93.3
+     - 0.19
+   * - all devices
+     - 16.71
+     - 32.6
+     - 101.3
+     - 1.02
+
+M5 and M11 give the largest share, because an error of M5 against M1 scales every copy of I1 and also moves the density ratio of M2. M1 and M2 come next, and the mirror's PMOS units give a fifth of the variance. Area pays on M1, M2 and M5, and the strings and the buffer need none. The run also showed that the configuration's ``vref_tc_spread_untrimmed`` row, whose statistic is 3 sigma about the mean, prints the lower end (mean less 3 sigma, 69.5 ppm/C on the schematic) and not the spread. The spread itself is 32.6 ppm/C (3 sigma).
+
+**Probe.** ``benches/curvature_probe.py`` (``make curvature-probe``) holds the real M1, M2 and strings between ideal mirrors and reports the box coefficient of the best tap at tt, at ss with wcs passives and at ff with bcs passives, and also at the two crossings of process against passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - means
+     - best whole tap, tt / ss wcs / ff bcs (ppm/C)
+     - ss bcs / ff wcs (ppm/C)
+     - tap at 27 C, tt (mV)
+   * - first core (2u/2u, density 2, R1 17 units)
+     - 83.7 / 76.8 / 98.0
+     - 84.9 / 85.9
+     - 354
+   * - a quarter of R1 in rhigh
+     - 115.9 / 108.9 / 132.6
+     - 110.3 / 133.2
+     - 334
+   * - W/L 1.5 at L = 2 um
+     - 67.5 / 59.3 / 68.6
+     - 66.9 / 44.6
+     - 356
+   * - W/L 2 at L = 2 um
+     - 51.7 / 47.9 / 39.1
+     - 55.6 / 69.8
+     - 361
+   * - W/L 1.5, 85 kOhm of rhigh between b and the taps
+     - 8.5 / 7.1 / 13.7
+     - 15.0 / 43.6
+     - 428
+   * - L = 1.5 um, W/L 1.5, density 4, R1 46 units, 115 kOhm of rhigh
+     - 8.2 / 4.3 / 15.4
+     - 19.8 / 25.6
+     - 443
+
+A higher density ratio with the first R1 puts the zero-slope tap at b or below, and the probe finds no tap (density 3 and density 4 with R1 of 35 units, 120 to 920 ppm/C). The rhigh segment gives the ratio of the tap's resistance to R1 a negative coefficient, which bends the tap against the convex curve of VGS2 - VGS1. Its weakness is the resistor corner. rhigh moves 25% and rppd 10% between bcs and wcs, so the segment's share of the ratio moves by about 15% against a correction sized for typical passives, and the crossings show it: the 85 kOhm segment reaches 43.6 ppm/C at ff with wcs passives. A higher density ratio (4, with R1 scaled to keep I1) halves the weight on VGS2 - VGS1 and with it the spread, and a shorter L bends the curve less, at a higher VREF. The figures are from one run of ``make curvature-probe``.
+
+**Attempts in the macro.** Each attempt was built into a copy of the macro with the real mirror, start-up, selectors and buffer, given its own trim constants by ``benches/make_datasheet.py`` and trimmed by ``benches/trim_bench.py`` at the corners and crossings (scratch copies, not kept; the third attempt is the committed design).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - trimmed coefficient, tt / slow_cold / fast_hot (ppm/C)
+     - crossings: ss bcs cold / ff wcs hot / ff 1.08 V hot / ff wcs cold (ppm/C)
+     - note
+   * - 1: the probe's 85 kOhm segment, W/L 1.5 at L = 2 um, density 2, R1 17 units
+     - best tap 11.2 at tt, 79.6 at ff typ, 129.2 at ff wcs (code 31, clamped)
+     - not trimmed
+     - d5 sits 6 to 9 mV below a and M1 runs at VDS = VGS1 = 156 mV at 125 C, near the edge of saturation at that density, so M5 copies I1 worse as the die heats
+   * - 2: L = 1.5 um, W/L 1.5, six units a device, density 4, R1 45 units of 501 Ohm, 13 rhigh units of 2.58 kOhm, M11 five units
+     - 28.5 / 21.5 / 43.6
+     - 30.0 / 29.7 / 38.6 / 29.2
+     - the procedure loses up to 16 ppm/C on the best code at the wcs corners, where the curve bends more than at tt
+   * - 3: attempt 2 with the shape-following target, a 294 Ohm unit (R1 77 units), 26 rhigh units of 1.47 kOhm, M11 six units fed 1.15 I1
+     - 23.3 / 15.2 / 40.3
+     - 31.5 / 10.1 / 34.2 / 10.4
+     - adopted; the bcs corners stay under-corrected
+
+In attempt 1 a constant 10 mV lift of d5 alone took the ff corners from 45 to 129 ppm/C down to 6 to 17 ppm/C, so d5 - a is the lever that the design must hold. In attempt 2 five units of M11 against six of M1 raise d5 to within 2 mV of a at every corner. Attempt 3 feeds six units of M11 from a wider M10 (1.15 I1) instead, which keeps the four devices symmetric in the array and moves the ff corners to the middle of their wcs and bcs spread. Between attempts 2 and 3, 13, 14 and 15 rhigh units with the shape-following target gave 43.2 to 45.5 ppm/C at fast_hot, L = 1.25 um gave 39.2 ppm/C at fast_hot with code 2 at ss bcs (short of the 3-code margin), and six units of M11 fed 1.0 I1 moved ff wcs to code 41 and out of range.
+
+**Shape-following target.** The box-optimal chord of a part moves with its resistor corner, because a wcs part has more rhigh against R1 and a bcs part less. Its shape index, the unrounded VREF code at the nominal target, moves the same way (6.6 at ss bcs to 20.3 at ff wcs in the last ``make datasheet``). ``benches/make_datasheet.py`` therefore also fits the chord of each corner's own box-optimal setting against its shape index, through tt, and the procedure aims at s_ref + s_ref_shape (index - center). The trim stays two-point and two-code, and the shape index keeps its meaning for the VTEMP readout.
+
+**Chosen design.** M1, M2, M5 and M11 are six units each of W = 2.25 um, L = 1.5 um (20 um2 a device against 8), the mirror gives M2 4 I1, and R1 is 77 rppd units of w = 2 um, l = 2 um. Above b sit 26 rhigh units of the same footprint (38 kOhm), then the 32 VREF taps one rppd unit apart. The mirror's units are W/L 3 (6.9u/2.3u, 16 um2 each) at about 3 uA, so their overdrive is that of the first core's 4u/4u units at 1 uA. M10 is 1.15 times a unit. The expected figures, from ``signoff sim signoff/farvis.toml trim line psrr buffer_ac startup idd --schematic --samples 30`` at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - trimmed VREF coefficient (ppm/C)
+     - 23.3
+     - 15.2
+     - 40.3
+   * - trimmed coefficient, 30 samples (ppm/C)
+     - 21.9 to 35.2
+     - 11.0 to 28.7
+     - 28.5 to 48.0
+   * - VREF at 27 C, trimmed (mV)
+     - 431
+     - 484
+     - 377
+   * - untrimmed VREF at 27 C, sigma of 30 samples (mV)
+     - 13.6
+     - 14.6
+     - 12.4
+   * - VREF codes of the 30 samples
+     - 11 to 19
+     - 15 to 23
+     - 9 to 15
+   * - VTEMP error after trim, nominal / worst sample (C)
+     - 0.00 / 0.80
+     - 1.30 / 1.63
+     - 0.69 / 1.53
+   * - VREF shift over the supply (mV)
+     - 0.13
+     - 0.08
+     - 0.93
+   * - supply rejection at DC / 1 MHz (dB)
+     - 65.6 / 24.8
+     - 68.1 / 24.3
+     - 47.6 / 23.8
+   * - buffer phase margin (deg)
+     - 75.0
+     - 77.6
+     - 69.7
+   * - supply current (uA)
+     - 37.2
+     - 26.1
+     - 59.2
+
+``make op-checks`` on the same netlists gives at slow_cold a least VDS - VDSAT of 108 mV over every mirror and cascode device, 91 mV over 30 samples, and 86 mV of buffer headroom at code 31. The gate current into pbias is 0.93 nA at fast_hot, against 1.15 nA for the first core by the same check. ``make noise`` gives 133 uV rms of VREF from 0.1 to 10 Hz at tt against 142 uV before; M3, the mirror's input unit, now carries a third of the noise power at 1 kHz and the six units of M5 another third.
+
 Mirror and loop
 ---------------
 

@@ -129,6 +129,7 @@ def base_sheet(part=NOMINAL):
         "vref_min_v": 0.2,
         "vref_max_v": 0.5,
         "s_ref": round(s_ref, 12),
+        "s_ref_shape": 0.0,
         "kappa": round(kappa, 15),
         "c_r": part.dr / part.g16,
         "a0": part.a0,
@@ -172,7 +173,7 @@ def datasheet_json(part=NOMINAL):
     sheet = base_sheet(part)
     provisional = from_dict(sheet)
     corners = [shape_part(f"c{index:g}", index) for index in SHAPE_INDICES]
-    indices = [compute_codes(corner.readings(SET_POINTS), provisional).ref_exact for corner in corners]
+    indices = [compute_codes(corner.readings(SET_POINTS), provisional).shape_index for corner in corners]
     center = indices[0]
     above, below = fit_shape(np.array(indices) - center, [shape_deviation(corner) for corner in corners])
     sheet = dict(sheet)

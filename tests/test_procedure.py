@@ -12,7 +12,7 @@ import pytest
 import synthetic
 from synthetic import GRID, NOMINAL, SET_POINTS, make_part, shape_part
 from trim.__main__ import main
-from trim.constants import ConstantsError, fit_shape, from_dict, load
+from trim.constants import ConstantsError, fit_shape, fit_target_shape, from_dict, load
 from trim.procedure import (
     CodeOutOfRange,
     Reading,
@@ -478,6 +478,75 @@ def test_target_slope_follows_a_parabola(sheet):
         offsets.append(chord - target_slope(cold, hot, sheet))
     assert np.ptp(offsets) < 1e-12
     assert target_slope(27.0, 125.0, sheet) == sheet.s_ref
+
+
+# target that follows the shape index
+
+SHAPE_SLOPE = 8e-7
+
+
+def shape_sheet(sheet):
+    return replace(sheet, s_ref_shape=SHAPE_SLOPE)
+
+
+@pytest.mark.parametrize("index", [9.0, 23.0])
+def test_shape_target_moves_the_code_by_its_slope(sheet, index):
+    part = shape_part("T", index)
+    rows = part.readings(SET_POINTS)
+    plain = compute_codes(rows, sheet)
+    shaped = compute_codes(rows, shape_sheet(sheet))
+    assert shaped.shape_index == pytest.approx(plain.shape_index, abs=1e-9)
+
+    # the code moves by the target's change over the part's own code step, with the sign of the offset
+    expected = SHAPE_SLOPE * (plain.shape_index - sheet.shape_center) / plain.vref_step
+    assert shaped.ref_exact - plain.ref_exact == pytest.approx(expected, rel=1e-6)
+    assert abs(expected) > 0.5
+    assert shaped.target_slope - plain.target_slope == pytest.approx(
+        SHAPE_SLOPE * (plain.shape_index - sheet.shape_center), rel=1e-9)
+
+
+def test_shape_target_is_nominal_at_the_center(sheet):
+    part = shape_part("C", sheet.shape_center)
+    rows = part.readings(SET_POINTS)
+    assert compute_codes(rows, shape_sheet(sheet)).ref_exact == pytest.approx(
+        compute_codes(rows, sheet).ref_exact, abs=1e-9)
+    assert target_slope(27.0, 125.0, shape_sheet(sheet), sheet.shape_center) == pytest.approx(sheet.s_ref)
+
+
+def test_shape_target_holds_the_index_inside_its_range(sheet):
+    low, high = sheet.shape_range
+    far = target_slope(27.0, 125.0, shape_sheet(sheet), high + 40.0)
+    edge = target_slope(27.0, 125.0, shape_sheet(sheet), high)
+    assert far == edge
+    assert edge - sheet.s_ref == pytest.approx(SHAPE_SLOPE * (high - sheet.shape_center))
+
+
+def test_verification_aims_at_the_shape_target(sheet):
+    part = shape_part("V", 21.0)
+    shaped = shape_sheet(sheet)
+    codes = compute_codes(part.readings(SET_POINTS), shaped)
+    result = verify(part.readings(SET_POINTS), part.readings(SET_POINTS, codes.ref_code, codes.tmp_code), shaped)
+    assert result.vref_target == pytest.approx(codes.target_slope, rel=1e-12)
+    assert result.vref_target != pytest.approx(target_slope(27.0, 125.0, sheet), rel=1e-3)
+
+
+@pytest.mark.parametrize("offsets, shifts, slope", [
+    ([-2.0, 1.0, 3.0], [4e-7, -2e-7, -6e-7], -2e-7),
+    ([3.0, -2.0, 1.0], [-6e-7, 4e-7, -2e-7], -2e-7),
+    ([-1.0, 2.0], [-1e-7, 2e-7], 1e-7),
+])
+def test_target_fit_finds_a_known_slope(offsets, shifts, slope):
+    assert fit_target_shape(offsets, shifts) == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, shifts", [
+    ([1.0, 2.0], [1e-7, 2e-7]),
+    ([-1.0, float("nan")], [1e-7, 2e-7]),
+    ([-1.0, 1.0], [1e-7]),
+])
+def test_target_fit_refuses_bad_input(offsets, shifts):
+    with pytest.raises(ConstantsError):
+        fit_target_shape(offsets, shifts)
 
 
 # off-centre parabola

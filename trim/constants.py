@@ -23,6 +23,7 @@ class Constants:
     vref_min_v: float
     vref_max_v: float
     s_ref: float
+    s_ref_shape: float
     kappa: float
     c_r: float
     a0: float
@@ -160,6 +161,7 @@ _KINDS = {
     "vref_min_v": _NUMBER,
     "vref_max_v": _NUMBER,
     "s_ref": _NUMBER,
+    "s_ref_shape": _NUMBER,
     "kappa": _NUMBER,
     "c_r": _NUMBER,
     "a0": _NUMBER,
@@ -257,3 +259,20 @@ def fit_shape(offsets, deviations):
     design = np.column_stack(_square_terms(offsets))
     tables, *_ = np.linalg.lstsq(design, deviations, rcond=None)
     return tables[0], tables[1]
+
+
+def fit_target_shape(offsets, chord_shifts):
+    """Change of the VREF target chord per code of shape index, by least squares through the origin.
+
+    offsets holds each sweep's shape index less the nominal one, and chord_shifts the chord of its
+    box-optimal setting less the nominal target.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    shifts = np.asarray(chord_shifts, dtype=float)
+    if offsets.ndim != 1 or shifts.shape != offsets.shape:
+        raise ConstantsError("target fit needs one chord shift for each shape index")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(shifts))):
+        raise ConstantsError("target fit got a value that is not finite")
+    if not (np.any(offsets > 0) and np.any(offsets < 0)):
+        raise ConstantsError("target fit needs sweeps on both sides of the nominal shape index")
+    return float(offsets @ shifts / (offsets @ offsets))

@@ -237,10 +237,18 @@ def check_pair(readings, constants, label):
 
 # codes
 
-def target_slope(temp_cold_c, temp_hot_c, constants):
-    """VREF chord slope aimed at, corrected for curvature at the recorded temperatures."""
-    return constants.s_ref + constants.kappa * (
+def target_slope(temp_cold_c, temp_hot_c, constants, shape_index=None):
+    """VREF chord slope aimed at, corrected for curvature at the recorded temperatures.
+
+    With a shape index the target also follows the part's own curve: the rhigh segment bends a
+    part on the wcs side of the resistors more than one on the bcs side, and the box-optimal
+    chord moves with it.
+    """
+    target = constants.s_ref + constants.kappa * (
         (temp_cold_c + temp_hot_c) - sum(constants.set_points_c))
+    if shape_index is not None:
+        target += constants.s_ref_shape * (constants.clamp_shape(shape_index) - constants.shape_center)
+    return target
 
 
 def vtemp_scale(chords, constants, shape_index):
@@ -264,13 +272,15 @@ def compute_codes(readings, constants):
                 f"the trim measurement needs {mid}/{mid}")
     chords = check_pair(readings, constants, "mid-code")
 
-    target = target_slope(chords.temp_cold_c, chords.temp_hot_c, constants)
     step = constants.c_r * chords.vtemp_slope
-    ref_exact = mid + (target - chords.vref_slope) / step
+    nominal = target_slope(chords.temp_cold_c, chords.temp_hot_c, constants)
 
-    # the unrounded VREF code picks the part's own VTEMP curve. A VGS offset between m1 and m2
-    # moves it only through I1, where the ratio of the two VTEMP readings follows the offset itself
-    shape_index = constants.clamp_shape(ref_exact)
+    # the unrounded VREF code at the nominal target is the part's shape index. A VGS offset between
+    # m1 and m2 moves it only through I1, where the ratio of the two VTEMP readings follows the
+    # offset itself
+    shape_index = constants.clamp_shape(mid + (nominal - chords.vref_slope) / step)
+    target = target_slope(chords.temp_cold_c, chords.temp_hot_c, constants, shape_index)
+    ref_exact = mid + (target - chords.vref_slope) / step
     tmp_exact = (constants.s_tmp / vtemp_scale(chords, constants, shape_index)
                  - constants.a0) / constants.a1
 
@@ -320,7 +330,7 @@ def verify(mid_readings, verify_readings, constants):
     cold, hot = chords.temp_cold_c, chords.temp_hot_c
     shape = codes.shape_index
 
-    vref_target = target_slope(cold, hot, constants)
+    vref_target = target_slope(cold, hot, constants, shape)
     vref_error = (chords.vref_slope - vref_target) / abs(codes.vref_step)
     if abs(vref_error) > constants.verify_steps:
         raise TrimReject(
