@@ -6,7 +6,7 @@ MISMATCH_SEED ?= 11
 MISMATCH_SAMPLES ?= 200
 JOBS ?= 8
 
-.PHONY: all test netlists datasheet layout rules model model-sweep plots noise core-sweep op-checks crossings mismatch d5-sweep clean
+.PHONY: all test netlists datasheet layout rules model model-sweep plots noise core-sweep op-checks crossings mismatch breakdown curvature-probe d5-sweep clean
 
 all: netlists datasheet layout model
 	@for bench in $(BENCHES); do \
@@ -52,7 +52,7 @@ op-checks: netlists
 	$(PYTHON) benches/op_checks.py slow_cold
 	$(PYTHON) benches/op_checks.py tt
 
-crossings: netlists datasheet
+crossings: netlists datasheet model
 	$(PYTHON) benches/crossings.py
 
 # a sample that fails stops no other, and the summary lists it with its reason
@@ -72,6 +72,14 @@ plots: netlists datasheet
 # small-signal estimate from .noise, on the schematic macro
 noise: netlists
 	$(PYTHON) benches/noise.py
+
+# one device group at a time with mismatch, 30 samples at tt on the schematic
+breakdown: netlists datasheet
+	$(PYTHON) benches/mismatch_breakdown.py -j $(JOBS)
+
+# the core's taps between ideal mirrors, for the choice of the curvature correction
+curvature-probe:
+	$(PYTHON) benches/curvature_probe.py -j $(JOBS)
 
 d5-sweep: netlists datasheet
 	$(PYTHON) benches/d5_sweep.py

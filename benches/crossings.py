@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Runs every bench once at the corner crossings, outside signoff and CI."""
+import argparse
 import os
 import pathlib
 import re
@@ -10,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import farvis_sim as sim  # noqa: E402
 
+COMMANDS = ("trim", "model")
 DECKS = ("line", "psrr", "buffer_ac", "startup", "idd")
 
 # process, resistors, capacitors, supply, temperature
@@ -29,15 +31,20 @@ def setup(name, folder):
     header = sim.write_header(folder, mos, res, cap, vdd, temp)
     cells = folder / "cells.spice"
     cells.write_text("".join(f".include {sim.ROOT}/spice/{cell}.spice\n" for cell in sim.CELLS))
-    return header, cells, vdd
+    return header, cells, vdd, temp
 
 
-def run_trim(name, folder, header, cells, vdd):
+def run_command(bench, name, folder, header, cells, vdd, temp):
+    """A command bench with the environment that signoff would give it."""
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
-               SIGNOFF_DIR=str(folder / "trim"), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=name)
-    (folder / "trim").mkdir(exist_ok=True)
-    result = subprocess.run([sys.executable, str(sim.ROOT / "benches" / "trim_bench.py")],
-                            env=env, capture_output=True, text=True, timeout=1800)
+               SIGNOFF_DIR=str(folder / bench), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=name,
+               SIGNOFF_TEMP=str(temp))
+    (folder / bench).mkdir(exist_ok=True)
+    try:
+        result = subprocess.run([sys.executable, str(sim.ROOT / "benches" / f"{bench}_bench.py")],
+                                env=env, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        return 1, f"{bench} timed out"
     return result.returncode, result.stdout + result.stderr
 
 
@@ -52,19 +59,27 @@ def run_deck(name, folder, header, cells):
 
 
 def main():
-    names = sys.argv[1:] or list(CROSSINGS)
+    parser = argparse.ArgumentParser(description="every bench at the corner crossings")
+    parser.add_argument("crossings", nargs="*", help=f"of {' '.join(CROSSINGS)}, all by default")
+    parser.add_argument("--bench", action="append", choices=COMMANDS + DECKS,
+                        help="only this bench, may be given more than once")
+    args = parser.parse_args()
+    names = args.crossings or list(CROSSINGS)
     unknown = [name for name in names if name not in CROSSINGS]
     if unknown:
         sys.exit(f"crossings: unknown crossing {' '.join(unknown)}, known: {' '.join(CROSSINGS)}")
+    benches = args.bench or COMMANDS + DECKS
     failed = False
     for name in names:
         folder = sim.ROOT / "build" / "crossings" / name
-        header, cells, vdd = setup(name, folder)
-        print(f"[{name}]")
-        status, output = run_trim(name, folder, header, cells, vdd)
-        runs = [("trim", status, output)]
-        for deck in DECKS:
-            runs.append((deck,) + run_deck(deck, folder, header, cells))
+        header, cells, vdd, temp = setup(name, folder)
+        print(f"[{name}]", flush=True)
+        runs = []
+        for bench in benches:
+            if bench in COMMANDS:
+                runs.append((bench,) + run_command(bench, name, folder, header, cells, vdd, temp))
+            else:
+                runs.append((bench,) + run_deck(bench, folder, header, cells))
         for bench, status, output in runs:
             figures = dict(FIGURE.findall(output))
             if status != 0 or not figures:

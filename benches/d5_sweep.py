@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trimmed VREF coefficient and VTEMP error against d5 - a at fast_hot, outside signoff and CI."""
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -11,7 +12,7 @@ from benches import farvis_sim as sim  # noqa: E402
 
 CORNER = "fast_hot"
 SHIFTS_MV = (-5.0, -2.5, 0.0, 2.5, 5.0)
-REGULATOR = ("xm11a ncas d5 vss", "xm11b ncas d5 vss")
+REGULATOR = re.compile(r"^(xm11[a-z]+ ncas) d5 (vss .*)$", re.M)
 FIGURES = ("vref_tc_ppm", "vtemp_err_c", "ref_code", "tmp_code")
 READ_C = (27.0, 125.0)
 
@@ -19,10 +20,9 @@ READ_C = (27.0, 125.0)
 def shifted_core(folder, shift_mv):
     # m11 holds its own gate near a, so a source of -shift between d5 and that gate lifts d5 by shift
     text = (sim.ROOT / "spice" / "farvis_core.spice").read_text()
-    for line in REGULATOR:
-        if text.count(line) != 1:
-            raise sim.SimulationError(f"spice/farvis_core.spice has no single '{line}' line")
-        text = text.replace(line, line.replace(" d5 ", " d5_gate "))
+    text, count = REGULATOR.subn(r"\1 d5_gate \2", text)
+    if count == 0:
+        raise sim.SimulationError("spice/farvis_core.spice has no m11 unit with its gate on d5")
     text = text.replace(".ends farvis_core", f"vshift d5_gate d5 dc {-shift_mv}m\n.ends farvis_core")
     path = folder / "farvis_core_shifted.spice"
     path.write_text(f"* copy of spice/farvis_core.spice, d5 moved by {shift_mv:g} mV\n" + text)
@@ -39,7 +39,8 @@ def main():
         netlist = folder / "cells.spice"
         netlist.write_text("".join(f".include {path}\n" for path in cells.values()))
 
-        status, output = crossings.run_trim(CORNER, folder, header, netlist, vdd)
+        status, output = crossings.run_command("trim", CORNER, folder, header, netlist, vdd,
+                                                 sim.corners()[CORNER][4])
         figures = dict(crossings.FIGURE.findall(output))
         if status != 0 or any(name not in figures for name in FIGURES):
             last = output.strip().splitlines()[-1:] or ["no output"]

@@ -12,7 +12,8 @@ LIMITS = ROOT / "signoff" / "farvis.limits.toml"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # figure, limit row that holds it
 JUDGED = {"vref_tc_ppm": "vref_tc_mismatch", "vtemp_err_c": "vtemp_error"}
-SPREAD = ("vref_tc_ppm", "vtemp_err_c", "ref_code", "tmp_code", "code_margin", "i1_min_ua")
+SPREAD = ("vref_tc_ppm", "vtemp_err_c", "ref_code", "tmp_code", "code_margin", "i1_min_ua",
+          "vref_untrimmed_mv", "vref_tc_untrimmed_ppm")
 
 
 class SummaryError(RuntimeError):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import farvis_sim as sim  # noqa: E402
 from benches.trim_bench import tester_rows  # noqa: E402
 from model import fit  # noqa: E402
-from spice.make_core import MOS_UNIT, UNIT  # noqa: E402
+from spice.make_core import HIGH_UNIT, UNIT, mos  # noqa: E402
 from trim import constants as datasheet  # noqa: E402
 from trim import procedure  # noqa: E402
 
@@ -26,7 +26,8 @@ BITS = 5
 TEMP_VECTORS = {
     "vgs1": "v(a)", "vgs2": "v(b)", "vd5": "v(d5c)",
     "i_ref": "i(vref_string)", "i_d5": "i(vd5)", "i_tmp": "i(vtmp_string)", "vos": "vos",
-    "i_m1": "i(vm1)", "i_m5": "i(vm5)", "i_unit": "iunit", "i_leak": "ileak",
+    "i_m1": "i(vm1)", "i_m5": "i(vm5)", "i_unit": "iunit", "i_high": "ihigh", "i_leak_ref": "ileak_ref",
+    "i_leak_tmp": "ileak_tmp",
 }
 
 BLOCKS = """\
@@ -35,14 +36,14 @@ farvis model blocks, {analysis}
 vsup vdd 0 {vdd}
 
 * core and mirror joined through zero-volt sources, for the copies of I1
-xcore 0 a b xc d5c ncas tc {rtaps} {core_ttaps} farvis_core
+xcore 0 a b xc d5c ncas tc {core_rtaps} {core_ttaps} farvis_core
 xmirror vdd 0 a d5m ncas b xm tm pbias pcas farvis_mirror
 vref_string xm xc 0
 vd5 d5m d5c 0
 vtmp_string tm tc 0
 xstartup vdd 0 pbias b farvis_startup
 
-* selectors as loads at the block code, the vtemp taps through zero-volt sources
+* selectors as loads at the block code, every tap through a zero-volt source
 xselref vdd 0 {rtaps} {code_pins} vsel farvis_tapsel
 xseltmp vdd 0 {ttaps} {code_pins} vtemp farvis_tapsel
 {tap_sources}
@@ -63,10 +64,13 @@ xm1 dm1 pa1 0 0 sg13_lv_nmos {mos}
 vm5 pd5 dm5 0
 xm5 dm5 pa1 0 0 sg13_lv_nmos {mos}
 
-* one string unit at 10 mV
+* one unit of each string resistor at 10 mV
 vunit pu 0 0.31
 vunit_low pl 0 0.30
 xunit pu pl 0 rppd {unit}
+vhigh ph 0 0.31
+vhigh_low phl 0 0.30
+xhigh ph phl 0 rhigh {high_unit}
 
 {nodeset}
 .control
@@ -85,7 +89,9 @@ wrdata nodes.txt all
 unset wr_vecnames
 let vos = v(vref) - v(vin)
 let iunit = -i(vunit)
-let ileak = {leak}
+let ihigh = -i(vhigh)
+let ileak_ref = {leak_ref}
+let ileak_tmp = {leak_tmp}
 wrdata temp.txt {vectors}"""
 
 CORNER_ANALYSIS = """\
@@ -93,7 +99,8 @@ dc vsup {supply_start} {supply_stop} {supply_step}
 wrdata supply.txt v(a) v(b) v(vref)-v(vin)
 dc vin 0.25 0.5 0.01
 wrdata input.txt v(vref)-v(vin)
-dc ibuf 0 1u 0.25u
+* the output resistance near no load, because the buffer's falls by a tenth over 1 uA at fast_hot
+dc ibuf 0 200n 50n
 wrdata load_ref.txt v(vref)
 dc itmp 0 10n 2.5n
 wrdata load_tmp.txt v(vtemp)"""
@@ -188,13 +195,17 @@ def block_deck(analysis, includes, vdd, nodeset, analysis_lines):
     counts = fit.model_counts()
     code_pins = " ".join("vdd" if (BLOCK_CODE >> bit) & 1 else "0" for bit in range(BITS))
     taps = range(sim.TAPS)
-    tap_sources = "\n".join(f"vtap{k} ttap{k} ct{k} 0" for k in taps)
+    tap_sources = "\n".join([f"vrtap{k} rtap{k} cr{k} 0" for k in taps]
+                            + [f"vtap{k} ttap{k} ct{k} 0" for k in taps])
     return BLOCKS.format(
-        analysis=analysis, includes=includes, vdd=vdd, vin=VIN_FIT, mos=MOS_UNIT, unit=UNIT,
+        analysis=analysis, includes=includes, vdd=vdd, vin=VIN_FIT, mos=mos(), unit=UNIT,
+        high_unit=HIGH_UNIT,
         rtaps=" ".join(f"rtap{k}" for k in taps), ttaps=" ".join(f"ttap{k}" for k in taps),
-        core_ttaps=" ".join(f"ct{k}" for k in taps), code_pins=code_pins, tap_sources=tap_sources,
-        nodeset=nodeset, analysis_lines=analysis_lines.replace(
-            "{leak}", fit.leak_expression(counts, BLOCK_CODE, "i(vtap{tap})")))
+        core_rtaps=" ".join(f"cr{k}" for k in taps), core_ttaps=" ".join(f"ct{k}" for k in taps),
+        code_pins=code_pins, tap_sources=tap_sources, nodeset=nodeset,
+        analysis_lines=analysis_lines.replace(
+            "{leak_ref}", fit.ref_leak_expression(counts, BLOCK_CODE, "i(vrtap{tap})", "iunit/ihigh")).replace(
+            "{leak_tmp}", fit.leak_expression(counts, BLOCK_CODE, "i(vtap{tap})")))
 
 
 def run_blocks(folder, includes, vdd, temp):
@@ -279,8 +290,8 @@ def main():
     # blocks and the fit
     tables = run_blocks(folder, "\n".join(f".include {path}" for path in includes), vdd, temp)
     params = fit.fit_parameters(**tables, vdd_fit=vdd, temp_fit=temp, vin_fit=VIN_FIT,
-                                code_tmp=BLOCK_CODE)
-    fit.check_blocks(params, **tables, temp_fit=temp, code_tmp=BLOCK_CODE)
+                                code_ref=BLOCK_CODE, code_tmp=BLOCK_CODE)
+    fit.check_blocks(params, **tables, temp_fit=temp, code_ref=BLOCK_CODE, code_tmp=BLOCK_CODE)
     card = fit.model_card("farvis_fit", params)
     (folder / "farvis_fit.model").write_text(card + "\n")
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Every code of the fitted model, both codes equal, at each corner from -40 to 125 C."""
+import argparse
 import pathlib
 import re
 import subprocess
@@ -15,7 +16,7 @@ from trim import measure  # noqa: E402
 
 OUT = sim.ROOT / "build" / "model_sweep"
 FIT_RUN = ["signoff", "sim", "signoff/farvis.toml", "model", "--corner", "tt,slow_cold,fast_hot",
-           "--samples", "0", "-j", "3", "--out", str(OUT / "fit")]
+           "--samples", "0", "--out", str(OUT / "fit")]
 CODES = range(32)
 
 
@@ -50,8 +51,14 @@ def slope_uv_per_k(temps, volts):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="every code of the fitted model at the three corners")
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="cores of the fitting run")
+    parser.add_argument("--schematic", action="store_true", help="fit on the schematic core")
+    args = parser.parse_args()
+    fit_run = FIT_RUN + ["-j", str(args.jobs)] + (["--schematic"] if args.schematic else [])
+
     model_bench.check_osdi()
-    result = subprocess.run(FIT_RUN, cwd=sim.ROOT, capture_output=True, text=True)
+    result = subprocess.run(fit_run, cwd=sim.ROOT, capture_output=True, text=True)
     print(result.stdout, end="")
     if result.returncode != 0:
         sys.exit(f"model-sweep: the fitting run failed\n{result.stderr}")
@@ -81,7 +88,7 @@ def main():
               f"{box[best]:.1f} ppm/C; vtemp step {tmp_share.min():.2f} to {tmp_share.max():.2f}% "
               f"of its slope")
     (OUT / "model_sweep.csv").write_text("\n".join(rows) + "\n")
-    print(f"table: {OUT / 'model_sweep.csv'}, figures of the model fitted by {' '.join(FIT_RUN)}")
+    print(f"table: {OUT / 'model_sweep.csv'}, figures of the model fitted by {' '.join(fit_run)}")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import klayout.db as db
 
 # layer numbers of the sg13g2 layer properties
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+POLYRES = (128, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -23,6 +25,24 @@ METALS = {
 
 # section 7.2 of the sg13g2 layout rules, in um
 LU_B = 20.0
+
+# nofill markers of the kit's layer properties
+NOFILL = {
+    "Activ": (1, 23),
+    "GatPoly": (5, 23),
+    "Metal1": (8, 23),
+    "Metal2": (10, 23),
+    "Metal3": (30, 23),
+    "Metal4": (50, 23),
+    "Metal5": (67, 23),
+    "TopMetal1": (126, 23),
+    "TopMetal2": (134, 23),
+}
+# magic's sg13g2 reading turns activ nofill over poly into an obstruction that takes the gates
+# and resistor bodies out of the extraction, so the activ marker may leave out the poly. there
+# the marker must still cover a rim of this width around each device, or a device with no
+# marker at all would pass.
+ACTIV_RIM = 0.2
 
 # rule, layer, space, width the line must exceed, run the facing edges must exceed.
 # sections 5.16, 5.17 and 5.25 of the sg13g2 layout rules give m1.e a parallel run of
@@ -157,8 +177,41 @@ def check_wide(layout, top, has_devices):
     return None if cannot else found
 
 
+def matched_devices(layout, top):
+    # transistors: diffusion with the gate poly that crosses it; resistors: body with its heads
+    activ = flat(layout, top, ACTIV)
+    gatpoly = flat(layout, top, GATPOLY)
+    polyres = flat(layout, top, POLYRES)
+    transistors = (activ + gatpoly).merged().interacting(activ & gatpoly)
+    resistors = (gatpoly + polyres).merged().interacting(polyres)
+    return list(transistors.each()) + list(resistors.each()), gatpoly + polyres
+
+
+def check_nofill(layout, top):
+    dbu = layout.dbu
+    devices, poly = matched_devices(layout, top)
+    if not devices:
+        print(f"{'nofill':7} {'devices':10} none")
+        return 0
+
+    found = 0
+    for name, layer in NOFILL.items():
+        marker = flat(layout, top, layer)
+        missed = db.Region()
+        for device in devices:
+            if name == "Activ":
+                area = db.Region(device).sized(round(ACTIV_RIM / dbu)) - poly
+            else:
+                area = db.Region(device)
+            if not (area - marker).is_empty():
+                missed.insert(device)
+        found += report("nofill", name, "devices", len(devices), missed, dbu)
+    return found
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="measure LU.b and the wide-line spacing rules on a GDS")
+    parser = argparse.ArgumentParser(
+        description="measure LU.b, the wide-line spacing rules and the nofill cover of devices on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--top", help="cell to check, by default the only top cell")
     args = parser.parse_args(argv)
@@ -172,7 +225,7 @@ def main(argv=None):
 
     print(f"{args.gds} cell {top.name}")
     has_devices = not flat(layout, top, ACTIV).is_empty()
-    results = [check_latchup(layout, top), check_wide(layout, top, has_devices)]
+    results = [check_latchup(layout, top), check_wide(layout, top, has_devices), check_nofill(layout, top)]
 
     if None in results:
         print("rules fail: cannot check")

@@ -8,23 +8,33 @@ SOURCE = pathlib.Path(__file__).with_name("farvis.va")
 TNOM_C = 27.0
 LEAK_THOT_C = 125.0
 TAPS = 32
+COUNTS = ("r1_units", "high_units", "ref_above_high", "rt_bottom")
+# across each probe unit of the string resistors
+UNIT_VOLTS = 10e-3
 
 # columns of the block tables, after the swept quantity
 TEMP_COLUMNS = ("vgs1", "vgs2", "vd5", "i_ref", "i_d5", "i_tmp", "vos", "i_m1", "i_m5", "i_unit",
-                "i_leak")
+                "i_high", "i_leak_ref", "i_leak_tmp")
 SUPPLY_COLUMNS = ("vgs1", "vgs2", "vos")
 INPUT_COLUMNS = ("vos",)
 LOAD_COLUMNS = ("v",)
 
-# largest residual of each fit, about a tenth of what it may add to the model's error
+# largest residual of each fit, about a tenth of what it may add to the model's error against
+# the 2 mV of model_tracking, or the 1 mV of model_vtemp_tracking for the vtemp leakage
 TOLERANCE = {
+    # an error of VGS2 reaches VREF up to 3.4 times, through the string's share of VGS2 - VGS1
     "vgs": 50e-6,      # V
+    # each copy of I1 scales a string drop of up to 0.2 V
     "ratio": 5e-4,
+    # the offset adds to VREF as it is
     "vos": 10e-6,      # V
-    "leak": 10e-6,     # V at the block's vtemp tap
+    # at the tap of the block code, through the string under it
+    "leak": 10e-6,     # V
     "supply": 50e-6,   # V over the supply range
     "input": 50e-6,    # V over the input range
-    "runit": 5e-3,     # relative
+    # the rhigh segment's drop, 0.1 to 0.2 V, follows the ratio of the two units
+    "runit": 5e-4,     # relative
+    "rhigh": 5e-4,     # relative
     "load": 0.02,      # relative to the swing
 }
 
@@ -37,24 +47,40 @@ def model_counts(source=SOURCE):
     """Unit counts typed in the model itself."""
     text = pathlib.Path(source).read_text()
     counts = dict(re.findall(r"parameter\s+integer\s+(\w+)\s*=\s*(\d+)", text))
-    needed = ("r1_units", "ref_above_b", "rt_bottom")
-    missing = [name for name in needed if name not in counts]
+    missing = [name for name in COUNTS if name not in counts]
     if missing:
         raise FitError(f"{source}: no integer parameter {' '.join(missing)}")
-    return {name: int(counts[name]) for name in needed}
+    return {name: int(counts[name]) for name in COUNTS}
 
 
 def leak_weights(counts, code):
-    """Share of each tap's injected current that flows through the RT units under the tap at code."""
+    """Share of each VTEMP tap's injected current that flows through the RT units under the tap at code."""
     here = counts["rt_bottom"] + code
     return [min(counts["rt_bottom"] + tap, here) / here for tap in range(TAPS)]
 
 
 def leak_expression(counts, code, current):
-    """ngspice expression of the injected current that acts at the tap of code."""
+    """ngspice expression of the injected current that acts at the VTEMP tap of code."""
     terms = [f"{weight:.9g}*{current.format(tap=tap)}"
              for tap, weight in enumerate(leak_weights(counts, code))]
     return " + ".join(terms)
+
+
+def ref_leak_weights(counts, code, ratio):
+    """The same for the VREF taps, over the rhigh segment, with ratio one rhigh unit over one rppd unit."""
+    below = counts["high_units"] * ratio + counts["ref_above_high"]
+    return [(below + min(tap, code)) / (below + code) for tap in range(TAPS)]
+
+
+def ref_leak_expression(counts, code, current, ratio):
+    """ngspice expression of the injected current that acts at the VREF tap of code.
+
+    ratio is an expression of the rhigh unit's resistance over the rppd unit's, because the weights
+    follow it over temperature.
+    """
+    below = f"{counts['high_units']}*{ratio} + {counts['ref_above_high']}"
+    terms = [f"({below} + {min(tap, code)})*{current.format(tap=tap)}" for tap in range(TAPS)]
+    return f"({' + '.join(terms)})/({below} + {code})"
 
 
 def check_table(table, columns, name, rows=3):
@@ -98,17 +124,28 @@ def named(prefix, coefficients, orders=("0", "t1", "t2", "t3", "t4")):
     return {f"{prefix}_{order}": float(value) for order, value in zip(orders, coefficients)}
 
 
-def fit_parameters(temp, supply, inputs, load_ref, load_tmp, vdd_fit, temp_fit, vin_fit, code_tmp,
-                   counts=None):
+def ref_string(counts, code, runit, rhigh):
+    """Resistance from b up to the VREF tap of code."""
+    return counts["high_units"] * rhigh + (counts["ref_above_high"] + code) * runit
+
+
+def tmp_string(counts, code, runit):
+    """Resistance from vss up to the VTEMP tap of code."""
+    return (counts["rt_bottom"] + code) * runit
+
+
+def fit_parameters(temp, supply, inputs, load_ref, load_tmp, vdd_fit, temp_fit, vin_fit, code_ref,
+                   code_tmp, counts=None):
     """Model parameters from the block tables of one corner.
 
     temp, supply and inputs are sweeps of temperature (C), supply (V) and buffer input (V),
-    load_ref and load_tmp sweeps of a current (A) into VREF and into VTEMP at code_tmp.
+    load_ref and load_tmp sweeps of a current (A) into VREF and into VTEMP. The selectors sit at
+    code_ref and code_tmp.
     """
     counts = counts or model_counts()
     blocks = tables(temp, supply, inputs, load_ref, load_tmp)
     temp = blocks["temp"]
-    for column in ("i_ref", "i_d5", "i_tmp", "i_m1", "i_m5", "i_unit"):
+    for column in ("i_ref", "i_d5", "i_tmp", "i_m1", "i_m5", "i_unit", "i_high"):
         if np.any(temp[column] <= 0):
             raise FitError(f"temperature sweep: {column} not positive, core or probe not running")
 
@@ -124,18 +161,18 @@ def fit_parameters(temp, supply, inputs, load_ref, load_tmp, vdd_fit, temp_fit, 
     params |= named("mirror_tmp", fit_poly(dt, temp["i_tmp"] / temp["i_d5"], 2, TOLERANCE["ratio"],
                                            "mirror_tmp"))
 
-    # unit resistor, measured at 10 mV
-    runit = 10e-3 / temp["i_unit"]
-    coefficients = fit_poly(dt, runit, 1, TOLERANCE["runit"] * runit.mean(), "unit resistor")
-    params["runit_0"] = float(coefficients[0])
-    params["runit_t1"] = float(coefficients[1] / coefficients[0])
+    # one unit of each string resistor
+    runit = UNIT_VOLTS / temp["i_unit"]
+    rhigh = UNIT_VOLTS / temp["i_high"]
+    params |= fit_resistor(dt, runit, "runit", "unit resistor")
+    params |= fit_resistor(dt, rhigh, "rhigh", "rhigh unit")
 
-    # selector leakage into rt, measured as the taps' currents
-    string = (counts["rt_bottom"] + code_tmp) * runit.mean()
-    params |= fit_leak(dt, temp["i_leak"], string)
+    # selector leakage into both strings, measured as the taps' currents
+    params |= fit_leak(dt, temp["i_leak_ref"], ref_string(counts, code_ref, runit, rhigh).mean(), "leak_ref")
+    params |= fit_leak(dt, temp["i_leak_tmp"], tmp_string(counts, code_tmp, runit).mean(), "leak_tmp")
 
     # buffer offset at vin_fit, then its input and supply terms
-    params |= named("vos", fit_poly(dt, temp["vos"], 2, TOLERANCE["vos"], "vos"))
+    params |= named("vos", fit_poly(dt, temp["vos"], 4, TOLERANCE["vos"], "vos"))
     params["vos_in"] = float(fit_poly(blocks["inputs"]["x"] - vin_fit, blocks["inputs"]["vos"], 1,
                                       TOLERANCE["input"], "vos against input")[1])
     for name in SUPPLY_COLUMNS:
@@ -146,10 +183,17 @@ def fit_parameters(temp, supply, inputs, load_ref, load_tmp, vdd_fit, temp_fit, 
     # output impedances at the corner's temperature
     params["rout_ref"] = slope_of(blocks["load_ref"], "vref load sweep")
     source = slope_of(blocks["load_tmp"], "vtemp load sweep")
-    params["rswitch"] = source - (counts["rt_bottom"] + code_tmp) * unit_resistance(params, temp_fit)
+    params["rswitch"] = source - tmp_string(counts, code_tmp, resistance(params, "runit", temp_fit))
     if params["rswitch"] < 0:
         raise FitError(f"vtemp source resistance {source:.4g} Ohm is below its string's alone")
     return params
+
+
+def fit_resistor(dt, values, prefix, name):
+    """A quadratic of relative coefficients, as the kit writes its resistors."""
+    coefficients = fit_poly(dt, values, 2, TOLERANCE[prefix] * values.mean(), name)
+    return {f"{prefix}_0": float(coefficients[0]), f"{prefix}_t1": float(coefficients[1] / coefficients[0]),
+            f"{prefix}_t2": float(coefficients[2] / coefficients[0])}
 
 
 def leak_terms(dt, tk):
@@ -162,7 +206,7 @@ def leak_residual(dt, leak, tk):
     return np.max(np.abs(terms @ coefficients - leak)), coefficients
 
 
-def fit_leak(dt, leak, resistance):
+def fit_leak(dt, leak, string, prefix):
     """Gate and junction leakage: a quadratic and an exponential whose e-fold is searched."""
     grid = np.arange(4.0, 40.0, 0.25)
     tk = grid[np.argmin([leak_residual(dt, leak, value)[0] for value in grid])]
@@ -178,12 +222,11 @@ def fit_leak(dt, leak, resistance):
             low = left
     tk = (low + high) / 2
     residual, coefficients = leak_residual(dt, leak, tk)
-    if residual * resistance > TOLERANCE["leak"]:
-        raise FitError(f"leakage into rt: fit residual {residual * resistance:.3g} V above "
-                       f"{TOLERANCE['leak']:.3g}")
-    return {"leak_0": float(coefficients[0]), "leak_t1": float(coefficients[1]),
-            "leak_t2": float(coefficients[2]), "leak_hot": float(coefficients[3]),
-            "leak_thot": LEAK_THOT_C, "leak_tk": float(tk)}
+    if residual * string > TOLERANCE["leak"]:
+        raise FitError(f"{prefix}: fit residual {residual * string:.3g} V above {TOLERANCE['leak']:.3g}")
+    return {f"{prefix}_0": float(coefficients[0]), f"{prefix}_t1": float(coefficients[1]),
+            f"{prefix}_t2": float(coefficients[2]), f"{prefix}_hot": float(coefficients[3]),
+            "leak_thot": LEAK_THOT_C, f"{prefix}_tk": float(tk)}
 
 
 def slope_of(table, name):
@@ -195,8 +238,9 @@ def slope_of(table, name):
     return float(slope)
 
 
-def unit_resistance(params, temp_c):
-    return params["runit_0"] * (1 + params["runit_t1"] * (np.asarray(temp_c, dtype=float) - params["tnom"]))
+def resistance(params, prefix, temp_c):
+    dt = np.asarray(temp_c, dtype=float) - params["tnom"]
+    return params[f"{prefix}_0"] * (1 + dt * (params[f"{prefix}_t1"] + dt * params[f"{prefix}_t2"]))
 
 
 def vgs(params, which, temp_c):
@@ -209,15 +253,15 @@ def ratio(params, which, temp_c):
     return poly(dt, [params[f"{which}_{order}"] for order in ("0", "t1", "t2")])
 
 
-def leakage(params, temp_c):
+def leakage(params, prefix, temp_c):
     dt = np.asarray(temp_c, dtype=float) - params["tnom"]
-    terms = leak_terms(dt, params["leak_tk"])
-    return terms @ [params["leak_0"], params["leak_t1"], params["leak_t2"], params["leak_hot"]]
+    terms = leak_terms(dt, params[f"{prefix}_tk"])
+    return terms @ [params[f"{prefix}_{order}"] for order in ("0", "t1", "t2", "hot")]
 
 
 def offset(params, temp_c):
     dt = np.asarray(temp_c, dtype=float) - params["tnom"]
-    return poly(dt, [params["vos_0"], params["vos_t1"], params["vos_t2"]])
+    return poly(dt, [params[f"vos_{order}"] for order in ("0", "t1", "t2", "t3", "t4")])
 
 
 def shift(x, y, at):
@@ -225,16 +269,19 @@ def shift(x, y, at):
     return y - np.interp(at, x, y)
 
 
-def check_blocks(params, temp, supply, inputs, load_ref, load_tmp, temp_fit, code_tmp, counts=None):
+def check_blocks(params, temp, supply, inputs, load_ref, load_tmp, temp_fit, code_ref, code_tmp,
+                 counts=None):
     """Fails when the parameters do not give back the block quantities they came from."""
     counts = counts or model_counts()
     blocks = tables(temp, supply, inputs, load_ref, load_tmp)
     temp, supply, inputs = blocks["temp"], blocks["supply"], blocks["inputs"]
     t = temp["x"]
-    string = (counts["rt_bottom"] + code_tmp) * unit_resistance(params, t)
+    runit, rhigh = resistance(params, "runit", t), resistance(params, "rhigh", t)
+    string_ref = ref_string(counts, code_ref, runit, rhigh)
+    string_tmp = tmp_string(counts, code_tmp, runit)
     vdd, vin = params["vdd_fit"], params["vin_fit"]
     load_ref, load_tmp = blocks["load_ref"], blocks["load_tmp"]
-    source = (counts["rt_bottom"] + code_tmp) * unit_resistance(params, temp_fit) + params["rswitch"]
+    source = tmp_string(counts, code_tmp, resistance(params, "runit", temp_fit)) + params["rswitch"]
     checks = [
         ("vgs1", vgs(params, "vgs1", t), temp["vgs1"], TOLERANCE["vgs"]),
         ("vgs2", vgs(params, "vgs2", t), temp["vgs2"], TOLERANCE["vgs"]),
@@ -242,8 +289,12 @@ def check_blocks(params, temp, supply, inputs, load_ref, load_tmp, temp_fit, cod
         ("mirror_ref", ratio(params, "mirror_ref", t), temp["i_ref"] / temp["i_d5"], TOLERANCE["ratio"]),
         ("mirror_tmp", ratio(params, "mirror_tmp", t), temp["i_tmp"] / temp["i_d5"], TOLERANCE["ratio"]),
         ("vos", offset(params, t), temp["vos"], TOLERANCE["vos"]),
-        ("leakage", leakage(params, t) * string, temp["i_leak"] * string, TOLERANCE["leak"]),
-        ("unit resistor", unit_resistance(params, t) / (10e-3 / temp["i_unit"]), 1, TOLERANCE["runit"]),
+        ("vref leakage", leakage(params, "leak_ref", t) * string_ref, temp["i_leak_ref"] * string_ref,
+         TOLERANCE["leak"]),
+        ("vtemp leakage", leakage(params, "leak_tmp", t) * string_tmp, temp["i_leak_tmp"] * string_tmp,
+         TOLERANCE["leak"]),
+        ("unit resistor", runit / (UNIT_VOLTS / temp["i_unit"]), 1, TOLERANCE["runit"]),
+        ("rhigh unit", rhigh / (UNIT_VOLTS / temp["i_high"]), 1, TOLERANCE["rhigh"]),
         ("vos against input", params["vos_in"] * (inputs["x"] - vin),
          shift(inputs["x"], inputs["vos"], vin), 2 * TOLERANCE["input"]),
         ("vref load", params["rout_ref"] * load_ref["x"], load_ref["v"] - load_ref["v"][0],

@@ -34,10 +34,12 @@ xm7c t pcas n7 vdd sg13_lv_pmos w=12u l=2u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 xm8 pcas pcas vdd vdd sg13_lv_pmos w=3u l=4u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm9 pcas a vss vss sg13_lv_nmos w=13.5u l=1.5u ad=4.59p as=4.59p pd=27.7u ps=27.7u
 
-* cascode regulation, I1 into ncas for m11 in the core, which holds d5 at a against the supply
+* cascode regulation, 1.12 I1 into ncas for m11 in the core, which holds d5 at a against the supply
 * a plain cascode left d5 moving 15 to 35 mV/V, which the loop turned into 40 dB of supply rejection
 * the large gate of m5c on ncas is the dominant pole of this local loop
-xm10 n10 pbias vdd vdd sg13_lv_pmos w=7.93u l=2.3u ad=2.35p as=2.35p pd=14.5u ps=14.5u
+* m10 is 1.12 units wide, so m11 runs denser than m1 and d5 sits a few mV higher, which
+* straightens the ff corners, and it is not one of the matched units
+xm10 n10 pbias vdd vdd sg13_lv_pmos w=7.73u l=2.3u ad=2.63p as=2.63p pd=16.1u ps=16.1u
 xm10c ncas pcas n10 vdd sg13_lv_pmos w=12u l=2u ad=4.08p as=4.08p pd=24.7u ps=24.7u
 
 * wire loads, estimates

@@ -3,7 +3,7 @@
 import pathlib
 
 UNIT = "w=2u l=2u"         # rppd segment, about 294 Ohm, so one code is 1/77 of r1
-HIGH_UNIT = "w=2u l=2u"    # rhigh segment of the same footprint, about 1.47 kOhm
+HIGH_UNIT = "w=1.92u l=2u" # rhigh segment, about 1.53 kOhm, narrowed for 4% more than 26 whole units
 # l=1.5u and w/l 1.5 gave the least curve in the probe with the rhigh segment; longer units
 # or series stacks bent it more, so area comes from parallel units and costs current
 MOS_W = 2.25               # um, one unit of every matched NMOS
@@ -11,15 +11,17 @@ MOS_L = 1.5
 M1_UNITS = 6               # 20 um2 a device, the untrimmed spread falls from 17 to 14 mV (sigma)
 M2_UNITS = 6               # at 4 I1 from the mirror, density ratio 4
 M5_UNITS = 6
-M11_UNITS = 6              # fed 1.15 I1 by m10, which lifts d5 to a at fast_hot
+M11_UNITS = 6              # fed 1.12 I1 by m10, which lifts d5 toward a at fast_hot
 MOS_DUMMIES = 8
 R1_UNITS = 77              # I1 near 2.9 uA at 27 C
-HIGH_UNITS = 26            # 38 kOhm, 94% of the string under the taps at fast_hot
+HIGH_UNITS = 26            # 40 kOhm, 95% of the string under the taps at fast_hot
 REF_ABOVE_HIGH = 0         # rppd units between the rhigh segment and code 0
 REF_TAPS = 32
 RT_BOTTOM = 106            # units under ttap0, VTEMP near 170 mV at 27 C
 TMP_TAPS = 32
-RES_DUMMIES = 19
+RES_DUMMIES = 59
+HIGH_DUMMIES = 8           # rhigh, in the free slots of its own two rows
+
 
 def mos(w=MOS_W, l=MOS_L):
     # junctions of a single finger, 0.34 um of diffusion beside the gate
@@ -90,6 +92,8 @@ def dummies():
     lines = ["\n* string dummies\n"]
     for k in range(RES_DUMMIES):
         lines.append(segment(f"d{k}", "vss", "vss"))
+    for k in range(HIGH_DUMMIES):
+        lines.append(segment(f"hd{k}", "vss", "vss", "rhigh", HIGH_UNIT))
     return lines
 
 

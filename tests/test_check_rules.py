@@ -13,6 +13,7 @@ check_rules = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(check_rules)
 
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 IND = (27, 0)
@@ -22,6 +23,8 @@ METAL3 = (30, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
+POLYRES = (128, 0)
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 
 # a p+ tap at the origin, an n+ area beside it and one metal1 pad
 TIE = [(ACTIV, (0, 0, 1, 1)), (PSD, (-0.2, -0.2, 1.2, 1.2))]
@@ -65,7 +68,7 @@ def check(capsys, *argv):
     for line in output.out.splitlines():
         match = re.match(r"(\S+)\s+\S+\s+.*violations (\d+)", line)
         if match:
-            found[match.group(1)] = int(match.group(2))
+            found[match.group(1)] = found.get(match.group(1), 0) + int(match.group(2))
     return code, output.out + output.err, {rule for rule, count in found.items() if count}
 
 
@@ -149,6 +152,51 @@ def test_topmetal2_inside_an_inductor(tmp_path, capsys):
     shapes = CLEAN + lines(TOPMETAL2, 6, 4, 60) + [(IND, (49, -1, 56, 65))]
     code, output, rules = check(capsys, write(tmp_path / "wide.gds", shapes))
     assert (code, rules) == (0, set()), output
+
+
+# nofill markers
+
+# an n+ transistor beside the tie and a poly resistor with its two heads
+TRANSISTOR = [(ACTIV, (4, 0, 6, 2)), (GATPOLY, (4.8, -0.3, 5.3, 2.3))]
+RESISTOR = [(POLYRES, (10, 0, 12, 2)), (GATPOLY, (10, -0.4, 12, 0)), (GATPOLY, (10, 2, 12, 2.4))]
+DEVICES = CLEAN + TRANSISTOR + RESISTOR
+COVER = (-1, -2, 14, 4)
+# the activ marker in four pieces around the resistor's poly, which it leaves out
+AROUND_POLY = [(-1, -2, 10, 4), (12, -2, 14, 4), (10, -2, 12, -0.4), (10, 2.4, 12, 4)]
+
+
+def markers(boxes=(COVER,), layers=NOFILL):
+    return [(layer, box) for layer in layers for box in boxes]
+
+
+def without(layer):
+    return [number for number in NOFILL if number != layer]
+
+
+@pytest.mark.parametrize("name, shapes, places", [
+    ("every marker over both devices", markers(), []),
+    ("activ marker open over the resistor's poly",
+     markers(layers=without((1, 23))) + markers(AROUND_POLY, [(1, 23)]), []),
+    ("metal3 marker short of the resistor",
+     markers(layers=without((30, 23))) + markers([(-1, -2, 9, 4)], [(30, 23)]), ["(11.000, 1.000)"]),
+    ("no topmetal1 marker", markers(layers=without((126, 23))), ["(5.000, 1.000)", "(11.000, 1.000)"]),
+    ("no activ marker", markers(layers=without((1, 23))), ["(5.000, 1.000)", "(11.000, 1.000)"]),
+    ("activ marker open beyond the poly",
+     markers(layers=without((1, 23))) + markers([(-1, -2, 9.9, 4), (12.1, -2, 14, 4)], [(1, 23)]),
+     ["(11.000, 1.000)"]),
+])
+def test_nofill(tmp_path, capsys, name, shapes, places):
+    code, output, rules = check(capsys, write(tmp_path / "nofill.gds", DEVICES + shapes))
+    assert (code, rules) == ((1, {"nofill"}) if places else (0, set())), output
+    for place in places:
+        assert place in output, output
+    assert re.search(r"^nofill\s+Activ\s+devices\s+2\s", output, re.M), output
+
+
+def test_no_devices_to_cover(tmp_path, capsys):
+    code, output, rules = check(capsys, write(tmp_path / "clean.gds", CLEAN))
+    assert code == 0, output
+    assert re.search(r"^nofill\s+devices\s+none$", output, re.M)
 
 
 # inputs that cannot be checked

@@ -9,8 +9,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import farvis_sim as sim  # noqa: E402
 from benches import model_bench  # noqa: E402
 from model import fit  # noqa: E402
+from spice.make_core import HIGH_UNIT, mos  # noqa: E402
 
-COUNTS = {"r1_units": 17, "ref_above_b": 6, "rt_bottom": 62}
+COUNTS = {"r1_units": 77, "high_units": 26, "ref_above_high": 0, "rt_bottom": 106}
 CODE = 16
 VDD = 1.2
 TEMP = 27.0
@@ -18,20 +19,25 @@ VIN = 0.35
 
 # a part with known parameters, near the fit at tt, in the model's own terms
 KNOWN = {
-    "vgs1_0": 0.26803, "vgs1_t1": -3.954e-4, "vgs1_t2": 9.63e-8, "vgs1_t3": 2.23e-10, "vgs1_t4": 2.12e-12,
-    "vgs2_0": 0.30529, "vgs2_t1": -2.356e-4, "vgs2_t2": 3.49e-7, "vgs2_t3": 3.63e-10, "vgs2_t4": 3.73e-12,
-    "copy5_0": 0.99390, "copy5_t1": -1.69e-6, "copy5_t2": 2.46e-9,
-    "mirror_ref_0": 1.000146, "mirror_ref_t1": -8.6e-7, "mirror_ref_t2": 1.43e-8,
-    "mirror_tmp_0": 1.000270, "mirror_tmp_t1": -1.54e-6, "mirror_tmp_t2": 1.71e-8,
-    "vos_0": -40.2e-6, "vos_t1": -0.164e-6, "vos_t2": -2.0e-10,
-    "vos_in": -3.13e-4, "vgs1_sup": 1.19e-4, "vgs2_sup": 2.09e-4, "vos_sup": -2.17e-5,
-    "leak_0": 0.927e-9, "leak_t1": 1.64e-12, "leak_t2": -2.73e-14, "leak_hot": 5.68e-9, "leak_tk": 15.3,
-    "runit_0": 1457.7, "runit_t1": 155e-6, "rout_ref": 124.3, "rswitch": 14204.0,
+    "vgs1_0": 0.23769, "vgs1_t1": -5.462e-4, "vgs1_t2": -1.069e-7, "vgs1_t3": 1.69e-10, "vgs1_t4": 6.39e-13,
+    "vgs2_0": 0.30412, "vgs2_t1": -2.714e-4, "vgs2_t2": 2.97e-7, "vgs2_t3": 4.77e-10, "vgs2_t4": 6.63e-13,
+    "copy5_0": 0.99828, "copy5_t1": 1.49e-5, "copy5_t2": 4.0e-8,
+    "mirror_ref_0": 1.000089, "mirror_ref_t1": 2.73e-6, "mirror_ref_t2": 7.21e-8,
+    "mirror_tmp_0": 1.000175, "mirror_tmp_t1": 2.56e-6, "mirror_tmp_t2": 7.83e-8,
+    "vos_0": -45.2e-6, "vos_t1": -0.270e-6, "vos_t2": -6.6e-11, "vos_t3": -1.01e-12, "vos_t4": -7.5e-14,
+    "vos_in": -3.13e-4, "vgs1_sup": 6.32e-5, "vgs2_sup": 1.67e-4, "vos_sup": -2.31e-5,
+    "leak_ref_0": 0.156e-9, "leak_ref_t1": 3.91e-13, "leak_ref_t2": -1.14e-14, "leak_ref_hot": 4.70e-9,
+    "leak_ref_tk": 15.2,
+    "leak_tmp_0": 1.36e-9, "leak_tmp_t1": 5.04e-12, "leak_tmp_t2": -2.22e-14, "leak_tmp_hot": 6.30e-9,
+    "leak_tmp_tk": 15.2,
+    "runit_0": 293.45, "runit_t1": 36.4e-6, "runit_t2": 0.352e-6,
+    "rhigh_0": 1496.7, "rhigh_t1": -2300e-6, "rhigh_t2": 2.1e-6,
+    "rout_ref": 180.4, "rswitch": 13046.0,
 }
 
 # a factor of 2 in these moves their block quantity by less than the fit's own tolerance
-NEGLIGIBLE = {"copy5_t1", "copy5_t2", "mirror_ref_t1", "mirror_ref_t2", "mirror_tmp_t1",
-              "mirror_tmp_t2", "vos_t2", "vos_sup", "vgs1_sup", "vgs2_sup", "vos_in"}
+NEGLIGIBLE = {"copy5_t2", "mirror_ref_t1", "mirror_tmp_t1", "vos_t2", "vos_t3", "vos_t4", "vos_sup",
+              "vgs1_sup", "vgs2_sup", "vos_in", "leak_ref_0", "leak_ref_t1", "leak_ref_t2", "leak_tmp_t2"}
 
 
 def polynomial(params, prefix, dt, orders=("0", "t1", "t2", "t3", "t4")):
@@ -44,18 +50,19 @@ def blocks(params=KNOWN):
     dt = temps - fit.TNOM_C
     vgs1 = polynomial(params, "vgs1", dt)
     vgs2 = polynomial(params, "vgs2", dt)
-    runit = params["runit_0"] * (1 + params["runit_t1"] * dt)
+    runit = params["runit_0"] * (1 + params["runit_t1"] * dt + params["runit_t2"] * dt ** 2)
+    rhigh = params["rhigh_0"] * (1 + params["rhigh_t1"] * dt + params["rhigh_t2"] * dt ** 2)
     i1 = (vgs2 - vgs1) / (COUNTS["r1_units"] * runit)
     copy5 = polynomial(params, "copy5", dt, ("0", "t1", "t2"))
     i_d5 = i1 * copy5
     i_ref = i_d5 * polynomial(params, "mirror_ref", dt, ("0", "t1", "t2"))
     i_tmp = i_d5 * polynomial(params, "mirror_tmp", dt, ("0", "t1", "t2"))
     i_m1 = 0.6e-6 * np.exp(dt / 200)
-    leak = (params["leak_0"] + params["leak_t1"] * dt + params["leak_t2"] * dt ** 2
-            + params["leak_hot"] * np.exp((temps - 125.0) / params["leak_tk"]))
-    temp = np.column_stack([temps, vgs1, vgs2, vgs1 - 8e-3, i_ref, i_d5, i_tmp,
-                            polynomial(params, "vos", dt, ("0", "t1", "t2")), i_m1, i_m1 * copy5,
-                            10e-3 / runit, leak])
+    leak_ref, leak_tmp = (params[f"{prefix}_0"] + params[f"{prefix}_t1"] * dt + params[f"{prefix}_t2"] * dt ** 2
+                          + params[f"{prefix}_hot"] * np.exp((temps - 125.0) / params[f"{prefix}_tk"])
+                          for prefix in ("leak_ref", "leak_tmp"))
+    temp = np.column_stack([temps, vgs1, vgs2, vgs1 - 8e-3, i_ref, i_d5, i_tmp, polynomial(params, "vos", dt),
+                            i_m1, i_m1 * copy5, 10e-3 / runit, 10e-3 / rhigh, leak_ref, leak_tmp])
 
     supplies = np.arange(1.08, 1.321, 0.01)
     at = fit.TNOM_C - fit.TNOM_C
@@ -77,11 +84,12 @@ def blocks(params=KNOWN):
 
 def fitted(tables=None):
     return fit.fit_parameters(**(tables or blocks()), vdd_fit=VDD, temp_fit=TEMP, vin_fit=VIN,
-                              code_tmp=CODE, counts=COUNTS)
+                              code_ref=CODE, code_tmp=CODE, counts=COUNTS)
 
 
 def check(params, tables=None):
-    fit.check_blocks(params, **(tables or blocks()), temp_fit=TEMP, code_tmp=CODE, counts=COUNTS)
+    fit.check_blocks(params, **(tables or blocks()), temp_fit=TEMP, code_ref=CODE, code_tmp=CODE,
+                     counts=COUNTS)
 
 
 def test_known_part_comes_back():
@@ -108,14 +116,21 @@ def test_negligible_parameter_moves_its_quantity_less_than_the_tolerance(name):
     params[name] *= 2
     check(params)
 
-    # the whole term over the sweep that it acts on
-    span = {"t1": 98.0, "t2": 98.0 ** 2, "sup": 0.12, "in": 0.15}[name.rsplit("_", 1)[1]]
-    kind = "ratio" if name.startswith(("copy5", "mirror")) else name.split("_")[0]
-    tolerance = {"ratio": fit.TOLERANCE["ratio"], "vos": fit.TOLERANCE["vos"],
-                 "vgs1": fit.TOLERANCE["supply"], "vgs2": fit.TOLERANCE["supply"]}[kind]
-    if name in ("vos_sup", "vos_in"):
-        tolerance = fit.TOLERANCE["supply" if name == "vos_sup" else "input"]
-    assert abs(KNOWN[name]) * span < tolerance
+    # the whole term over the sweep that it acts on, a leakage through its string where that is longest
+    order = name.rsplit("_", 1)[1]
+    span = {"0": 1.0, "t1": 98.0, "t2": 98.0 ** 2, "t3": 98.0 ** 3, "t4": 98.0 ** 4, "sup": 0.12,
+            "in": 0.15}[order]
+    ends = np.array([-40.0, 125.0])
+    runit, rhigh = (fit.resistance(dict(KNOWN, tnom=fit.TNOM_C), prefix, ends) for prefix in ("runit", "rhigh"))
+    string = {"leak_ref": fit.ref_string(COUNTS, CODE, runit, rhigh).max(),
+              "leak_tmp": fit.tmp_string(COUNTS, CODE, runit).max()}.get(name.rsplit("_", 1)[0], 1.0)
+    if order in ("sup", "in"):
+        tolerance = fit.TOLERANCE["supply" if order == "sup" else "input"]
+    elif name.startswith(("copy5", "mirror")):
+        tolerance = fit.TOLERANCE["ratio"]
+    else:
+        tolerance = fit.TOLERANCE[name.split("_")[0]]
+    assert abs(KNOWN[name]) * span * string < tolerance
 
 
 def test_part_with_doubled_slope_gives_doubled_parameter():
@@ -147,10 +162,25 @@ def test_garbled_table_fails(damage):
         fitted(tables)
 
 
-def test_dead_core_fails():
+@pytest.mark.parametrize("column", ["i_d5", "i_unit", "i_high"])
+def test_dead_core_or_probe_fails(column):
     tables = blocks()
-    tables["temp"][:, 5] = -1e-12
+    tables["temp"][:, 1 + fit.TEMP_COLUMNS.index(column)] = -1e-12
     with pytest.raises(fit.FitError, match="not positive"):
+        fitted(tables)
+
+
+def test_rhigh_unit_off_its_quadratic_fails():
+    tables = blocks()
+    tables["temp"][-1, 1 + fit.TEMP_COLUMNS.index("i_high")] *= 1.002
+    with pytest.raises(fit.FitError, match="rhigh"):
+        fitted(tables)
+
+
+def test_vref_leakage_off_its_form_fails():
+    tables = blocks()
+    tables["temp"][10, 1 + fit.TEMP_COLUMNS.index("i_leak_ref")] += 1e-9
+    with pytest.raises(fit.FitError, match="leak_ref"):
         fitted(tables)
 
 
@@ -169,8 +199,9 @@ def test_garbled_table_file_fails(tmp_path):
 def test_counts_are_the_models_own(tmp_path):
     assert fit.model_counts() == COUNTS
     source = tmp_path / "part.va"
-    source.write_text("parameter integer r1_units = 17;\nparameter integer rt_bottom = 62;\n")
-    with pytest.raises(fit.FitError, match="ref_above_b"):
+    source.write_text("parameter integer r1_units = 77;\nparameter integer high_units = 26;\n"
+                      "parameter integer rt_bottom = 106;\n")
+    with pytest.raises(fit.FitError, match="ref_above_high"):
         fit.model_counts(source)
 
 
@@ -194,11 +225,46 @@ def test_sweep_nodeset_interpolates_named_nodes(tmp_path):
 def test_leak_weights_follow_the_units_under_the_tap():
     weights = fit.leak_weights(COUNTS, CODE)
     assert len(weights) == 32
-    assert weights[0] == pytest.approx(62 / 78)
+    assert weights[0] == pytest.approx(106 / 122)
     assert weights[CODE] == 1 and weights[31] == 1
-    assert weights[10] == pytest.approx(72 / 78)
+    assert weights[10] == pytest.approx(116 / 122)
     expression = fit.leak_expression(COUNTS, CODE, "i(vtap{tap})")
     assert expression.count("i(vtap") == 32 and "1*i(vtap31)" in expression
+
+
+def evaluate(expression, currents, ratio):
+    for tap in reversed(range(32)):
+        expression = expression.replace(f"i(vrtap{tap})", repr(currents[tap]))
+    return eval(expression.replace("ratio", repr(ratio)))
+
+
+def test_vref_leak_weights_follow_the_string_under_the_tap():
+    # rhigh five rppd units, so the segment is 130 units under code 0
+    weights = fit.ref_leak_weights(COUNTS, CODE, 5.0)
+    assert len(weights) == 32
+    assert weights[0] == pytest.approx(130 / 146)
+    assert weights[10] == pytest.approx(140 / 146)
+    assert weights[CODE] == 1 and weights[31] == 1
+    assert fit.ref_leak_weights(dict(COUNTS, ref_above_high=4), CODE, 5.0)[0] == pytest.approx(134 / 150)
+
+    expression = fit.ref_leak_expression(COUNTS, CODE, "i(vrtap{tap})", "ratio")
+    assert expression.count("i(vrtap") == 32
+    for tap in (0, 10, 20):
+        currents = [0.0] * 32
+        currents[tap] = 1e-9
+        assert evaluate(expression, currents, 5.0) == pytest.approx(1e-9 * weights[tap], rel=1e-9)
+    assert evaluate(expression, [1e-9] * 32, 3.0) == pytest.approx(1e-9 * sum(
+        fit.ref_leak_weights(COUNTS, CODE, 3.0)), rel=1e-9)
+
+
+def test_block_deck_probes_one_unit_of_each_device():
+    deck = model_bench.block_deck("temperature", "", 1.2, "", model_bench.TEMP_ANALYSIS)
+    assert list(model_bench.TEMP_VECTORS) == list(fit.TEMP_COLUMNS)
+    assert f"xm1 dm1 pa1 0 0 sg13_lv_nmos {mos()}\n" in deck
+    assert f"xm5 dm5 pa1 0 0 sg13_lv_nmos {mos()}\n" in deck
+    assert f"xhigh ph phl 0 rhigh {HIGH_UNIT}\n" in deck
+    assert deck.count(" 0\n") >= 64 and "vrtap31 rtap31 cr31 0" in deck and "vtap31 ttap31 ct31 0" in deck
+    assert "{leak" not in deck and "let ileak_ref = (" in deck
 
 
 @pytest.mark.parametrize("text", [" temp-sweep a\n 125 0.2\n 25 x\n", " temp-sweep a b\n 125 0.2\n"])
