@@ -47,10 +47,13 @@ rules: layout
 core-sweep: netlists
 	$(PYTHON) benches/core_sweep.py $(CORNER)
 
+# the headroom budget holds at slow_cold, with 30 samples; the low-supply hot ends report their margins
 op-checks: netlists
 	$(PYTHON) benches/op_checks.py fast_hot
 	$(PYTHON) benches/op_checks.py slow_cold
 	$(PYTHON) benches/op_checks.py tt
+	$(PYTHON) benches/op_checks.py ss_low_hot
+	$(PYTHON) benches/op_checks.py ff_low_hot
 
 crossings: netlists datasheet model
 	$(PYTHON) benches/crossings.py

@@ -19,6 +19,10 @@ VDD = 1.2
 # process and passives of the shape sweeps, tt with typ passives first
 SHAPE_CORNERS = tuple((mos, res) for mos in ("tt", "ss", "ff") for res in ("typ", "wcs", "bcs"))
 WORKERS = 3
+# the corners move the box-optimal chord down with the shape index, mismatch moves it up, so the
+# target follows half of the corners' slope: over the corners, the crossings and make mismatch this
+# kept the worst trimmed part lowest (design notes, section Curvature correction and larger units)
+TARGET_SHARE = 0.5
 
 
 def design_ratios():
@@ -136,7 +140,7 @@ def main(out):
     offsets = np.array(indices) - center
     above, below = datasheet.fit_shape(offsets, deviations)
     data.update(
-        s_ref_shape=datasheet.fit_target_shape(offsets, chord_shifts),
+        s_ref_shape=TARGET_SHARE * datasheet.fit_target_shape(offsets, chord_shifts),
         shape_center=float(center),
         shape_range=[float(min(indices)), float(max(indices))],
         shape_above_k=[float(value) for value in above],
@@ -153,7 +157,8 @@ def main(out):
     pathlib.Path(out).write_text(json.dumps(data, indent=1) + "\n")
     print(f"box-optimal setting {best_setting:.2f}, {best_tc:.1f} ppm/C, "
           f"s_ref {s_ref * 1e6:.3f} uV/K, step {step * 1e6:.3f} uV/K, s_tmp {s_tmp * 1e3:.4f} mV/K, "
-          f"target {data['s_ref_shape'] * 1e6:+.4f} uV/K per code of shape index")
+          f"target {data['s_ref_shape'] * 1e6:+.4f} uV/K per code of shape index, "
+          f"{TARGET_SHARE:g} of the corners' slope")
     for (mos, res), index, deviation, shift in zip(SHAPE_CORNERS, indices, deviations, chord_shifts):
         print(f"shape {mos} {res}: shape index {index:.2f}, "
               f"VTEMP curve {deviation[0]:+.2f} K at {table_temps[0]:g} C, "

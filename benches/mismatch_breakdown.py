@@ -19,7 +19,7 @@ GROUPS = {
     "mirror_pmos": {"farvis_mirror": r"xm(3|4|6|7|8|10)[a-z]*"},
     "vref_string": {"farvis_core": r"xr(s|h)\d+"},
     "rt": {"farvis_core": r"xrt\d+"},
-    "buffer_pair": {"farvis_buffer": r"xm[12][a-d]"},
+    "buffer_pair": {"farvis_buffer": r"xm[12][a-h]"},
     "all": {cell: r"x\S+" for cell in sim.CELLS},
 }
 DEVICE = re.compile(r"^(x\S+)\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b", re.I)

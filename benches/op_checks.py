@@ -20,7 +20,10 @@ HEADROOM_CODES = (0, 16, 31)
 KICK_DRAIN = "xmkick1 pbias kick kick_mid vss"
 BUFFER_DEVICES = ("xbuffer.xmt", "xbuffer.xm1a", "xbuffer.xm2a")
 ACCURATE = "option gmin=1e-15 abstol=1e-15 vntol=1e-9 reltol=1e-6"
-LOOP_TEMPS_C = {"tt": 27.0, "slow_cold": -40.0, "fast_hot": 125.0}
+# the specification's corners, and the hot ends at the low supply, where the cascodes have the least room
+CORNERS = dict(sim.corners(),
+               ss_low_hot=("mos_ss", "res_bcs", "cap_bcs", 1.08, 125.0),
+               ff_low_hot=("mos_ff", "res_bcs", "cap_bcs", 1.08, 125.0))
 LOOP_PM_MIN = 60.0
 REGULATOR = re.compile(r"^(xm11[a-z]+ ncas) d5 (vss .*)$", re.M)
 MARGIN_MIN = 0.05
@@ -135,19 +138,26 @@ def gate_deck(header, vdd, gates):
     return sweep.macro_deck("farvis gate current into pbias", header, vdd, sweep.MID, GATE_C, saves, control)
 
 
-def mirror_margins(corner, folder, vdd, devices):
+def sample_headers(corner, folder, vdd):
+    """Headers of the mismatch samples at a corner that holds the headroom budget, else none."""
+    if corner not in MISMATCH:
+        return []
+    mos, res, cap = MISMATCH[corner]
+    headers = []
+    for seed in range(1, MARGIN_SAMPLES + 1):
+        header = sim.write_header(folder / f"sample_{seed}", mos, res, cap, vdd)
+        header.write_text(header.read_text() + f".option seed={seed}\n")
+        headers.append((f"sample_{seed}", header))
+    return headers
+
+
+def mirror_margins(corner, folder, vdd, devices, samples):
     """VDS - VDSAT of every mirror device, nominal first and then each mismatch sample, in V."""
     header = folder / "header.spice"
-    temp = LOOP_TEMPS_C[corner]
+    temp = CORNERS[corner][4]
     decks = [("margin", margin_deck(header, vdd, devices, temp), ["margin.txt"])]
-    if corner in MISMATCH:
-        mos, res, cap = MISMATCH[corner]
-        for seed in range(1, MARGIN_SAMPLES + 1):
-            sample = folder / f"sample_{seed}"
-            sample_header = sim.write_header(sample, mos, res, cap, vdd)
-            sample_header.write_text(sample_header.read_text() + f".option seed={seed}\n")
-            decks.append((f"sample_{seed}/margin", margin_deck(sample_header, vdd, devices, temp),
-                          ["margin.txt"]))
+    decks += [(f"{name}/margin", margin_deck(sample, vdd, devices, temp), ["margin.txt"])
+              for name, sample in samples]
     rows = []
     for (table,), (name, _, _) in zip(sweep.run_decks(folder, decks), decks):
         if table.shape != (1, 1 + 2 * len(devices)):
@@ -160,18 +170,20 @@ def mirror_margins(corner, folder, vdd, devices):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", default="tt", choices=sorted(sweep.CORNERS))
+    parser.add_argument("corner", nargs="?", default="tt", choices=sorted(CORNERS))
     corner = parser.parse_args().corner
     folder = sim.ROOT / "build" / "op_checks" / corner
-    header, vdd = sweep.corner_setup(corner, folder)
+    mos, res, cap, vdd, _ = CORNERS[corner]
+    header = sim.write_header(folder, mos, res, cap, vdd)
     cells = {cell: sim.ROOT / "spice" / f"{cell}.spice" for cell in sweep.CELLS}
     lifted_cells = dict(cells, farvis_startup=lifted_startup(folder))
     broken_cells = dict(cells, farvis_core=broken_core(folder))
 
+    samples = sample_headers(corner, folder, vdd)
     decks = [("leak_wired", leak_deck(header, vdd, cells), ["leak.txt"]),
              ("leak_lifted", leak_deck(header, vdd, lifted_cells), ["leak.txt"]),
              ("headroom", headroom_deck(header, vdd), ["headroom.txt"]),
-             ("loop", loop_deck(header, vdd, broken_cells, LOOP_TEMPS_C[corner]), ["loop.txt"])]
+             ("loop", loop_deck(header, vdd, broken_cells, CORNERS[corner][4]), ["loop.txt"])]
     (wired,), (lifted,), (headroom,), (loop,) = sweep.run_decks(folder, decks)
     if (wired.shape != (1, 5) or lifted.shape != (1, 5)
             or headroom.shape != (len(HEADROOM_CODES), 8) or loop.ndim != 2 or loop.shape[1] != 3):
@@ -194,18 +206,30 @@ def main():
     print(f"kick_lifted_vref_shift_limit_uv = {VREF_SHIFT_MAX * 1e6:.0f}")
     print(f"startup_leak = {'pass' if leak_pass else 'fail'}")
 
-    # buffer headroom
+    # buffer headroom, also over the samples where the budget holds
     margins = headroom[:, 2::2] - headroom[:, 3::2]
-    headroom_pass = bool(np.all(margins >= HEADROOM_MIN))
+    sample_decks = [(f"{name}/headroom", headroom_deck(sample, vdd), ["headroom.txt"])
+                    for name, sample in samples]
+    sample_margins = []
+    for (table,), (name, _, _) in zip(sweep.run_decks(folder, sample_decks), sample_decks):
+        if table.shape != (len(HEADROOM_CODES), 8):
+            raise sim.SimulationError(f"{folder / name}: headroom table has the wrong shape")
+        sweep.require_alive(table[:, 1], f"{corner} headroom, {name}")
+        sample_margins.append(table[:, 2::2] - table[:, 3::2])
+    headroom_pass = bool(np.all(margins >= HEADROOM_MIN) and
+                         all(np.all(margin >= HEADROOM_MIN) for margin in sample_margins))
     print(f"headroom_temp_c = {HEADROOM_C:.0f}")
     print(f"headroom_min_mv = {margins.min() * 1e3:.1f}")
+    if sample_margins:
+        print(f"headroom_samples = {len(sample_margins)}")
+        print(f"headroom_samples_min_mv = {min(margin.min() for margin in sample_margins) * 1e3:.1f}")
     print(f"headroom_limit_mv = {HEADROOM_MIN * 1e3:.0f}")
     print(f"buffer_headroom = {'pass' if headroom_pass else 'fail'}")
 
     # cascode regulation loop
     gain_db, ugf, margin = loop_margin(loop)
     loop_pass = margin >= LOOP_PM_MIN
-    print(f"loop_temp_c = {LOOP_TEMPS_C[corner]:.0f}")
+    print(f"loop_temp_c = {CORNERS[corner][4]:.0f}")
     print(f"regulation_gain_db = {gain_db:.2f}")
     print(f"regulation_ugf_mhz = {ugf / 1e6:.3f}")
     print(f"regulation_pm_deg = {margin:.1f}")
@@ -223,7 +247,7 @@ def main():
 
     # mirror and cascode margins, and the gate current into pbias
     devices = mirror_devices()
-    margins = mirror_margins(corner, folder, vdd, devices)
+    margins = mirror_margins(corner, folder, vdd, devices, samples)
     (gate,) = sweep.run_decks(folder, [("gate", gate_deck(header, vdd, pbias_gates()), ["gate.txt"])])[0]
     sweep.require_alive(gate[:, 0], f"{corner} gate current")
     gate_na = float(abs(np.sum(gate[0, 1:])) * 1e9)
@@ -231,7 +255,7 @@ def main():
     margin_pass = bool(np.all(margins >= MARGIN_MIN)) or not judged
     worst = np.argmin(margins.min(axis=0))
     print()
-    print(f"margin_temp_c = {LOOP_TEMPS_C[corner]:.0f}")
+    print(f"margin_temp_c = {CORNERS[corner][4]:.0f}")
     print(f"mirror_margin_min_mv = {margins[0].min() * 1e3:.1f}")
     if margins.shape[0] > 1:
         print(f"mirror_margin_samples = {margins.shape[0] - 1}")

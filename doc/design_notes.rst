@@ -463,7 +463,22 @@ The regulated d5 sits about 9 to 11 mV below a at fast_hot. Over 10 mV the trimm
 Drawn core
 ----------
 
-``layout/farvis_core.py`` draws farvis_core from the kit's nmos, rppd and ptap1 PCells. The eight active units of M1, M2, M5 and M11 sit in two rows of six at a 3 um gate pitch, M1 M2 M5 M11 in one row and M11 M5 M2 M1 in the other, each row closed by a dummy at both ends and every unit in the same orientation. All 149 string segments and 19 dummies are the same rppd unit in one array of 8 rows of 21 slots. The VREF string fills the first three rows and RT the other five, the strings turn at the row ends, and each row has a dummy at both ends. Every tap rises from its Metal1 strap to a Metal3 track in the gap between rows and leaves at the cell's side, so no tap wire crosses a resistor body. One substrate-tie ring surrounds each array, and the two rings share a bar, so vss is one net. The cell measures 67.7 by 158.4 um (10,730 um2).
+``layout/farvis_core.py`` draws farvis_core from the kit's nmos, rppd, rhigh and ptap1 PCells. The 24 active units of M1, M2, M5 and M11 (A, B, C, D) sit in four rows of eight at a 2.6 um gate pitch, every unit in the same orientation and each row closed by a dummy (d) at both ends:
+
+.. code-block:: text
+
+   d B A D C B A d
+   d D C A B D C d
+   d C D B A C D d
+   d A B C D A B d
+
+The pattern is the same turned through 180 degrees and every column holds each device once, so each device's centroid lies at the array's centre in both axes, which the script asserts. The resistor array holds 20 rows of 17 slots of the w = 2 um, l = 2 um unit, all in the same orientation with a dummy at both ends of every row. RT fills the bottom seven rows and the right half of the five tap rows above, the VREF taps the left half of those rows, the 26 rhigh units two rows of their own with rhigh dummies at the row ends, and R1 the top six rows. Straps join the units at alternating ends, and no metal or via lies over a resistor body. Each tap row lifts its seven taps into seven Metal3 tracks in the channel above it, and a Metal3 fan brings them to pins at 0.96 um pitch: rtap0 to rtap31 down the left edge and ttap0 to ttap31 up the right edge, each in code order, which the script asserts, so the two selectors can abut the core. All nine of the kit's nofill markers cover both arrays. The cell measures 58.0 by 157.9 um (9160.5 um2).
+
+Magic reads the Activ nofill marker (1/23) on the plane of poly and the resistor bodies and removes the shapes that it covers, so with a whole marker LVS saw no resistors and lost gate connections. The Activ marker therefore leaves out the devices' own poly. The kit's filler keeps Activ fill 1.1 um from GatPoly and contacts, so fill cannot land in those holes. The other eight markers are whole boxes. ``layout/check_rules.py`` reads that every matched device lies under every marker, and accepts holes in the Activ marker over poly only where a rim of 0.2 um around the device is covered.
+
+The rhigh units are 1.92 um wide against the rppd units' 2 um. A first cut with 2 um units left the bcs corners under-corrected, a 27th unit did not fit the two rhigh rows (every run after a string's first must hold an odd number of units to turn at the right end), and the narrower unit gives the segment 4% more resistance in the same slots. DRC, LVS and extraction pass with it.
+
+The level above must keep a halo of 2 um around the cell, clear of devices, wells and wires except the selectors' Metal3 tap wires at the left and right edges and the Metal2 connections to a, b, d5 and ncas at the top edge, route nothing over the cell, and keep every n-well 5 um from its boundary, which holds n-wells at least 9 um from a resistor body and about 10 um from a matched channel.
 
 The script types its own unit counts and tap positions instead of importing them from ``spice/make_core.py``, so LVS sees a slip in either file. The planted layout fault ``ttap_one_segment_low`` straps every VTEMP tap one segment low, and LVS refuses it (``signoff run signoff/farvis_core.toml``).
 

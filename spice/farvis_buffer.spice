@@ -1,17 +1,26 @@
 .subckt farvis_buffer vdd vss inp out fb pbias pcas
 
-* tail, one mirror unit, stays 50 mV out of triode at slow_cold with 0.45 V in
+* tail, 4u/4u on pbias for about 1 uA, 50 mV out of triode at slow_cold with 0.53 V in
 xmt tail pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* input pair, w/l 40 per side for weak inversion, own n-well at tail
+* input pair, w/l 80 per side for weak inversion, own n-well at tail
+* eight 10u fingers a side, because the kit's pmos card loses current per width above about 14u
 xm1a d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xm1b d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xm1c d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xm1d d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm1e d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm1f d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm1g d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm1h d1 inp tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xm2a d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xm2b d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xm2c d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xm2d d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2e d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2f d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2g d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2h d2 fb tail tail sg13_lv_pmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * mirror load, long and narrow for low gds against the pair's gm
 xm3 d2 d2 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -29,7 +38,7 @@ xm5h out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm5i out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm5j out d1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* second stage source, five mirror units for 5 I1
+* second stage source, five 4u/4u units on pbias for about 5 uA
 xm6a s6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm6b s6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm6c s6 pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -48,7 +57,7 @@ xr1 d1 z vss rppd w=1u l=70u
 xc1 z out cap_cmim w=50u l=50u
 
 * wire loads, estimates (tail includes the pair's n-well)
-cw1 tail vss 50f
+cw1 tail vss 100f
 cw2 d1 vss 5f
 cw3 d2 vss 3f
 cw4 s6 vss 3f
