@@ -6,7 +6,7 @@ MISMATCH_SEED ?= 11
 MISMATCH_SAMPLES ?= 200
 JOBS ?= 8
 
-.PHONY: all test netlists datasheet layout rules model model-sweep plots noise core-sweep op-checks crossings mismatch breakdown curvature-probe d5-sweep clean
+.PHONY: all test netlists datasheet layout rules model model-sweep plots noise core-sweep op-checks crossings mismatch breakdown curvature-probe resistor-spread d5-sweep clean
 
 all: netlists datasheet layout model
 	@for bench in $(BENCHES); do \
@@ -79,6 +79,10 @@ noise: netlists
 # one device group at a time with mismatch, 30 samples at tt on the schematic
 breakdown: netlists datasheet
 	$(PYTHON) benches/mismatch_breakdown.py -j $(JOBS)
+
+# the kit's statistical sheets move rhigh and rppd apart, which the corners never do
+resistor-spread: netlists datasheet
+	$(PYTHON) benches/resistor_spread.py -j $(JOBS)
 
 # the core's taps between ideal mirrors, for the choice of the curvature correction
 curvature-probe:
