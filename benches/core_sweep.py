@@ -134,6 +134,7 @@ def main():
     saves = ["v(vref)", "v(alive)"] + [f"v({sim.tap_node(code)})" for code in range(sim.TAPS)]
     for instance in DEVICES.values():
         saves += [device_value(instance, "ids"), device_value(instance, "gm")]
+    saves.append(f"v({MACRO}.b)")
     start, stop, step = sim.SWEEP_C
     control = [
         f"dc temp {start} {stop} {step}",
@@ -156,7 +157,7 @@ def main():
     print(f"corner = {corner}")
     print(f"vdd_v = {vdd}")
     print(f"slope_factor_n = {SLOPE_FACTOR}")
-    print(f"dvgs2_dt_27c_mv_per_k = {tap_slopes[2] * 1e3:.4f}")
+    print(f"dvgs2_dt_27c_mv_per_k = {(slope[2, -1] - slope[0, -1]) / 2.0 * 1e3:.4f}")
     print(f"vref_pin_27c_v = {slope[1, 0]:.6f}")
     print(f"vref_pin_box_tc_ppm = {measure.box_tc_ppm(temps, sweep[:, 0]):.3f}")
     best_code, best_tc = measure.best_code_box_tc(temps, sweep[:, taps].T)

@@ -6,7 +6,7 @@ Each note gives a failure met while the macro was designed, its cause and the fi
 Core sizing and curvature
 -------------------------
 
-A sweep of M1 and M2 sizes with ideal current mirrors and ideal resistors (scratch runs, not kept) gave the least curvature for L = 2 um and W/L near 2, with a box-optimal tap of 60 to 80 ppm/C over the three corners. Wide devices in weak inversion gave 300 ppm/C and more, because VGS loses its linear temperature dependence at low density. M1, M2 and M5 are therefore two 2u/2u units each.
+This section and the next two describe the first core, which the section Curvature correction and larger units replaced. A sweep of M1 and M2 sizes with ideal current mirrors and ideal resistors (scratch runs, not kept) gave the least curvature for L = 2 um and W/L near 2, with a box-optimal tap of 60 to 80 ppm/C over the three corners. Wide devices in weak inversion gave 300 ppm/C and more, because VGS loses its linear temperature dependence at low density. M1, M2 and M5 are therefore two 2u/2u units each.
 
 With the real mirror and rppd strings the box-optimal setting first rose to 100 ppm/C at tt, and the trimmed coefficient was 107, 84 and 134 ppm/C at tt, slow_cold and fast_hot (``signoff run`` before the mirror change below). The ideal-mirror runs had put M5 at 0.6 V of VDS, which raised the mirror current by about 10% and the density ratio of M2 from 2 to 2.6. Neither R1 (14 to 22 units) nor three units in M4 brought the curvature below 95 ppm/C.
 
@@ -129,7 +129,7 @@ M5 and M11 give the largest share, because an error of M5 against M1 scales ever
 
 A higher density ratio with the first R1 puts the zero-slope tap at b or below, and the probe finds no tap (density 3 and density 4 with R1 of 35 units, 120 to 920 ppm/C). The rhigh segment gives the ratio of the tap's resistance to R1 a negative coefficient, which bends the tap against the convex curve of VGS2 - VGS1. Its weakness is the resistor corner. rhigh moves 25% and rppd 10% between bcs and wcs, so the segment's share of the ratio moves by about 15% against a correction sized for typical passives, and the crossings show it: the 85 kOhm segment reaches 43.6 ppm/C at ff with wcs passives. A higher density ratio (4, with R1 scaled to keep I1) halves the weight on VGS2 - VGS1 and with it the spread, and a shorter L bends the curve less, at a higher VREF. The figures are from one run of ``make curvature-probe``.
 
-**Attempts in the macro.** Each attempt was built into a copy of the macro with the real mirror, start-up, selectors and buffer, given its own trim constants by ``benches/make_datasheet.py`` and trimmed by ``benches/trim_bench.py`` at the corners and crossings (scratch copies, not kept; the third attempt is the committed design).
+**Attempts in the macro.** Each attempt was built into a copy of the macro with the real mirror, start-up, selectors and buffer, given its own trim constants by ``benches/make_datasheet.py`` and trimmed by ``benches/trim_bench.py`` at the corners and crossings (scratch copies of the schematic macro, not kept; the last line is the committed design, from the release run on the extracted core and ``make crossings``).
 
 .. list-table::
    :header-rows: 1
@@ -149,63 +149,125 @@ A higher density ratio with the first R1 puts the zero-slope tap at b or below, 
    * - 3: attempt 2 with the shape-following target, a 294 Ohm unit (R1 77 units), 26 rhigh units of 1.47 kOhm, M11 six units fed 1.15 I1
      - 23.3 / 15.2 / 40.3
      - 31.5 / 10.1 / 34.2 / 10.4
-     - adopted; the bcs corners stay under-corrected
+     - read by the reviewer; the bcs corners stay under-corrected
+   * - 3, as built: rhigh units 1.92 um wide (4% more resistance), M10 at 1.12 I1, half of the corners' target slope, buffer pair of eight fingers a side
+     - 22.4 / 16.5 / 31.9
+     - 26.2 / 18.3 / 30.6 / 21.9
+     - adopted
 
-In attempt 1 a constant 10 mV lift of d5 alone took the ff corners from 45 to 129 ppm/C down to 6 to 17 ppm/C, so d5 - a is the lever that the design must hold. In attempt 2 five units of M11 against six of M1 raise d5 to within 2 mV of a at every corner. Attempt 3 feeds six units of M11 from a wider M10 (1.15 I1) instead, which keeps the four devices symmetric in the array and moves the ff corners to the middle of their wcs and bcs spread. Between attempts 2 and 3, 13, 14 and 15 rhigh units with the shape-following target gave 43.2 to 45.5 ppm/C at fast_hot, L = 1.25 um gave 39.2 ppm/C at fast_hot with code 2 at ss bcs (short of the 3-code margin), and six units of M11 fed 1.0 I1 moved ff wcs to code 41 and out of range.
+In attempt 1 a constant 10 mV lift of d5 alone took the ff corners from 45 to 129 ppm/C down to 6 to 17 ppm/C, so d5 - a is the lever that the design must hold. In attempt 2 five units of M11 against six of M1 raise d5 to within 2 mV of a over the temperature range at tt. Attempt 3 feeds six units of M11 from a wider M10 instead, which keeps the four devices symmetric in the array and moves the ff corners toward the middle of their wcs and bcs spread. Between attempts 2 and 3, 13, 14 and 15 rhigh units with the shape-following target gave 43.2 to 45.5 ppm/C at fast_hot, L = 1.25 um gave 39.2 ppm/C at fast_hot with code 2 at ss bcs (short of the 3-code margin), and six units of M11 fed 1.0 I1 moved ff wcs to code 41 and out of range. After the review, M10 at 1.12 I1 took fast_hot to 33.9 ppm/C but left ff wcs at 1.08 V and -40 C at code 29, two codes from the end. A 27th rhigh unit would have centred the codes, but the string's runs turn at the row ends only after an odd number of units, so 27 units do not fit two rows, and rhigh units 1.92 um wide give the same 4% in the drawn slots.
 
-**Shape-following target.** The box-optimal chord of a part moves with its resistor corner, because a wcs part has more rhigh against R1 and a bcs part less. Its shape index, the unrounded VREF code at the nominal target, moves the same way (6.6 at ss bcs to 20.3 at ff wcs in the last ``make datasheet``). ``benches/make_datasheet.py`` therefore also fits the chord of each corner's own box-optimal setting against its shape index, through tt, and the procedure aims at s_ref + s_ref_shape (index - center). The trim stays two-point and two-code, and the shape index keeps its meaning for the VTEMP readout.
-
-**Chosen design.** M1, M2, M5 and M11 are six units each of W = 2.25 um, L = 1.5 um (20 um2 a device against 8), the mirror gives M2 4 I1, and R1 is 77 rppd units of w = 2 um, l = 2 um. Above b sit 26 rhigh units of the same footprint (38 kOhm), then the 32 VREF taps one rppd unit apart. The mirror's units are W/L 3 (6.9u/2.3u, 16 um2 each) at about 3 uA, so their overdrive is that of the first core's 4u/4u units at 1 uA. M10 is 1.15 times a unit. The expected figures, from ``signoff sim signoff/farvis.toml trim line psrr buffer_ac startup idd --schematic --samples 30`` at the three corners:
+**Shape-following target.** The box-optimal chord of a part moves with its resistor corner, because a wcs part has more rhigh against R1 and a bcs part less. Its shape index, the unrounded VREF code at the nominal target, moves the same way (3.2 at ss bcs to 28.9 at ff wcs in the last ``make datasheet``). ``benches/make_datasheet.py`` therefore also fits the chord of each corner's own box-optimal setting against its shape index, through tt, and the procedure aims at s_ref + s_ref_shape (index - center). Mismatch moves the chord the other way: over the 200 samples of ``make mismatch`` the box-optimal chord rises by 1.02 uV/K per code of shape index (correlation 0.89) where the corners lower it by 0.82 uV/K. On the saved tester readings and tap sweeps of those samples, of the release run's corners and of ``make crossings``, the procedure gave (scratch evaluation of the saved runs, not kept):
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - trimmed VREF coefficient (ppm/C)
-     - 23.3
-     - 15.2
-     - 40.3
-   * - trimmed coefficient, 30 samples (ppm/C)
-     - 21.9 to 35.2
-     - 11.0 to 28.7
-     - 28.5 to 48.0
-   * - VREF at 27 C, trimmed (mV)
-     - 431
-     - 484
-     - 377
-   * - untrimmed VREF at 27 C, sigma of 30 samples (mV)
-     - 13.6
-     - 14.6
-     - 12.4
-   * - VREF codes of the 30 samples
-     - 11 to 19
-     - 15 to 23
-     - 9 to 15
-   * - VTEMP error after trim, nominal / worst sample (C)
-     - 0.00 / 0.80
-     - 1.30 / 1.63
-     - 0.69 / 1.53
-   * - VREF shift over the supply (mV)
-     - 0.13
-     - 0.08
-     - 0.93
-   * - supply rejection at DC / 1 MHz (dB)
-     - 65.6 / 24.8
-     - 68.1 / 24.3
-     - 47.6 / 23.8
-   * - buffer phase margin (deg)
-     - 75.0
-     - 77.6
-     - 69.7
-   * - supply current (uA)
-     - 37.2
-     - 26.1
-     - 59.2
+   * - target
+     - worst of 200 samples (ppm/C)
+     - worst corner (ppm/C)
+     - worst crossing (ppm/C)
+     - least code margin
+   * - nominal
+     - 38.0
+     - 36.5
+     - 36.5
+     - 1
+   * - the corners' whole slope
+     - 44.1
+     - 31.9
+     - 30.6
+     - 4
+   * - half the corners' slope (adopted)
+     - 39.3
+     - 31.9
+     - 30.6
+     - 3
 
-``make op-checks`` on the same netlists gives at slow_cold a least VDS - VDSAT of 108 mV over every mirror and cascode device, 91 mV over 30 samples, and 86 mV of buffer headroom at code 31. The gate current into pbias is 0.93 nA at fast_hot, against 1.15 nA for the first core by the same check. ``make noise`` gives 133 uV rms of VREF from 0.1 to 10 Hz at tt against 142 uV before; M3, the mirror's input unit, now carries a third of the noise power at 1 kHz and the six units of M5 another third.
+The nominal target leaves ff with wcs passives, 1.08 V and -40 C one code from the end of the range, and a dead band of 3 to 5 codes around the centre did no better than half the slope. The trim stays two-point and two-code, and the shape index keeps its meaning for the VTEMP readout.
+
+**Design as built.** M1, M2, M5 and M11 are six units each of W = 2.25 um, L = 1.5 um (20 um2 a device against 8), the mirror gives M2 4 I1, and R1 is 77 rppd units of w = 2 um, l = 2 um. Above b sit 26 rhigh units of w = 1.92 um, l = 2 um (40 kOhm), then the 32 VREF taps one rppd unit apart. The mirror's units are W/L 3 (6.9u/2.3u, 16 um2 each) at about 3 uA, so their overdrive is that of the first core's 4u/4u units at 1 uA, and M10 is 1.12 times a unit. The buffer's input pair has eight 10 um fingers a side. The design targets, each from the run named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - first core
+     - reworked core
+     - run
+   * - trimmed VREF coefficient, worst of the corners, the crossings and 200 samples, at most 40 ppm/C
+     - 106
+     - 39.3 (sample 110037 of ``make mismatch``)
+     - release run, ``make crossings``, ``make mismatch``
+   * - untrimmed VREF spread at tt, sigma, at most 7 mV
+     - 16.7 to 20.0
+     - 11.8 (30 samples), 13.9 (200 samples), missed
+     - release run, ``make mismatch``
+   * - VREF noise from 0.1 to 10 Hz at tt, at most 60 uV rms
+     - 170
+     - 136, missed
+     - ``make noise``
+   * - VDS - VDSAT of every mirror and cascode device at slow_cold, at least 50 mV
+     - 9.9 nominal, -6.0 over 30 samples
+     - 108.5 nominal, 90.7 over 30 samples
+     - ``make op-checks``
+   * - gate current into pbias at fast_hot, at most 4 nA
+     - 1.15
+     - 0.92
+     - ``make op-checks``
+   * - supply current at tt, at most 40 uA
+     - 19.8
+     - 37.0
+     - release run
+
+The coefficient target is met at every corner, crossing and sample. The spread and the noise targets are missed. Both scale with the weight on VGS2 - VGS1 over the root of the gate area, and the rhigh correction raised that weight, so 20 um2 devices leave the spread below the first core's but not at 7 mV; the noise is now carried by M3, the mirror's input unit, and the six units of M5 (a third of the power at 1 kHz each), and the PMOS area on pbias is held near 230 um2 against its tunnelling. The first core's figures are from its own runs (the landed release run, ``make op-checks`` and ``make noise`` on a clone of that commit, which is how the first-core columns of DR20 and DR22 were measured).
+
+**Mismatch breakdown of the reworked core** (``make breakdown``, 30 samples at tt, seeds 1 to 30, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - VREF at 27 C, sigma (mV)
+     - untrimmed coefficient, 3 sigma (ppm/C)
+     - worst trimmed coefficient (ppm/C)
+     - worst VTEMP error (C)
+   * - M1 and M2
+     - 8.63
+     - 34.3
+     - 25.2
+     - 0.66
+   * - M5 and M11
+     - 10.31
+     - 22.7
+     - 34.0
+     - 0.83
+   * - mirror PMOS units and cascodes
+     - 3.89
+     - 15.2
+     - 22.3
+     - 0.61
+   * - VREF string, rhigh segment included
+     - 0.67
+     - 4.8
+     - 22.1
+     - 0.63
+   * - RT
+     - 0.00
+     - 0.0
+     - 21.1
+     - 0.62
+   * - buffer input pair
+     - 0.35
+     - 0.5
+     - 21.4
+     - 0.48
+   * - all devices
+     - 13.37
+     - 39.1
+     - 37.1
+     - 0.90
+
+M5 and M11 and then M1 and M2 still set the spread, each group lower than on the first core in spite of the larger weight on VGS2 - VGS1, and the mirror's units give about the same as before. The rhigh segment adds 0.67 mV through its mismatch against R1.
 
 Mirror and loop
 ---------------
@@ -254,7 +316,7 @@ Longer cascodes raise the gain but take headroom at slow_cold, where pbias is on
 Corner crossings
 ----------------
 
-``make crossings`` runs every bench once on the schematic macro at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). The figures below are from its run with the shape readout of the next section and the simulation changes of section Simulation; the last column gives the same parts read through the nominal curve alone, as before that change. The first run, with the nominal curve, read 3.41 C wrong at ff with wcs passives and 1.32 V, against the 3 C limit, and that crossing was listed as pending until the readout change. Every row is met at every crossing. At ss with bcs passives, 1.08 V and -40 C the buffer_ac deck first reached its operating point only through ngspice's transient fallback, which the crossing run refuses, so that crossing stood in ``signoff/pending``. With node damping in the deck (section Simulation) it comes by Newton's method, and the last ``make crossings`` ran every bench at every crossing; the table is from that run.
+``make crossings`` runs every bench once on the schematic macro at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). Since the rework it also runs the model bench. On the first core its last run gave 82.2 to 105.7 ppm/C, VTEMP errors up to 0.89 C and VREF codes 9 to 25. On the reworked core every bench ran at every crossing and every row is met (its last run, 319 s):
 
 .. list-table::
    :header-rows: 1
@@ -267,63 +329,70 @@ Corner crossings
      - PSRR (dB)
      - phase margin (deg)
      - supply current (uA)
+     - model, VREF (mV)
      - VTEMP error, nominal curve (C)
    * - ss, bcs, 1.08 V, -40 C
-     - 82.2
-     - 0.32
-     - 9, 10
-     - 0.06
-     - 66.9
-     - 73.3
-     - 17.2
-     - 0.33
+     - 26.2
+     - 0.87
+     - 5, 9
+     - 0.07
+     - 68.3
+     - 68.4
+     - 32.4
+     - 0.02
+     - 0.34
    * - ff, wcs, 1.32 V, 125 C
-     - 86.2
-     - 0.89
-     - 24, 24
-     - 1.13
-     - 43.1
-     - 78.3
-     - 25.0
-     - 3.41
+     - 18.3
+     - 0.16
+     - 26, 25
+     - 1.12
+     - 45.7
+     - 74.6
+     - 46.2
+     - 0.13
+     - 1.94
    * - ff, bcs, 1.08 V, 125 C
-     - 105.7
-     - 0.69
-     - 13, 14
-     - 0.93
-     - 50.9
-     - 70.4
-     - 33.0
-     - 0.71
+     - 30.6
+     - 0.65
+     - 12, 13
+     - 0.95
+     - 48.2
+     - 67.1
+     - 57.7
+     - 0.07
+     - 0.65
    * - ff, wcs, 1.08 V, -40 C
-     - 86.9
-     - 0.51
-     - 25, 25
-     - 0.21
-     - 66.4
-     - 80.9
-     - 12.9
-     - 3.33
+     - 21.9
+     - 0.30
+     - 28, 27
+     - 0.16
+     - 65.6
+     - 76.6
+     - 25.6
+     - 0.16
+     - 2.79
    * - sf, typ, 1.2 V, 27 C
-     - 89.5
-     - 0.20
-     - 15, 15
-     - 0.05
-     - 74.0
-     - 76.8
-     - 19.9
-     - 0.20
+     - 23.5
+     - 0.55
+     - 10, 14
+     - 0.16
+     - 63.8
+     - 72.6
+     - 37.4
+     - 0.03
+     - 0.62
    * - fs, typ, 1.2 V, 27 C
-     - 90.8
+     - 17.4
      - 0.35
-     - 17, 17
-     - 0.18
-     - 63.2
-     - 77.0
-     - 19.6
-     - 0.37
+     - 17, 18
+     - 0.15
+     - 64.4
+     - 73.0
+     - 36.6
+     - 0.05
+     - 0.51
 
-The start-up error stayed below 0.002% at every crossing. The least code margin is 6, at ff with wcs passives and -40 C, where the VREF code is 25. Supply rejection at 1 MHz lies between 25.8 and 27.6 dB at every crossing, short of the 30 dB stretch row as at the three corners.
+The start-up error stayed below 0.0004% at every crossing. The least code margin is 3, at ff with wcs passives, 1.08 V and -40 C, where the VREF code is 28. The last column reads the same parts through the nominal VTEMP curve, as before the shape readout. Supply rejection at 1 MHz lies between 22.9 and 24.5 dB at every crossing, short of the 30 dB stretch row as at the three corners. The shape readout's largest error over the crossings, 0.87 C at ss with bcs passives and -40 C, is worse than the nominal curve's 0.34 C there, while at ff with wcs passives it gives 0.16 and 0.30 C against 1.94 and 2.79 C.
 
 VTEMP readout across process and mismatch
 -----------------------------------------
@@ -356,10 +425,12 @@ Attempts, each judged on every crossing and on the 200 samples of ``make mismatc
 
 The nominal and adopted figures come from the same runs (``make crossings``, ``make mismatch`` with seed 11), in which the trim bench prints ``vtemp_err_nominal_c``, the same part read through the nominal curve. The readout meets the 3 C limit at every corner, crossing and sample. The design target of 1.5 C is met at every corner and crossing, and missed on two of the 200 samples, 110157 with 1.93 C and 110077 with 1.52 C. Under mismatch the shape index tells little about the VTEMP curve: its spread (sigma 1.29 codes) comes with no like change of shape, and 59 samples read more than 0.01 C worse than through the nominal curve and 56 better, with mean errors of 0.574 and 0.570 C. A third trim temperature would take the shape of each part directly; the plan keeps the trim two-point.
 
+The figures above are from the first core. On the reworked core the shape index spans 3.2 (ss bcs) to 28.9 (ff wcs) over the nine corner pairs of ``make datasheet``, because the rhigh segment makes the unrounded VREF code follow the resistor corner too. Through the part's own curve the readout stays within 0.87 C at every crossing, against 2.79 C through the nominal curve at ff with wcs passives, 1.08 V and -40 C, and within 1.23 C over 200 samples, against 0.82 C through the nominal curve (``make crossings``, ``make mismatch``). On the kit's statistical resistor sheets, where rhigh moves the index without changing the curve (CR6 in the design review), it stays within 1.93 C (``make resistor-spread``).
+
 Long mismatch run
 -----------------
 
-``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the extracted core and the shape readout, and summarises them with ``benches/mismatch_summary.py``. The figures are from its run with gmin 1e-15 and the hot-to-cold tester sweeps (section Simulation), in which the trim bench fails any sample whose operating point comes from the transient fallback. No sample failed, and every sample meets the rows:
+``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the extracted core and the shape readout, and summarises them with ``benches/mismatch_summary.py``. The trim bench fails any sample whose operating point comes from the transient fallback. On the reworked core no sample failed, and every sample meets the rows:
 
 .. list-table::
    :header-rows: 1
@@ -371,58 +442,70 @@ Long mismatch run
      - sigma
      - greatest at
    * - trimmed VREF TC (ppm/C)
-     - 81.4
-     - 105.4
-     - 92.1
-     - 4.53
-     - sample 110148
+     - 17.97
+     - 39.28
+     - 22.84
+     - 4.30
+     - sample 110037
    * - VTEMP error (C)
-     - 0.03
-     - 1.93
-     - 0.57
-     - 0.34
-     - sample 110157
+     - 0.02
+     - 1.23
+     - 0.37
+     - 0.23
+     - sample 110140
    * - VREF code
-     - 13
-     - 19
-     - 16.4
-     - 1.29
+     - 10
+     - 21
+     - 13.95
+     - 2.30
      -
    * - VTEMP code
-     - 11
-     - 22
-     - 16.4
-     - 1.90
+     - 13
+     - 21
+     - 16.55
+     - 1.47
      -
    * - code margin
-     - 9
+     - 10
      - 15
-     - 13.8
-     - 1.31
+     - 12.88
+     - 1.38
      -
    * - lowest I1 over the sweeps (uA)
-     - 0.567
-     - 1.52
-     - 1.12
-     - 0.17
-     - least at sample 110173
+     - 1.95
+     - 2.47
+     - 2.20
+     - 0.11
+     - least at sample 110100
+   * - untrimmed VREF at 27 C (mV)
+     - 404.4
+     - 474.1
+     - 438.4
+     - 13.85
+     -
+   * - untrimmed coefficient (ppm/C)
+     - 20.5
+     - 73.7
+     - 37.0
+     - 11.47
+     -
 
-The untrimmed VREF at 27 C spreads 17.9 mV (sigma), from 293 to 391 mV, and the untrimmed coefficient 63.7 ppm/C (3 sigma).
+The untrimmed coefficient spreads 34.4 ppm/C (3 sigma). The first core gave 81.4 to 105.4 ppm/C trimmed, 17.9 mV of untrimmed spread and VREF codes 13 to 19 on the same draw. The same samples read through the nominal VTEMP curve stay within 0.82 C, against 1.23 C through their own curve, because under mismatch the shape index tells little about the VTEMP curve (CR6 in the design review).
 
 Running-core threshold
 ----------------------
 
-Every bench first called a core dead below half the lowest running I1, 0.7 uA. A low-current mismatch sample reaches that at -40 C while it runs normally, so the threshold now lies at 50 nA. With the start-up removed, ``benches/block/startup.sp`` at tt leaves I1 at 0.32 nA at 27 C and 0.04 nA at -40 C after the ramp, and the planted start-up fault leaves 0.2 to 2.7 nA at 30 us (``signoff sim ... startup`` on the patched copy, all three corners). Both stay far below the threshold, so a dead core still fails every bench. The lowest running I1 is 0.567 uA, at -40 C on sample 110173 of ``make mismatch``, and 1.07 uA over the corners and crossings (``i1_min_ua`` of the trim bench), so 50 nA lies a decade below every running part.
+Every bench first called a core dead below half the lowest running I1, 0.7 uA. A low-current mismatch sample of the first core reached that at -40 C while it ran normally, so the threshold now lies at 50 nA. With the start-up removed, ``benches/block/startup.sp`` at tt leaves the reworked core's I1 at 0.19 nA at -40 C after the ramp, while at 27 C leakage starts the core without help (the first core stayed dead there with 0.32 nA). The lowest running I1 of the reworked core is 1.95 uA, at -40 C on sample 110100 of ``make mismatch``, and 2.12 uA over the crossings (``i1_min_ua`` of the trim bench), so 50 nA lies far below every running part and far above the dead state.
 
 Start-up fault
 --------------
 
-The start-up deck quit when the core was dead at 30 us, which signoff counts as a crash and not as a catch. It now prints the error of a dead core and quits only when the started DC solution is missing. The planted fault ``kick_gates_on_sense`` wires both gates of the kick stack to sense instead of kick, so a dead core is never kicked. It reads 99.1, 98.9 and 99.2% at -40 C at tt, slow_cold and fast_hot. At 125 C the core starts from leakage alone, and because the kick then stays on, the running VREF moves to 0.51 to 0.70 V in both the transient and the DC solution, which the row cannot see.
+The start-up deck quit when the core was dead at 30 us, which signoff counts as a crash and not as a catch. It now prints the error of a dead core and quits only when the started DC solution is missing. The planted fault ``kick_gates_on_sense`` wires both gates of the kick stack to sense instead of kick, so a dead core is never kicked. On the first core it read 99.1, 98.9 and 99.2% at -40 C at tt, slow_cold and fast_hot. On the reworked core it fails two of the start-up row's six points, the worst 99.4% at tt and -40 C (``signoff run signoff/farvis.toml --release``); at the other four points leakage starts the larger core without a kick, which the row cannot see.
 
 The regulator in the core
 -------------------------
 
-M11 moved from the mirror into farvis_core, where it is drawn in the array with M1, M2 and M5, and ncas became a core port. The netlists are otherwise unchanged and every figure stayed the same. ``make d5-sweep`` moves d5 against a at fast_hot with a source in series with the gates of M11 and trims each case:
+M11 moved from the mirror into farvis_core, where it is drawn in the array with M1, M2 and M5, and ncas became a core port. The netlists are otherwise unchanged and every figure stayed the same. ``make d5-sweep`` moves d5 against a at fast_hot with a source in series with the gates of M11 and trims each case. On the first core 10 mV of d5 - a moved the trimmed coefficient by less than 11 ppm/C (96 to 107 ppm/C). The reworked core, whose M1 and M5 sit near the edge of saturation at 125 C (CR4 in the design review), is more sensitive:
 
 .. list-table::
    :header-rows: 1
@@ -432,33 +515,39 @@ M11 moved from the mirror into farvis_core, where it is drawn in the array with 
      - d5 - a at 125 C (mV)
      - trimmed VREF TC (ppm/C)
      - VTEMP error (C)
+     - codes
    * - -5
-     - -13.5
-     - -15.7
-     - 95.9
-     - 1.54
-   * - -2.5
-     - -11.0
-     - -13.2
-     - 99.7
-     - 0.82
-   * - 0
-     - -8.5
-     - -10.7
-     - 98.3
-     - 0.38
-   * - +2.5
-     - -6.0
-     - -8.1
-     - 106.7
-     - 1.06
-   * - +5
-     - -3.5
+     - -7.0
      - -5.6
-     - 103.9
-     - 0.07
+     - 24.1
+     - 1.36
+     - 14, 15
+   * - -2.5
+     - -4.5
+     - -3.0
+     - 29.8
+     - 0.89
+     - 12, 13
+   * - 0
+     - -2.0
+     - -0.4
+     - 31.9
+     - 0.59
+     - 11, 12
+   * - +2.5
+     - 0.5
+     - 2.1
+     - 38.9
+     - 1.02
+     - 9, 10
+   * - +5
+     - 3.0
+     - 4.7
+     - 41.3
+     - 1.12
+     - 8, 9
 
-The regulated d5 sits about 9 to 11 mV below a at fast_hot. Over 10 mV the trimmed coefficient moves by less than 11 ppm/C, with the steps of the chosen code showing through, and the VTEMP error stays within 1.6 C. That is far below the 2.4 ppm/C and 0.6 C per mV that the earlier 20 mV run suggested, so a few mV of systematic offset at M11 are harmless. The table is from ``make d5-sweep`` on the schematic macro with the shape readout; the VTEMP column moves with the chosen VTEMP code as much as with d5.
+About 1.7 ppm/C and one code per mV at fast_hot. M10's width sets the systematic part of d5 - a. A lower d5 helps fast_hot but moves the ff wcs crossings toward the top of the code range, which is why M10 stops at 1.12 I1. The table is from ``make d5-sweep`` on the schematic macro.
 
 Drawn core
 ----------
@@ -489,7 +578,7 @@ The core's configuration first listed all five cells in the trim bench, as the m
 Extraction's effect
 -------------------
 
-The rows marked extracted core, on the schematic core and on the extracted one, with the other four cells from their schematics in both (``signoff sim signoff/farvis.toml trim line psrr --corner tt,slow_cold,fast_hot --samples 0``, once with ``--schematic`` and once without). The extraction is capacitance only, and the core's wiring adds 800.6 fF, of which 596 fF is on vss; a has 14.3, b 19.1, d5 13.6, ncas 8.0, x 3.1 and t 2.7 fF, and each tap 2.4 to 4.8 fF (``signoff run signoff/farvis_core.toml``).
+The rows on the schematic core and on the extracted one, with the other four cells from their schematics in both (``signoff sim signoff/farvis.toml trim line psrr buffer_ac idd startup --corner tt,slow_cold,fast_hot --samples 0``, once with ``--schematic`` and once without). The extraction is capacitance only. signoff's pex figure for the reworked core is 208.2 fF, of which 118.4 fF sits on the 340 floating nodes that the extraction gives the resistor bodies, which the kit's resistor model already holds, so the wiring on real nets is 89.8 fF: 72.0 fF on vss, a 5.4, b 12.0, d5 3.0, ncas 0.5, x 0.6 and t 0.6 fF, and each tap 0.65 to 0.95 fF (``signoff run signoff/farvis_core.toml --release``, the real-net sum counted from its extracted netlist). The first core's 800.6 fF held 493.7 fF on its resistor bodies.
 
 .. list-table::
    :header-rows: 1
@@ -499,27 +588,31 @@ The rows marked extracted core, on the schematic core and on the extracted one, 
      - slow_cold, schematic / extracted
      - fast_hot, schematic / extracted
    * - trimmed VREF TC (ppm/C)
-     - 90.82 / 90.82
-     - 77.62 / 77.62
-     - 98.26 / 98.26
+     - 22.36 / 22.36
+     - 16.48 / 16.48
+     - 31.87 / 31.87
    * - VREF shift over the supply (mV)
-     - 0.093 / 0.093
-     - 0.041 / 0.041
-     - 0.927 / 0.927
+     - 0.133 / 0.133
+     - 0.082 / 0.082
+     - 0.954 / 0.954
    * - supply rejection at DC (dB)
-     - 69.0 / 69.0
-     - 70.1 / 70.1
-     - 45.2 / 45.2
+     - 65.3 / 65.3
+     - 67.6 / 67.6
+     - 47.4 / 47.4
    * - supply rejection at 1 MHz (dB, stretch)
-     - 26.9 / 27.0
-     - 26.9 / 27.0
-     - 26.4 / 26.5
+     - 24.37 / 24.40
+     - 23.96 / 24.00
+     - 23.40 / 23.42
    * - VTEMP error after trim (C)
      - 0.000 / 0.000
-     - 0.17 / 0.17
-     - 0.38 / 0.38
+     - 0.23 / 0.23
+     - 0.59 / 0.59
+   * - buffer phase margin (deg)
+     - 72.80 / 72.81
+     - 74.93 / 74.94
+     - 67.38 / 67.39
 
-The codes are the same on both (16/16, 20/19, 12/13). A capacitance cannot move a DC figure. The first run of this table, before the changes of section Simulation, gave a line shift at slow_cold of 0.043 mV on the schematic and 0.049 mV on the extracted core, with the operating points from the transient fallback; the figures above are from the run after those changes, where both come through Newton's method and differ by 0.05 uV. At 1 MHz the extracted core gains 0.1 dB. The rows not marked extracted core barely move either (``signoff sim ... buffer_ac idd startup`` the same two ways): the phase margin is 76.9, 80.4 and 70.6 degrees on both, within 0.03 degree, the supply current 19.76, 13.07 and 33.37 uA on both, and the start-up error stays below 0.003% on both.
+The codes are the same on both (13/16, 18/20, 11/12). A capacitance cannot move a DC figure, and the AC rows move by at most 0.04 dB and 0.01 degree. The supply current (37.0, 26.0 and 58.9 uA) and the start-up error (below 0.0002%) are the same on both.
 
 Simulation
 ----------
@@ -550,26 +643,34 @@ Trim procedure
 Buffer tail
 -----------
 
-The plan asked for a tail saturation voltage of at most 80 mV. Every device gated from pbias shares the mirror's overdrive, so the tail's saturation voltage is 0.21 V at tt and 0.16 V at slow_cold whatever its width. The rule exists for the input range at slow_cold, and that is met, with VDS - VDSAT = 77 mV at 0.45 V input (``benches/block/buffer.sp`` at slow_cold). The input pair needs only 0.39 V of source-gate voltage there.
+The plan asked for a tail saturation voltage of at most 80 mV. Every device gated from pbias shares the mirror's overdrive, so the tail's saturation voltage is 0.13 V at slow_cold whatever its width. The rule exists for the input range at slow_cold. With the rhigh segment the highest reachable VREF there rose to about 0.53 V (code 31), and one of the 30 slow_cold samples left the tail 42.4 mV out of triode (``make op-checks``, CR2 in the design review). The input pair went from four to eight 10 um fingers a side, which lowers its VSG. A first try with four fingers of 20 um changed nothing: the kit's PMOS card gives less current per width above about 14 um of finger width (at L = 1 um and -40 C, 20 um carries 7% less than 14 um at the same VGS), so wide fingers must be split.
 
 Verilog-A model
 ---------------
 
-``model/farvis.va`` writes VREF and VTEMP as the core's equations. VGS1 and VGS2 are quartics in temperature with a linear supply term, I1 = (VGS2 - VGS1)/R1, and the VREF tap sits at VGS2 plus the string current times the units above b. The string currents are copies of I1 through M5 and the mirror. The buffer adds its offset, VTEMP is the RT current times the tap's units, and both outputs have their source resistance. The unit counts (17 units of R1, code 0 six units above b, 62 units of RT under code 0) are typed in the model and never read from ``spice/make_core.py``. Every other parameter is fitted at the corner by the model bench from block runs of the drawn core with the mirror, start-up and both selectors as its loads (``benches/model_bench.py``). ``make model`` compiles the model with ``openvaf --target_cpu generic`` into build/model, because OpenVAF otherwise compiles for the building host's own processor.
+``model/farvis.va`` writes VREF and VTEMP as the core's equations. VGS1 and VGS2 are quartics in temperature with a linear supply term, I1 = (VGS2 - VGS1)/R1, and the VREF tap sits at VGS2 plus the string current times the rhigh segment and the rppd units up to the code. The string currents are copies of I1 through M5 and the mirror. The buffer adds its offset, VTEMP is the RT current times the tap's units, and both outputs have their source resistance. The unit counts (77 units of R1, 26 rhigh units, code 0 at the top of the segment, 106 units of RT under code 0) are typed in the model and never read from ``spice/make_core.py``. The rppd and rhigh units are quadratics in temperature, each fitted from one unit of its kind run at 10 mV in the block deck, because the tap now follows their ratio. Every other parameter is fitted at the corner by the model bench from block runs of the drawn core with the mirror, start-up and both selectors as its loads (``benches/model_bench.py``). ``make model`` compiles the model with ``openvaf --target_cpu generic`` into build/model, because OpenVAF otherwise compiles for the building host's own processor.
 
-The first fit fell short in four places, each seen in ``signoff sim signoff/farvis.toml model`` at the three corners:
+The first fit of the first core fell short in four places, each seen in ``signoff sim signoff/farvis.toml model`` at the three corners:
 
 - A cubic in temperature left 34 uV on VGS1 and 58 uV on VGS2 at tt, at the hot end. A quartic leaves 15 and 25 uV, inside the 50 uV that the fit accepts.
 - The tap voltage sat 0.2 to 0.4 mV below VGS2 + rk (VGS2 - VGS1) at code 16. The mirror copies M5's current to within 0.02%, but M5 runs with d5 8 to 11 mV below a and carries 0.6% less than M1 (a one-unit device run at VDS = VGS and 8.85 mV lower gives 0.61%). The block bench therefore runs one unit of M1 at a and one at d5, driven from the core's own nodes, and the model takes their ratio as copy5. The ratio must not come from the string voltages, because it would then absorb any error in R1's count and hide the slip that the model's own counts are there to show.
 - VTEMP sat up to 0.82, 0.66 and 1.45 mV above the model at tt, slow_cold and fast_hot. The RT string carried 0.07% more current in its bottom units than at t at tt, because the VTEMP selector leaks into the taps, 0.7 to 1.2 nA over most of the range at tt and 5 nA at 120 C. An operating point of the block deck at tt with that selector taken out (a scratch run, not kept) gave RT at 94.00 units. The block deck now feeds each VTEMP tap through a zero-volt source and weights each tap's current by the share of RT under the block's tap that it flows through. The model adds that current to the RT current as a quadratic plus an exponential whose e-fold the fit searches (about 15 K at every corner). A first version took the leakage from the tap's voltage instead, and a synthetic part with RT one unit short then fitted a negative leakage that hid the slip, so the leakage is a measured current and the model's VTEMP has a row of the project's own, ``model_vtemp_tracking``, at most 1 mV. VTEMP then tracks within 0.07 to 0.34 mV. The model leaves out the like current into the VREF string, and its VREF error stays under 0.3 mV at every corner.
 - At slow_cold the block runs at -40 C failed gmin and source stepping from the nodesets, and ``.option noopiter`` helped on the nominal part but not on the part with the planted R1 fault. The block bench first sweeps temperature from 125 C, where the loop converges, and starts the corner's runs from that sweep's own point at the corner's temperature, with a nodeset on every node of the deck, 634 of them. Each run then converges without the transient fallback, at tt and slow_cold by Newton's method at once and at fast_hot once through gmin stepping.
 
-``model_tracking`` is met at every corner: 0.22, 0.18 and 0.29 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.10, 0.07 and 0.34 mV and the supply term within 0.02, 0.01 and 0.18 mV over 1.08 to 1.32 V (``signoff run signoff/farvis.toml --release``, and the same in the fitting step of ``make model-sweep``).
+The reworked core needed three more changes, each seen in the model bench at the three corners and the crossings:
+
+- Without a term for the VREF selector's leakage into its string, VREF sat 0.17 to 0.19 mV low at 125 C, because that leakage now flows through the 40 kOhm segment. All 32 VREF taps now reach the selector through zero-volt sources, their currents are weighted by the share of the string under the block's tap, with the measured ratio of the two units at each temperature, and the model adds them to the string current as it does for RT.
+- The buffer offset's quadratic left 10.6 to 24.9 uV at the ff crossings and at fast_hot, against the fit's gate of 10 uV. A quartic leaves at most 3.5 uV.
+- The load sweep that gives the buffer's output resistance missed its 2% linearity check over 0 to 1 uA, because that resistance falls by about a tenth over 1 uA. The sweep spans 0 to 200 nA, closer to the DC figure.
+
+The two gates that stopped the first core's model bench at crossings (the copy of I1 into M5 at ff wcs, 1.08 V, -40 C, and VGS2 against supply at ss bcs, 1.32 V, 125 C) leave 5.1e-5 and 6 uV on the reworked core. No gate was loosened, and the gates of the two units are 5e-4 relative. signoff reads a model figure of tens of microvolts as one that has lost its unit's prefix, so the model bench lists ``vref_err_mv`` and ``vtemp_err_mv`` under ``as_printed``.
+
+``model_tracking`` is met at every corner: 0.015, 0.028 and 0.073 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.032, 0.025 and 0.081 mV (``signoff run signoff/farvis.toml --release``). The supply term leaves up to 0.29 mV at fast_hot, because the VREF selector's leakage changes with the supply (5.2 to 9.7 nA over 1.08 to 1.32 V) and the mirror's ratio by 0.09%, and a supply term for the leakage cannot be fitted safely where it is slightly negative at -40 C. ``make crossings`` runs the model bench at the six crossings, where it tracks within 0.16 mV on VREF and 0.11 mV on VTEMP.
 
 Model sweep
 -----------
 
-``make model-sweep`` runs the fitted model at every code, with both codes equal, from -40 to 125 C at each corner and writes build/model_sweep/model_sweep.csv. A code step is the change of the least-squares slope over -40 to 125 C from one code to the next, so it is smaller than the 11.0 uV/K of the 27 to 125 C chord that the trim uses, because VGS2 - VGS1 is convex. The model's figures, with the model fitted as above:
+``make model-sweep`` runs the fitted model at every code, with both codes equal, from -40 to 125 C at each corner and writes build/model_sweep/model_sweep.csv. A code step is the change of the least-squares slope over -40 to 125 C from one code to the next, so it is smaller than the 4.1 uV/K of the 27 to 125 C chord that the trim uses, because VGS2 - VGS1 is convex. The model's figures on the reworked core, with the model fitted as above:
 
 .. list-table::
    :header-rows: 1
@@ -581,35 +682,35 @@ Model sweep
      - its box coefficient (ppm/C)
      - VTEMP code step (% of its slope)
    * - tt
-     - 9.86
-     - 25.4 to 31.1
-     - 16
-     - 91.3
-     - 1.09 to 1.61
+     - 3.75
+     - 8.3 to 8.9
+     - 13
+     - 22.3
+     - 0.74 to 0.94
    * - slow_cold
-     - 9.53
-     - 22.7 to 27.1
-     - 20
-     - 77.9
-     - 1.09 to 1.61
+     - 3.64
+     - 7.3 to 7.7
+     - 16
+     - 8.0
+     - 0.74 to 0.94
    * - fast_hot
-     - 10.25
-     - 28.6 to 35.9
-     - 12
-     - 96.5
-     - 1.09 to 1.61
+     - 3.90
+     - 9.8 to 10.5
+     - 11
+     - 31.4
+     - 0.74 to 0.94
 
-The VREF step in uV/K is the same at every code, because the tap moves by one unit of the same string, and in ppm/C it falls as VREF rises with the code. The VTEMP step is one unit over 62 to 93 units. The best codes are the ones the trim bench finds on the transistors at each corner, and the model's best coefficients lie within 2 ppm/C of the transistors' best-code figures, 90.6, 77.4 and 98.5 ppm/C (``vref_tc_best_ppm`` of the trim bench in the corner runs of ``make plots``). The model has no mismatch term, so the populations stay on the transistors (section Long mismatch run).
+The VREF step in uV/K is the same at every code, because the tap moves by one unit of the same string, and in ppm/C it falls as VREF rises with the code. The VTEMP step is one unit over 106 to 137 units. The best codes are the ones the trim bench finds on the transistors at each corner, and the model's best coefficients lie within 0.4 ppm/C of the transistors' best-code figures, 21.9, 8.3 and 31.5 ppm/C (``vref_tc_best_ppm`` of the trim bench in the release run). On the first core the step was 9.86 uV/K at tt and the best code gave 91.3 ppm/C. The model has no mismatch term, so the populations stay on the transistors (section Long mismatch run).
 
 Model-moving fault
 ------------------
 
-The planted fault ``r1_one_unit_short`` makes R1 16 units in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy (``signoff run signoff/farvis_core.toml --only lvs``). The model keeps its own 17 units, and ``model_tracking`` reads 7.96, 7.69 and 8.30 mV at tt, slow_cold and fast_hot (``signoff sim signoff/farvis.toml model`` on the patched copy), far outside 2 mV at every corner. The design review estimated 2.0 to 4.0 mV at code 15 (case DR14). The bench also runs code 31, where rk is largest, and the trimmed codes move to 12/9, 15/12 and 8/6, so the worst difference is larger. ``model_vtemp_tracking`` reads 18.9 to 19.8 mV under the same fault. The procedure still accepts the faulty part at every corner.
+The planted fault ``r1_one_unit_short`` makes R1 one unit short in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy. The model keeps its own count. On the first core (R1 of 17 units) the fault moved ``model_tracking`` by 7.7 to 8.3 mV. On the reworked core one unit is 1/77 of R1, and the VREF row moves only 2.28, 2.44 and 2.02 mV at tt, slow_cold and fast_hot (a scratch copy with R1 of 76 units, ``signoff sim signoff/farvis.toml model``), just past its limit at fast_hot. The fault is therefore aimed at the model's VTEMP row, which it fails at every corner with 2.23 to 2.29 mV against 1 mV (``signoff run signoff/farvis.toml --release``).
 
 Noise
 -----
 
-The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners: VREF carries 142 to 220 uV rms from 0.1 to 10 Hz and 2.1 to 3.3 uV/rtHz at 1 kHz. About three quarters of the noise power at 1 kHz at tt is flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. The units were sized for the least curvature (section Core sizing and curvature), and a larger unit area would lower the flicker noise at the cost of a new curvature and trim range. The analysis needed ``option sparse``, because ngspice-45 refuses ``.noise`` under KLU, and ``option nodedamping`` for the operating point at slow_cold, as in the buffer_ac deck. One rppd unit gives sqrt(4kTR) within 1% at each corner, so the strings' thermal noise is in the figures.
+The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners. On the first core VREF carried 170, 142 and 220 uV rms from 0.1 to 10 Hz at tt, slow_cold and fast_hot, mostly flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. On the reworked core it carries 135.9, 135.6 and 143.3 uV rms, and 2.0 to 2.1 uV/rtHz at 1 kHz. At tt and 1 kHz M3 gives 34% of the noise power and each of the six units of M5 6%. The project's target of 60 uV rms is missed. Because the rhigh correction raised the weight on VGS2 - VGS1 (section Curvature correction and larger units), the larger NMOS units only just paid for it, and M3 keeps the 16 um2 of every mirror unit since the gate area on pbias is held near 230 um2. The analysis needed ``option sparse``, because ngspice's KLU solver refuses ``.noise``.
 
 Logic
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and hand calculation only, and a second reading of the plan added three cases (R1 to R3). A second round (DR9 to DR15) ran the landed schematic macro against cases that its configuration does not hold, and read the plan of the layout, the model and the faults. The table keeps each failing case, the fix in the design and the test or run that now covers it. No limit was eased for any of them.
+The architecture was reviewed before any circuit was designed, by reading and hand calculation only, and a second reading of the plan added three cases (R1 to R3). A second round (DR9 to DR15) ran the landed schematic macro against cases that its configuration does not hold, and read the plan of the layout, the model and the faults. A third round (DR16 to DR29) ran the signed-off macro against more cases and read the plan of the work after the specification. Before the core was reworked for curvature correction, its design note and netlists were read by one reviewer who had no part in it, who ran the netlists in ngspice against headroom, trim range, start-up, the VTEMP shape index, the buffer's input range and leakage (CR1 to CR9). The reviewer's figures are for the netlists as read, before the rhigh units were narrowed to 1.92 um and M10 set to 1.12 I1; the fixes give the figures of the design as built. The table keeps each failing case, the fix in the design and the test or run that now covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR1
      - Sized in true strong inversion, the overdrives grow as T^2/R1, every tap has a positive slope and no code cancels the drift.
      - blocks the VREF coefficient rows
-     - M1, M2 and M5 are two 2u/2u units each and M2 runs at about twice the density of M1, with inversion coefficients of 0.8 and 1.6 at 27 C and dVGS2/dT of -0.16, -0.19 and -0.12 mV/K at tt, slow_cold and fast_hot. The zero-slope region lies 22 units above b (R1 is 17 units), so the VREF taps start 6 units above b and no tap below b is needed. The box-optimal setting at tt lies at code 16.2.
+     - M1, M2 and M5 are six units of W = 2.25 um, L = 1.5 um each and M2 runs at four times the density of M1, with inversion coefficients of 0.31 and 1.40 at 27 C and dVGS2/dT of -0.27, -0.30 and -0.24 mV/K at tt, slow_cold and fast_hot. The zero-slope region lies above the rhigh segment, where the VREF taps start, and the box-optimal setting at tt lies at code 13.5.
      - ``make core-sweep`` prints the inversion coefficients, dVGS2/dT and the slope of every tap. The trim bench prints ``best_ref_code`` at every corner and sample.
    * - DR2
      - VTEMP is convex, so a line through two trim points reads several degrees high at -40 C.
@@ -30,8 +30,8 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR4
      - rhigh moves the zero-slope code out of range at fast_hot and adds curvature.
      - blocks the VREF and VTEMP rows
-     - Every string is built from one rppd unit (w=2u, l=11u). The VREF step is 11.0 uV/K, about 31 ppm/C at 353 mV, and the chosen codes span 12 to 20 over the corners and 30 samples.
-     - The trim bench prints ``ref_code``, ``tmp_code`` and ``code_margin`` at every corner and sample, and ``make crossings`` at the six crossings, where the VREF codes span 9 to 25 with a margin of 6 or more, and ``make mismatch``, where they span 13 to 19 over 200 samples.
+     - R1, the VREF taps and RT are one rppd unit (w = 2 um, l = 2 um). The curvature correction puts a fixed rhigh segment between b and the taps on purpose, sized so that its corner spread stays inside the trim range (section Curvature correction and larger units of the design notes), and CR1 records what the kit's independent sheet statistics do to it. The VREF step is 4.1 uV/K, about 9.5 ppm/C at 434 mV.
+     - The trim bench prints ``ref_code``, ``tmp_code`` and ``code_margin`` at every corner and sample, ``make crossings`` at the six crossings, where the VREF codes span 5 to 28, and ``make mismatch``, where they span 10 to 21 over 200 samples.
    * - DR5
      - A start-up NMOS held at VGS = 0 on a core node leaks 2 to 3% of I1 at fast_hot and 125 C.
      - erodes the VREF rows at fast_hot
@@ -40,8 +40,8 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR6
      - A cascoded tail leaves the buffer no input range at slow_cold, so supply rejection and line shift fail.
      - blocks ``psrr_dc`` and ``vref_supply_shift``
-     - One tail device at pbias, the input pair in weak inversion in its own n-well. The tail's saturation voltage is 0.16 V at slow_cold, not 80 mV, because every pbias-gated device shares the mirror's overdrive. The headroom that the rule protects is met with 77 mV at 0.45 V input.
-     - ``make op-checks`` (tail and pair VDS - VDSAT at slow_cold with codes 0, 16 and 31) and the line bench at slow_cold.
+     - One tail device at pbias, the input pair in weak inversion in its own n-well, eight 10 um fingers a side since CR2. The tail's saturation voltage is 0.13 V at slow_cold, not 80 mV, because every pbias-gated device shares the mirror's overdrive. The headroom that the rule protects is met with 98.8 mV at code 31 and 58.7 mV over 30 samples.
+     - ``make op-checks`` (tail and pair VDS - VDSAT at slow_cold with codes 0, 16 and 31, nominal and over 30 samples) and the line bench at slow_cold.
    * - DR7
      - Swapped readings give an in-range code that ships, and a missing reading crashes the procedure.
      - fails the procedure tests
@@ -71,12 +71,12 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR9
      - The running-core threshold sat at half the lowest running I1 (0.7 uA), so a low-current mismatch sample at -40 C was called dead and its run gave no figure.
      - fails a good part at random
-     - The ``alive`` monitor reads 1 at 50 nA. The dead state leaks 0.32 nA at 27 C and 0.04 nA at -40 C (``benches/block/startup.sp`` with the start-up removed, tt), and the planted start-up fault leaves 0.2 to 2.7 nA at 30 us. The lowest running I1 is 0.567 uA over 200 samples and 1.07 uA over the corners and crossings.
+     - The ``alive`` monitor reads 1 at 50 nA. With the start-up removed the reworked core stays dead at -40 C with 0.19 nA at 30 us, and leakage starts it at 27 C (``benches/block/startup.sp``, tt). The lowest running I1 is 1.95 uA over 200 samples and 2.12 uA over the corners and crossings.
      - Every bench. ``make mismatch`` and ``make crossings`` print the lowest running I1 (``i1_min_ua``) of every part.
    * - DR10
      - One nominal VTEMP curve read 3.41 C wrong at ff with wcs passives and 1.32 V, and 3.33 C at 1.08 V and -40 C, because the curve's shape follows the inversion level of M1 and M2.
      - fails ``vtemp_error`` at a crossing
-     - Each part is read through its own curve: the generator fits the change of h per square of the unrounded VREF code's distance from its tt value, above and below, over nine corner pairs, and the procedure takes the part's shape index from its mid-code VREF chord. The trim stays two-point. Worst read 0.89 C over the crossings and 1.93 C over 200 samples, against 3.41 and 1.76 C through the nominal curve; the 1.5 C design target is missed on two samples.
+     - Each part is read through its own curve: the generator fits the change of h per square of the unrounded VREF code's distance from its tt value, above and below, over nine corner pairs, and the procedure takes the part's shape index from its mid-code VREF chord. The trim stays two-point. Worst read 0.87 C over the crossings and 1.23 C over 200 samples, against 2.79 and 0.82 C through the nominal curve. With the rhigh segment the index also follows the resistor corner, which does not change the VTEMP curve (CR6).
      - ``test_procedure.py`` (two known shapes, a shape index wrong by a factor of 2, an offset part and a shape part), ``make crossings``, ``make mismatch`` and the project's stretch row ``vtemp_error_mismatch`` over the 30 samples.
    * - DR11
      - A measurement file saved with a byte-order mark was refused as lacking the column ``part``.
@@ -97,12 +97,98 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - A model that imports the unit counts from the core generator moves with a slip in the generator and misses it. By hand estimate, R1 one unit short gives 2.0 mV at -40 C to 4.0 mV at 125 C at code 15 against a model that types 17 units.
      - the model-moving fault could be missed
      - The model types the unit counts of R1, the VREF string and RT as its own parameters, and the fit takes the copies of I1 and the selector's leakage into RT from device currents, never from the string voltages, which would absorb an error in a count.
-     - The planted fault ``r1_one_unit_short`` in ``signoff/farvis.toml`` (R1 of 16 units in the generator and the layout alike, LVS clean), caught by ``model_tracking`` at every corner with 7.7 to 8.3 mV; ``tests/test_model_fit.py``.
+     - The planted fault ``r1_one_unit_short`` in ``signoff/farvis.toml`` (R1 of 76 units in the generator and the layout alike, LVS clean), caught by ``model_vtemp_tracking`` at every corner with 2.23 to 2.29 mV. With one unit of 77 the VREF row moves only 2.02 to 2.44 mV, too close to its 2 mV limit to carry the fault; ``tests/test_model_fit.py``.
    * - DR15
      - M11, which sets d5 - a, sat in the mirror outside the matched array.
      - erodes the VREF and VTEMP rows once drawn
-     - M11 is part of farvis_core, drawn in the common-centroid array with M1, M2 and M5, and ncas is a core port. At fast_hot d5 sits 8.5 mV below a at 27 C and 10.7 mV below at 125 C. Moving it 5 mV either way gives 96 to 107 ppm/C and 0.23 to 1.42 C after trim, far less than the review's hand estimate of 2.4 ppm/C and 0.6 C per mV.
+     - M11 is part of farvis_core, drawn in the common-centroid array with M1, M2 and M5, and ncas is a core port. In the reworked core d5 - a is the strongest lever on the ff corners (CR4), and M10 feeds M11 1.12 I1 so that the ff corners sit between their wcs and bcs ends. Moving d5 5 mV either way at fast_hot gives 24.1 to 41.3 ppm/C and 0.59 to 1.36 C after trim.
      - ``make d5-sweep`` and the extracted core at every corner.
+
+   * - DR18
+     - A finer VREF step cannot cover the crossings of the first core: code 25 at 31 ppm/C a step, and 3 codes of margin needed a step of at least 23 ppm/C.
+     - the 40 ppm/C target could be promised on a step that clamps parts
+     - The rhigh segment narrows the spread of the best tap over the corners, so the reworked core has a step of 9.5 ppm/C and still keeps 3 codes of margin: codes 5 to 28 over the crossings, 11 to 17 over the corners, 10 to 21 over 200 samples. The curve budget of 13 ppm/C is missed at the bcs corners (best code 26 to 30 ppm/C), recorded in the design notes.
+     - The trim bench at every corner and sample, ``make crossings`` and ``make mismatch``.
+   * - DR20
+     - Larger mirror units would multiply the gate area on pbias and its tunnelling at fast_hot, which leaves M3 and shortens every copy of I1.
+     - erodes the trimmed rows at fast_hot
+     - The mirror's units keep 16 um2 each (W/L 3, 6.9u/2.3u, for three times the current at the same overdrive), and the area went to M1, M2 and M5. About 230 um2 of gate sits on pbias. The gate current into pbias at fast_hot is 0.92 nA, against 1.15 nA for the first core by the same check.
+     - ``make op-checks`` (``pbias_gate_current_na``).
+   * - DR22
+     - The mirror's units sat 10 mV out of triode at slow_cold, -6 mV on the worst of 30 samples (the first core, ``make op-checks``).
+     - mismatch or layout can push the mirror into triode
+     - The units of W/L 3 at L = 2.3 um against the cascode bias diode's L = 4 um raise VSD of the units, and every mirror and cascode device keeps 108.5 mV at slow_cold, 90.7 mV over 30 samples.
+     - ``make op-checks`` at slow_cold, nominal and 30 samples, and CR3 for the hot ends.
+   * - DR24
+     - The model bench stopped on its own fit gates at two crossings and ``make crossings`` never ran it.
+     - no model at legal operating points
+     - On the reworked core the copy of I1 into M5 and VGS2 against supply fit inside their gates everywhere. The buffer offset is a quartic in temperature, and the load sweep of the buffer's output resistance spans 0 to 200 nA. The model bench runs in ``make crossings``.
+     - ``make crossings``: the model tracks within 0.16 mV on VREF and 0.11 mV on VTEMP at every crossing.
+   * - DR25
+     - The drawn core had no nofill markers, so chip-level fill could land on the matched devices.
+     - unequal fill on matched devices in silicon
+     - All nine of the kit's nofill markers cover both arrays. The Activ marker leaves out the devices' own poly, because Magic reads the marker over poly as an obstruction that removes the gates and resistor bodies.
+     - ``layout/check_rules.py`` reads that every matched device lies under every marker, with a passing and a failing test in ``tests/test_check_rules.py``.
+   * - DR26
+     - The core's tap pins left on both edges out of code order.
+     - blocks a clean top-level assembly
+     - rtap0 to rtap31 leave on the left edge and ttap0 to ttap31 on the right edge, each in code order at a pitch of 0.96 um.
+     - ``layout/farvis_core.py`` asserts both orders and the pitch; LVS.
+   * - DR27
+     - The extraction figure counted the resistor bodies' own floating nodes as wiring.
+     - a wrong figure in the design notes
+     - The design notes give both: 208.2 fF from signoff's extraction, of which 89.8 fF is on real nets and 118.4 fF on the 340 resistor bodies.
+     - The design notes' section Extraction's effect.
+   * - DR29
+     - A blend of rppd and rhigh in R1 deepens the curve.
+     - sends the rework down a dead end
+     - Dropped. ``make curvature-probe`` shows a quarter of R1 in rhigh at 116 to 133 ppm/C against 84 to 98 without it. The probe's fixed rhigh segment above b was built into the macro and refined over three recorded attempts.
+     - ``make curvature-probe`` and the design notes' attempts table.
+   * - CR1
+     - The kit's statistical resistor sheets draw rhigh (8.3%) and rppd (3.3%) apart, which no corner does, and the best VREF code follows their ratio: rppd 10% low alone moves it by about 20 codes. With mismatch at the ff wcs 1.08 V crossing the best code lies above 28 on 11 of 30 samples.
+     - erodes the trim range, and rejects parts beyond the specification's corners
+     - Not fixed here: the codes are 5 bits, and a coarser step would cost about 5 ppm/C at every corner. On 90 parts trimmed with the kit's statistical sheets (30 each at tt, ss cold and ff hot) 4 were rejected for a clamped code or a short margin, 9 had a best code outside 3 to 28, and every trimmed part stayed within 39.1 ppm/C and 1.93 C.
+     - ``make resistor-spread``.
+   * - CR2
+     - At slow_cold with code 31 the buffer's tail had 44.6 mV of VDS - VDSAT on one mismatch sample (86 mV nominal).
+     - erodes the buffer's headroom
+     - The input pair has eight 10 um fingers a side in place of four, which lowers its VSG. Wider fingers do not work: the kit's PMOS card carries less current per width above about 14 um, and a pair of 20 um fingers kept the same VSG.
+     - ``make op-checks`` at slow_cold over 30 samples: 58.7 mV.
+   * - CR3
+     - The input cascode M3c leaves saturation at 125 C at every process (-151 mV at fast_hot), and at ss with bcs passives, 1.08 V and 125 C M6c and M9 sit 12 and 30 mV inside triode. The copy of M6 against M3 moves by 0.24% there.
+     - erodes the mirror's copies at the hot end
+     - Not fixed: with one cascode bias for the input and the outputs, the wide-swing bias cannot hold every device 50 mV out of triode from slow_cold to fast_hot. A cascode bias diode of W/L 1 in place of 0.75 brought M3c to -96 mV at fast_hot but cost 9 mV at slow_cold and moved the ff wcs code to 30. The copy error is in every simulated figure, and the headroom budget holds at slow_cold.
+     - ``make op-checks``, which reports the margins at tt, fast_hot and both low-supply hot ends.
+   * - CR4
+     - At fast_hot M1 and M5 run at VDS of 150 mV against a VDSAT of 158 mV, so 1 mV of d5 - a moves the best code at ff wcs by 0.9 code. Over 30 samples d5 - a has a sigma of 1.15 mV.
+     - feeds CR1
+     - Not fixed here; a matched cascode on M1 would change the core's topology. The d5 - a offset is set by M10's width (1.12 I1), and ``make d5-sweep`` records the sensitivity at fast_hot.
+     - ``make d5-sweep`` and the trim bench at every corner and crossing.
+   * - CR5
+     - The shape-following target moves the code the wrong way for mismatch: over 200 samples the box-optimal chord rises by 1.0 uV/K per code of shape index, where the corners lower it by 0.82. With the whole corner slope the worst of 200 samples was 44.1 ppm/C against 38.0 with the nominal target.
+     - erodes the trimmed coefficient under mismatch
+     - The target follows half of the corners' slope. The worst of 200 samples is 39.3 ppm/C, the corners 31.9 and the crossings 30.6, where the nominal target gave 38.0, 36.5 and 36.5 ppm/C and left ff wcs at 1.08 V and -40 C one code of margin, and the whole slope 44.1, 31.9 and 30.6 ppm/C.
+     - ``make mismatch``, ``make crossings``, the trim bench at every corner.
+   * - CR6
+     - With the rhigh segment the shape index follows the resistor corner, which moves VTEMP's curve not at all: rhigh alone at its bcs and wcs sheets moves the index by 12 codes and the curve by 0.004 C, and a read through the index shifts such parts by up to 1.2 C.
+     - erodes the 3 C limit of ``vtemp_error``
+     - Not fixed: within the specification's corners the index still tells the curve's shape (worst read 0.87 C over the crossings against 2.79 C through the nominal curve). Over 90 parts on the kit's statistical sheets the worst read is 1.93 C.
+     - ``make crossings``, ``make mismatch`` and ``make resistor-spread``.
+   * - CR7
+     - The 26 rhigh units carry 0.51% of mismatch over the segment, 0.58 mV of VREF and 0.25 code.
+     - cosmetic
+     - None needed.
+     - ``make breakdown`` (VREF string group).
+   * - CR8
+     - The kit's mismatch sections draw every resistor with a mean of one sigma above its nominal value (nsmm_rsh is gauss(1, 1)), so the rhigh units of a sample run 2.6% high on average and the mean best code of the samples sits 0.6 code above the nominal part's.
+     - cosmetic
+     - Recorded in the design notes; the trim absorbs it.
+     - none
+   * - CR9
+     - The buffer's comments still named its tail one mirror unit and its second stage 5 I1, though the 4u/4u devices carry about 1 and 5 uA against I1 of 2.9 uA.
+     - cosmetic
+     - Comments corrected.
+     - none
 
    * - L1
      - Found while the core was drawn: with all five cells listed in the core configuration's trim bench, kind analog fails the extracted row while any listed cell has no layout.
@@ -128,11 +214,11 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - Found while the model was fitted: VTEMP read 0.66 to 1.45 mV above the model, because the VTEMP selector leaks 0.1 to 12 nA into the RT taps.
      - the VTEMP figure of the model is off by up to 1.7 C
      - The block deck measures the current that each VTEMP tap takes from the selector, and the model adds it to the RT current as a quadratic and an exponential in temperature. Taken from the tap voltage instead, it would absorb a slip in RT's count.
-     - The project's row ``model_vtemp_tracking`` (at most 1 mV), met at every corner with 0.07 to 0.34 mV; ``tests/test_model_fit.py``.
+     - The project's row ``model_vtemp_tracking`` (at most 1 mV), met at every corner with 0.025 to 0.081 mV on the reworked core; ``tests/test_model_fit.py``.
    * - MF3
      - Found while the model was fitted: at slow_cold the block runs at -40 C failed gmin and source stepping from the usual nodesets, on the part with the planted R1 fault even with ``noopiter``.
      - the model bench crashes, and the fault is no catch
      - The corner's block runs start from a temperature sweep's own point, with a nodeset on every node.
      - The model bench at slow_cold, on the design and under the fault.
 
-Not covered by any test or run of the project: the start-up over supply dips, which only the second review ran. Noise has an estimate from ``.noise`` only (``make noise``). Supply rejection at 1 MHz is a stretch row and stays missed, at 25.8 to 27.6 dB over the corners and crossings. L1 and L2 are cases that the layout work found, L3 one that closing the corners found, and MF1 to MF3 cases that the model's fit found.
+Not covered by any test or run of the project: the start-up over supply dips, which the second review and the core's reviewer ran (CR runs at 13 corners and crossings with 1 us, 10 us and 1 ms ramps and dips to 0 to 0.7 V, all recovered). Noise has an estimate from ``.noise`` only (``make noise``). Supply rejection at 1 MHz is a stretch row and stays missed, at 22.9 to 24.5 dB over the corners and crossings. DR16, DR19, DR21, DR23 and DR28 belong to later steps (the self-calibration mode, the macro's integration figures and the production lot) and are not covered yet. L1 and L2 are cases that the layout work found, L3 one that closing the corners found, and MF1 to MF3 cases that the model's fit found.

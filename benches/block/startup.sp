@@ -21,8 +21,8 @@ xcore 0 a b x d5 ncas t r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r1
 xmirror vdd 0 a d5 ncas b x t pbias pcas farvis_mirror
 
 * start-up behind ammeters
-* set with_startup to 0 for the fault run. The core then stays dead at tread at 27 C and below,
-* but at 125 C leakage starts it without help.
+* set with_startup to 0 for the fault run. The core then stays dead at tread at -40 C,
+* but at 27 C and above leakage starts it without help.
 vstart vdd vdd_start 0
 vpbias pbias pbias_start 0
 vkick b b_start 0
@@ -44,10 +44,10 @@ pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 
-save v(pbias) v(a) v(b) i(vstart) i(vpbias) i(vkick) @n.xcore.xm1a.nsg13_lv_nmos[ids] @n.xcore.xm1b.nsg13_lv_nmos[ids]
+save v(pbias) v(a) v(b) i(vstart) i(vpbias) i(vkick) @n.xcore.xm1a.nsg13_lv_nmos[ids] @n.xcore.xm1b.nsg13_lv_nmos[ids] @n.xcore.xm1c.nsg13_lv_nmos[ids] @n.xcore.xm1d.nsg13_lv_nmos[ids] @n.xcore.xm1e.nsg13_lv_nmos[ids] @n.xcore.xm1f.nsg13_lv_nmos[ids]
 tran 10n $&tstop 0 50n uic
 set power_up = $curplot
-let i1 = @n.xcore.xm1a.nsg13_lv_nmos[ids] + @n.xcore.xm1b.nsg13_lv_nmos[ids]
+let i1 = @n.xcore.xm1a.nsg13_lv_nmos[ids] + @n.xcore.xm1b.nsg13_lv_nmos[ids] + @n.xcore.xm1c.nsg13_lv_nmos[ids] + @n.xcore.xm1d.nsg13_lv_nmos[ids] + @n.xcore.xm1e.nsg13_lv_nmos[ids] + @n.xcore.xm1f.nsg13_lv_nmos[ids]
 
 * final values
 * the operating point runs after the transient, because a transient with uic that follows an
@@ -56,7 +56,7 @@ op
 let pbias_op = v(pbias)
 let a_op = v(a)
 let b_op = v(b)
-let i1_op = @n.xcore.xm1a.nsg13_lv_nmos[ids] + @n.xcore.xm1b.nsg13_lv_nmos[ids]
+let i1_op = @n.xcore.xm1a.nsg13_lv_nmos[ids] + @n.xcore.xm1b.nsg13_lv_nmos[ids] + @n.xcore.xm1c.nsg13_lv_nmos[ids] + @n.xcore.xm1d.nsg13_lv_nmos[ids] + @n.xcore.xm1e.nsg13_lv_nmos[ids] + @n.xcore.xm1f.nsg13_lv_nmos[ids]
 set pbias_end = $&pbias_op
 set a_end = $&a_op
 set b_end = $&b_op
