@@ -705,7 +705,7 @@ The VREF step in uV/K is the same at every code, because the tap moves by one un
 Model-moving fault
 ------------------
 
-The planted fault ``r1_one_unit_short`` makes R1 one unit short in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy. The model keeps its own count. On the first core (R1 of 17 units) the fault moved ``model_tracking`` by 7.7 to 8.3 mV. On the reworked core one unit is 1/77 of R1, and the VREF row moves only 2.28, 2.44 and 2.02 mV at tt, slow_cold and fast_hot (a scratch copy with R1 of 76 units, ``signoff sim signoff/farvis.toml model``), just past its limit at fast_hot. The fault is therefore aimed at the model's VTEMP row, which it fails at every corner with 2.23 to 2.29 mV against 1 mV (``signoff run signoff/farvis.toml --release``).
+The planted fault ``r1_one_unit_short`` makes R1 one unit short in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy. The model keeps its own count. On the first core (R1 of 17 units) the fault moved ``model_tracking`` by 7.7 to 8.3 mV. On the reworked core one unit is 1/77 of R1, and the VREF row moves only 2.28, 2.44 and 2.02 mV at tt, slow_cold and fast_hot (a scratch copy with R1 of 76 units, ``signoff sim signoff/farvis.toml model``), just past its limit at fast_hot. The same patch is therefore planted twice, as ``r1_one_unit_short`` against the model's VTEMP row, which it fails at every corner with 2.23 to 2.29 mV against 1 mV, and as ``r1_one_unit_short_vref`` against ``model_tracking``, which it fails at every corner with 2.07 to 2.51 mV (``signoff run signoff/farvis.toml --release``).
 
 Noise
 -----

@@ -97,7 +97,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - A model that imports the unit counts from the core generator moves with a slip in the generator and misses it. By hand estimate, R1 one unit short gives 2.0 mV at -40 C to 4.0 mV at 125 C at code 15 against a model that types 17 units.
      - the model-moving fault could be missed
      - The model types the unit counts of R1, the VREF string and RT as its own parameters, and the fit takes the copies of I1 and the selector's leakage into RT from device currents, never from the string voltages, which would absorb an error in a count.
-     - The planted fault ``r1_one_unit_short`` in ``signoff/farvis.toml`` (R1 of 76 units in the generator and the layout alike, LVS clean), caught by ``model_vtemp_tracking`` at every corner with 2.23 to 2.29 mV. With one unit of 77 the VREF row moves only 2.02 to 2.44 mV, too close to its 2 mV limit to carry the fault; ``tests/test_model_fit.py``.
+     - The planted fault ``r1_one_unit_short`` in ``signoff/farvis.toml`` (R1 of 76 units in the generator and the layout alike, LVS clean), caught by ``model_vtemp_tracking`` at every corner with 2.23 to 2.29 mV and, planted a second time as ``r1_one_unit_short_vref``, by ``model_tracking`` with 2.07 to 2.51 mV, closer to its 2 mV limit because one unit is 1/77 of R1; ``tests/test_model_fit.py``.
    * - DR15
      - M11, which sets d5 - a, sat in the mirror outside the matched array.
      - erodes the VREF and VTEMP rows once drawn

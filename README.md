@@ -57,7 +57,7 @@ The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) an
 | VREF spread at 27 C before trim (mV, reported) |  |  |  |  | 11.8 (sigma) |  |
 | untrimmed coefficient spread (ppm/C, reported) |  |  |  |  | 34.8 (3 sigma) |  |
 
-The project's design targets are stretch rows of its own: the trimmed coefficient at most 40 ppm/C (met at every corner and on the 30 samples), the untrimmed spread at most 7 mV (missed, 11.8 mV) and the supply current at most 40 uA (met, 37.0 uA). The same run catches both planted circuit faults: `kick_gates_on_sense` fails the start-up row (99.4% at -40 C) and `r1_one_unit_short` fails the model's VTEMP row at every corner (2.23 to 2.29 mV). The drawn core alone is signed off by `signoff run signoff/farvis_core.toml --release` (SIGNOFF PASS): DRC clean, LVS matched on 372 devices and 71 ports, 208.2 fF of extracted wiring (89.8 fF on real nets, the rest on the resistor bodies' own nodes), 58.0 by 157.9 um, the trimmed coefficient of the table, and the planted layout fault `ttap_one_segment_low` caught by LVS.
+The project's design targets are stretch rows of its own: the trimmed coefficient at most 40 ppm/C (met at every corner and on the 30 samples), the untrimmed spread at most 7 mV (missed, 11.8 mV) and the supply current at most 40 uA (met, 37.0 uA). The same run catches both planted circuit faults: `kick_gates_on_sense` fails the start-up row (99.4% at -40 C) and `r1_one_unit_short`, planted twice, fails both model rows at every corner (VREF 2.07 to 2.51 mV against 2 mV, VTEMP 2.23 to 2.29 mV against 1 mV). The drawn core alone is signed off by `signoff run signoff/farvis_core.toml --release` (SIGNOFF PASS): DRC clean, LVS matched on 372 devices and 71 ports, 208.2 fF of extracted wiring (89.8 fF on real nets, the rest on the resistor bodies' own nodes), 58.0 by 157.9 um, the trimmed coefficient of the table, and the planted layout fault `ttap_one_segment_low` caught by LVS.
 
 Outside CI, the six corner crossings of `make crossings` (schematic) run every bench, the model bench too, and meet every binding row, with a worst trimmed coefficient of 30.6 ppm/C and a worst VTEMP error of 0.87 C. The 200 samples of `make mismatch` (extracted core, seed 11) all trim and meet the rows: trimmed coefficient 18.0 to 39.3 ppm/C, VTEMP error up to 1.23 C, VREF codes 10 to 21, untrimmed VREF spread 13.9 mV (sigma) at 27 C and untrimmed coefficient spread 34.4 ppm/C (3 sigma). `make noise` gives 136 uV rms of VREF from 0.1 to 10 Hz at tt, against the project's target of 60 uV (missed). `signoff/pending`, which CI prints, is empty.
 
