@@ -25,8 +25,8 @@ class SimulationError(RuntimeError):
     pass
 
 
-def write_header(folder, mos, res, cap, vdd, temp=None):
-    """Header of one corner for runs outside signoff, with its .spiceinit beside it."""
+def write_header(folder, mos, res, cap, vdd, temp=None, seed=None):
+    """Header of one corner, or of one mismatch sample, for runs outside signoff, with its .spiceinit beside it."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
     if not (kit / "cornerMOSlv.lib").exists():
         raise SimulationError(f"no SG13G2 models under {kit}")
@@ -34,6 +34,8 @@ def write_header(folder, mos, res, cap, vdd, temp=None):
              f".lib {kit}/cornerCAP.lib {cap}", f".param vdd={vdd}", OPTIONS]
     if temp is not None:
         lines.append(f".temp {temp}")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"

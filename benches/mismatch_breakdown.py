@@ -63,8 +63,7 @@ def setup(group, folder):
 def run_sample(group, cells, folder, seed):
     mos, res, cap, vdd, temp = CORNER
     work = folder / f"sample_{seed}"
-    header = sim.write_header(work, mos, res, cap, vdd, temp)
-    header.write_text(header.read_text() + f".option seed={seed}\n")
+    header = sim.write_header(work, mos, res, cap, vdd, temp, seed)
     status, output = crossings.run_command("trim", f"tt_sample_{seed}", work, header, cells, vdd, temp)
     figures = {key: float(value) for key, value in crossings.FIGURE.findall(output)}
     if status != 0 or any(name not in figures for name in FIGURES):

@@ -88,11 +88,20 @@ def leak_deck(header, vdd, cells):
                             saves, control, cells)
 
 
-def headroom_deck(header, vdd):
+def margin_saves(devices):
+    saves = []
+    for instance, kind in devices:
+        saves += [sweep.device_value(f"xmirror.{instance}", "vds", kind),
+                  sweep.device_value(f"xmirror.{instance}", "vdss", kind)]
+    return saves
+
+
+def headroom_deck(header, vdd, devices):
     saves = ["v(vref)", "v(alive)"]
     for instance in BUFFER_DEVICES:
         saves += [sweep.device_value(instance, "vds", "pmos"),
                   sweep.device_value(instance, "vdss", "pmos")]
+    saves += margin_saves(devices)
     control = []
     for code in HEADROOM_CODES:
         control += [f"alterparam code_ref={code}", "reset", "op",
@@ -124,10 +133,7 @@ def pbias_gates():
 
 
 def margin_deck(header, vdd, devices, temp):
-    saves = ["v(alive)"]
-    for instance, kind in devices:
-        saves += [sweep.device_value(f"xmirror.{instance}", "vds", kind),
-                  sweep.device_value(f"xmirror.{instance}", "vdss", kind)]
+    saves = ["v(alive)"] + margin_saves(devices)
     control = ["op", "wrdata margin.txt " + " ".join(saves)]
     return sweep.macro_deck("farvis mirror margins", header, vdd, sweep.MID, temp, saves, control)
 
@@ -145,27 +151,32 @@ def sample_headers(corner, folder, vdd):
     mos, res, cap = MISMATCH[corner]
     headers = []
     for seed in range(1, MARGIN_SAMPLES + 1):
-        header = sim.write_header(folder / f"sample_{seed}", mos, res, cap, vdd)
-        header.write_text(header.read_text() + f".option seed={seed}\n")
-        headers.append((f"sample_{seed}", header))
+        headers.append((f"sample_{seed}", sim.write_header(folder / f"sample_{seed}", mos, res, cap, vdd,
+                                                            seed=seed)))
     return headers
 
 
-def mirror_margins(corner, folder, vdd, devices, samples):
-    """VDS - VDSAT of every mirror device, nominal first and then each mismatch sample, in V."""
-    header = folder / "header.spice"
+def margins_of(values):
+    """VDS - VDSAT of each device from alternating vds and vdsat columns, in V."""
+    return np.abs(values[0::2]) - np.abs(values[1::2])
+
+
+def mirror_margins(corner, folder, vdd, devices, headroom_tables):
+    """VDS - VDSAT of every mirror device, nominal first and then each mismatch sample, in V.
+
+    At the headroom's own temperature the mid-code operating points of the headroom decks serve,
+    elsewhere the nominal part gets an operating point of its own at the corner's temperature.
+    """
     temp = CORNERS[corner][4]
-    decks = [("margin", margin_deck(header, vdd, devices, temp), ["margin.txt"])]
-    decks += [(f"{name}/margin", margin_deck(sample, vdd, devices, temp), ["margin.txt"])
-              for name, sample in samples]
-    rows = []
-    for (table,), (name, _, _) in zip(sweep.run_decks(folder, decks), decks):
-        if table.shape != (1, 1 + 2 * len(devices)):
-            raise sim.SimulationError(f"{folder / name}: margin table has the wrong shape")
-        sweep.require_alive(table[:, 0], f"{corner} mirror margins, {name}")
-        values = table[0, 1:]
-        rows.append(np.abs(values[0::2]) - np.abs(values[1::2]))
-    return np.array(rows)
+    if temp == HEADROOM_C:
+        row = HEADROOM_CODES.index(sweep.MID)
+        return np.array([margins_of(table[row, 2 + 2 * len(BUFFER_DEVICES):]) for table in headroom_tables])
+    decks = [("margin", margin_deck(folder / "header.spice", vdd, devices, temp), ["margin.txt"])]
+    ((table,),) = sweep.run_decks(folder, decks)
+    if table.shape != (1, 1 + 2 * len(devices)):
+        raise sim.SimulationError(f"{folder / 'margin'}: margin table has the wrong shape")
+    sweep.require_alive(table[:, 0], f"{corner} mirror margins")
+    return np.array([margins_of(table[0, 1:])])
 
 
 def main():
@@ -176,17 +187,19 @@ def main():
     mos, res, cap, vdd, _ = CORNERS[corner]
     header = sim.write_header(folder, mos, res, cap, vdd)
     cells = {cell: sim.ROOT / "spice" / f"{cell}.spice" for cell in sweep.CELLS}
+    devices = mirror_devices()
+    columns = 2 + 2 * (len(BUFFER_DEVICES) + len(devices))
     lifted_cells = dict(cells, farvis_startup=lifted_startup(folder))
     broken_cells = dict(cells, farvis_core=broken_core(folder))
 
     samples = sample_headers(corner, folder, vdd)
     decks = [("leak_wired", leak_deck(header, vdd, cells), ["leak.txt"]),
              ("leak_lifted", leak_deck(header, vdd, lifted_cells), ["leak.txt"]),
-             ("headroom", headroom_deck(header, vdd), ["headroom.txt"]),
+             ("headroom", headroom_deck(header, vdd, devices), ["headroom.txt"]),
              ("loop", loop_deck(header, vdd, broken_cells, CORNERS[corner][4]), ["loop.txt"])]
     (wired,), (lifted,), (headroom,), (loop,) = sweep.run_decks(folder, decks)
     if (wired.shape != (1, 5) or lifted.shape != (1, 5)
-            or headroom.shape != (len(HEADROOM_CODES), 8) or loop.ndim != 2 or loop.shape[1] != 3):
+            or headroom.shape != (len(HEADROOM_CODES), columns) or loop.ndim != 2 or loop.shape[1] != 3):
         raise sim.SimulationError(f"{folder}: tables do not have the points and columns asked for")
     sweep.require_alive(wired[:, 1], f"{corner} leakage, wired")
     sweep.require_alive(lifted[:, 1], f"{corner} leakage, lifted")
@@ -207,15 +220,18 @@ def main():
     print(f"startup_leak = {'pass' if leak_pass else 'fail'}")
 
     # buffer headroom, also over the samples where the budget holds
-    margins = headroom[:, 2::2] - headroom[:, 3::2]
-    sample_decks = [(f"{name}/headroom", headroom_deck(sample, vdd), ["headroom.txt"])
+    buffer_columns = slice(2, 2 + 2 * len(BUFFER_DEVICES))
+    margins = np.array([margins_of(row) for row in headroom[:, buffer_columns]])
+    sample_decks = [(f"{name}/headroom", headroom_deck(sample, vdd, devices), ["headroom.txt"])
                     for name, sample in samples]
-    sample_margins = []
+    sample_tables = []
     for (table,), (name, _, _) in zip(sweep.run_decks(folder, sample_decks), sample_decks):
-        if table.shape != (len(HEADROOM_CODES), 8):
+        if table.shape != (len(HEADROOM_CODES), columns):
             raise sim.SimulationError(f"{folder / name}: headroom table has the wrong shape")
         sweep.require_alive(table[:, 1], f"{corner} headroom, {name}")
-        sample_margins.append(table[:, 2::2] - table[:, 3::2])
+        sample_tables.append(table)
+    sample_margins = [np.array([margins_of(row) for row in table[:, buffer_columns]])
+                      for table in sample_tables]
     headroom_pass = bool(np.all(margins >= HEADROOM_MIN) and
                          all(np.all(margin >= HEADROOM_MIN) for margin in sample_margins))
     print(f"headroom_temp_c = {HEADROOM_C:.0f}")
@@ -246,8 +262,7 @@ def main():
         print(f"{code:4}  {row[0]:.6f}  " + "  ".join(f"{value * 1e3:6.1f}" for value in margin))
 
     # mirror and cascode margins, and the gate current into pbias
-    devices = mirror_devices()
-    margins = mirror_margins(corner, folder, vdd, devices, samples)
+    margins = mirror_margins(corner, folder, vdd, devices, [headroom] + sample_tables)
     (gate,) = sweep.run_decks(folder, [("gate", gate_deck(header, vdd, pbias_gates()), ["gate.txt"])])[0]
     sweep.require_alive(gate[:, 0], f"{corner} gate current")
     gate_na = float(abs(np.sum(gate[0, 1:])) * 1e9)

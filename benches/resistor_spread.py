@@ -25,8 +25,7 @@ CLAMPED = re.compile(r"code out of range|code margin \d+ is under")
 def run(point, seed):
     mos, vdd, temp = POINTS[point]
     folder = sim.ROOT / "build" / "resistor_spread" / point / f"seed_{seed}"
-    header = sim.write_header(folder, mos, "res_typ_stat", "cap_typ", vdd, temp)
-    header.write_text(header.read_text() + f".option seed={seed}\n")
+    header = sim.write_header(folder, mos, "res_typ_stat", "cap_typ", vdd, temp, seed)
     cells = folder / "cells.spice"
     cells.write_text("".join(f".include {sim.ROOT}/spice/{cell}.spice\n" for cell in sim.CELLS))
     status, output = crossings.run_command("trim", f"{point}_{seed}", folder, header, cells, vdd, temp)
