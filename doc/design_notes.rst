@@ -571,6 +571,8 @@ The level above must keep a halo of 2 um around the cell, clear of devices, well
 
 The script types its own unit counts and tap positions instead of importing them from ``spice/make_core.py``, so LVS sees a slip in either file. The planted layout fault ``ttap_one_segment_low`` straps every VTEMP tap one segment low, and LVS refuses it (``signoff run signoff/farvis_core.toml``).
 
+The CI run of the reworked core failed in the build of the fault ``r1_one_unit_short``: drawing the layout stopped with a missing file that the message named as the kit's ``bondpad_code.py``, which is there. The kit's PCell library preprocesses each of its modules into the temporary folder under a fixed name (``bondpad_code_pre.py`` and so on), loads it and deletes it, and prints any error with the temporary path replaced by the module's own. The two builds of the R1 patch run side by side, so one draw deleted the other's file mid-load. Eight imports of the library at once, three times over, failed 9 of 24 times; with a temporary folder of each run's own they passed 24 of 24. ``layout/farvis_core.py`` now makes that folder before it loads the library, and ``tests/test_layout_draw.py`` draws the core six times at once and compares the layouts.
+
 The core's configuration first listed all five cells in the trim bench, as the macro's configuration does. In kind analog signoff then fails the core's row as long as any listed cell of the bench has no layout, even though the extracted core was simulated. The bench now holds farvis_core alone, as its locked row does, and the four undrawn cells reach its decks through the ``include`` of ``[spice]``, from their schematics.
 
 ``layout/check_rules.py`` measures LU.b and the wide-line spacings on the built GDS. It follows the kit's own definitions where they are more precise: M1.e also needs a parallel run above 1 um, the 0.6 um rule covers Metal1 as well, and LU.b flags every part of an N+ area beyond 20 um of a tie, where the kit's deck flags only an area wholly out of reach. The spacing is measured with shielding off, because with it on, two wide Metal1 lines 0.2 um apart were not flagged by KLayout 0.30.12. The drawn core passes both, with every N+ area within 8 um of a tie.

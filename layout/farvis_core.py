@@ -1,12 +1,22 @@
 #!/usr/bin/env python3
 """Draws farvis_core from the SG13G2 PCells into build/layout/farvis_core.gds."""
 import argparse
+import atexit
 import os
 import pathlib
+import shutil
 import sys
+import tempfile
 
 KLAYOUT = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+# The kit's PCell library writes each preprocessed module to one fixed name in the
+# temporary folder and deletes it after loading, so two layouts drawn at once (the
+# fault builds run side by side) delete each other's file. Each run gets its own folder.
+PCELL_TMP = tempfile.mkdtemp(prefix="farvis_pcells_")
+tempfile.tempdir = PCELL_TMP
+atexit.register(shutil.rmtree, PCELL_TMP, True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
