@@ -1,38 +1,6 @@
 #!/usr/bin/env python3
 """Draws farvis_core from the SG13G2 PCells into build/layout/farvis_core.gds."""
-import argparse
-import atexit
-import os
-import pathlib
-import shutil
-import sys
-import tempfile
-
-KLAYOUT = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
-
-# The kit's PCell library writes each preprocessed module to one fixed name in the
-# temporary folder and deletes it after loading, so two layouts drawn at once (the
-# fault builds run side by side) delete each other's file. Each run gets its own folder.
-PCELL_TMP = tempfile.mkdtemp(prefix="farvis_pcells_")
-tempfile.tempdir = PCELL_TMP
-atexit.register(shutil.rmtree, PCELL_TMP, True)
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-LAYERS = {
-    "poly": (5, 0), "cont": (6, 0),
-    "m1": (8, 0), "m1_pin": (8, 2), "m1_text": (8, 25),
-    "via1": (19, 0),
-    "m2": (10, 0), "m2_pin": (10, 2), "m2_text": (10, 25),
-    "via2": (29, 0),
-    "m3": (30, 0), "m3_pin": (30, 2), "m3_text": (30, 25),
-}
-POLY = [(5, 0), (128, 0)]
-NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+from primitives import HALF, PAD, WIRE, Drawing, arguments, render
 
 # string plan, typed here apart from spice/make_core.py so that LVS sees a slip in either.
 # a run is the row and the first and last column of the string's units in it, in the string's order.
@@ -86,79 +54,6 @@ MOS_TOP = MOS_Y + 3 * MOS_ROW + 6.4
 TOP_EDGE = MOS_TOP + 0.7
 RISERS = {"a": 44.5, "d5": 43.95, "ncas": 43.4, "b": RING_LEFT - 0.6}
 A_JOG = RING_TOP - 1.4
-
-PAD = 0.29
-HALF = PAD / 2
-WIRE = 0.2
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("farvis_core")
-        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.cells = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def wire(self, layer, x1, y1, x2, y2, width=WIRE):
-        # ends overrun by half a width, so that a wire covers the pads it joins
-        half = width / 2
-        self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-    def via(self, level, x, y):
-        lower, cut, upper = {1: ("m1", "via1", "m2"), 2: ("m2", "via2", "m3")}[level]
-        self.box(lower, x - HALF, y - HALF, x + HALF, y + HALF)
-        self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(upper, x - HALF, y - HALF, x + HALF, y + HALF)
-
-    def pin(self, metal, net, x, y):
-        for layer in (metal, metal + "_pin"):
-            self.box(layer, x - HALF, y - HALF, x + HALF, y + HALF)
-        self.top.shapes(self.index[metal + "_text"]).insert(pya.DText(net, x, y))
-
-    def nofill(self, boxes):
-        area = pya.Region()
-        for box in boxes:
-            area.insert(pya.DBox(*box).to_itype(self.layout.dbu))
-        # magic reads the activ marker over poly as an obstruction that wipes out the gates
-        # and resistor bodies it covers, so the marker leaves out the devices' own poly.
-        # the kit's filler keeps activ fill 1.1 um from gatpoly and cont, which covers the holes.
-        poly = pya.Region()
-        for number in POLY:
-            poly += pya.Region(self.top.begin_shapes_rec(self.layout.layer(*number)))
-        for number in NOFILL:
-            shapes = area - poly if number == (1, 23) else area
-            self.top.shapes(self.layout.layer(*number)).insert(shapes.merged())
-
-    def device(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params).cell_index()
-        return self.cells[key]
-
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell, pya.DTrans(x, y)))
-
-    def tie_bar(self, x1, y1, x2, y2):
-        self.place(self.device("ptap1", w=f"{x2 - x1:.3f}u", l=f"{y2 - y1:.3f}u"), x1, y1)
-
-    def ring(self, x1, y1, x2, y2, bottom=True):
-        # side bars stop 0.4 um short of the others, where the kit's contacts would crowd,
-        # and a metal1 patch bridges each corner
-        gap = 0.4
-        if bottom:
-            self.tie_bar(x1, y1, x2, y1 + 1)
-        self.tie_bar(x1, y2 - 1, x2, y2)
-        for x in (x1, x2 - 1):
-            self.tie_bar(x, y1 + 1 + gap, x + 1, y2 - 1 - gap)
-            for y in (y1 + 1 + gap / 2, y2 - 1 - gap / 2):
-                self.box("m1", x + 0.08, y - 0.5, x + 0.92, y + 0.5)
-
 
 def row_y(row):
     return row * ROW
@@ -431,28 +326,11 @@ def draw(drawing):
     drawing.nofill([(RING_LEFT, RING_BOTTOM, RING_RIGHT, RING_TOP), (MOS_LEFT, RING_TOP - 1, MOS_RIGHT, MOS_TOP)])
 
 
-def render(gds, png):
-    from klayout import lay
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    box = view.active_cellview().cell.dbbox()
-    width = 480
-    view.save_image(str(png), width, round(width * box.height() / box.width()))
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", type=pathlib.Path, default=ROOT / "build" / "layout" / "farvis_core.gds")
-    parser.add_argument("--png", type=pathlib.Path, help="also render the layout to this file")
-    args = parser.parse_args()
-
-    drawing = Drawing()
+    args = arguments("farvis_core", __doc__)
+    drawing = Drawing("farvis_core")
     draw(drawing)
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(args.gds))
+    drawing.write(args.gds)
     if args.png:
         render(args.gds, args.png)
 
