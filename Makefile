@@ -5,6 +5,9 @@ CORNER ?= tt
 MISMATCH_SEED ?= 11
 MISMATCH_SAMPLES ?= 200
 JOBS ?= 8
+DRAWN = farvis_core farvis_mirror farvis_buffer farvis_startup farvis_tapsel
+# every block on its own, then the whole macro
+CONFIGS = farvis_core farvis_mirror farvis_buffer farvis_startup farvis_tapsel farvis
 
 .PHONY: all test netlists datasheet layout rules model model-sweep plots noise core-sweep op-checks crossings mismatch breakdown curvature-probe resistor-spread d5-sweep clean
 
@@ -15,8 +18,7 @@ all: netlists datasheet layout model
 
 test: netlists datasheet layout rules model
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/farvis_core.toml
-	signoff run signoff/farvis.toml
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 netlists: spice/farvis_core.spice spice/farvis_tapsel.spice
 
@@ -32,7 +34,7 @@ datasheet: netlists
 
 # the gds is built from source every time and never committed
 layout:
-	$(PYTHON) layout/farvis_core.py
+	@for cell in $(DRAWN); do echo "layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
 
 # generic code, because the osdi file may run on another host than the one that built it
 model: build/model/farvis.osdi
@@ -42,7 +44,7 @@ build/model/farvis.osdi: model/farvis.va
 	openvaf --target_cpu generic -o $@ $<
 
 rules: layout
-	$(PYTHON) layout/check_rules.py build/layout/farvis_core.gds
+	@for cell in $(DRAWN); do $(PYTHON) layout/check_rules.py build/layout/$$cell.gds || exit 1; done
 
 core-sweep: netlists
 	$(PYTHON) benches/core_sweep.py $(CORNER)
@@ -55,7 +57,7 @@ op-checks: netlists
 	$(PYTHON) benches/op_checks.py ss_low_hot
 	$(PYTHON) benches/op_checks.py ff_low_hot
 
-crossings: netlists datasheet model
+crossings: netlists datasheet layout model
 	$(PYTHON) benches/crossings.py
 
 # a sample that fails stops no other, and the summary lists it with its reason

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs every bench once at the corner crossings, outside signoff and CI."""
+"""Runs every bench once at the corner crossings, outside signoff and CI, on the drawn cells as extracted."""
 import argparse
 import os
 import pathlib
@@ -26,11 +26,12 @@ CROSSINGS = {
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-def setup(name, folder):
+def setup(name, folder, netlists=None):
     mos, res, cap, vdd, temp = CROSSINGS[name]
     header = sim.write_header(folder, mos, res, cap, vdd, temp)
+    netlists = netlists or sim.cell_netlists()
     cells = folder / "cells.spice"
-    cells.write_text("".join(f".include {sim.ROOT}/spice/{cell}.spice\n" for cell in sim.CELLS))
+    cells.write_text("".join(f".include {netlists[cell]}\n" for cell in sim.CELLS))
     return header, cells, vdd, temp
 
 
@@ -63,6 +64,8 @@ def main():
     parser.add_argument("crossings", nargs="*", help=f"of {' '.join(CROSSINGS)}, all by default")
     parser.add_argument("--bench", action="append", choices=COMMANDS + DECKS,
                         help="only this bench, may be given more than once")
+    parser.add_argument("--schematic", action="store_true",
+                        help="every cell from its schematic, not the drawn cells as extracted")
     args = parser.parse_args()
     names = args.crossings or list(CROSSINGS)
     unknown = [name for name in names if name not in CROSSINGS]
@@ -70,9 +73,12 @@ def main():
         sys.exit(f"crossings: unknown crossing {' '.join(unknown)}, known: {' '.join(CROSSINGS)}")
     benches = args.bench or COMMANDS + DECKS
     failed = False
+    netlists = sim.cell_netlists(None if args.schematic else sim.ROOT / "build" / "crossings" / "extracted")
+    print("cells: " + ", ".join(f"{cell} {'schematic' if path.parent.name == 'spice' else 'extracted'}"
+                                for cell, path in netlists.items()), flush=True)
     for name in names:
         folder = sim.ROOT / "build" / "crossings" / name
-        header, cells, vdd, temp = setup(name, folder)
+        header, cells, vdd, temp = setup(name, folder, netlists)
         print(f"[{name}]", flush=True)
         runs = []
         for bench in benches:

@@ -44,6 +44,32 @@ def write_header(folder, mos, res, cap, vdd, temp=None, seed=None):
     return header
 
 
+def cell_netlists(folder=None):
+    """Netlist of each cell: signoff's extraction of the drawn ones into folder, the schematic of the rest.
+
+    Without a folder every cell is its schematic. The drawn cells are those with a layout in
+    signoff/farvis.toml, and their GDS must be built first (make layout).
+    """
+    netlists = {cell: ROOT / "spice" / f"{cell}.spice" for cell in CELLS}
+    if folder is None:
+        return netlists
+    drawn = [cell["name"] for cell in CONFIG.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return netlists
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in drawn:
+        (folder / f"{cell}.spice").unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", "signoff/farvis.toml", *drawn, "--to", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
+    for cell in drawn:
+        if result.returncode != 0 or not (folder / f"{cell}.spice").exists():
+            raise SimulationError(f"signoff extract gave no netlist of {cell}: "
+                                  + (result.stdout + result.stderr).strip()[-400:])
+        netlists[cell] = folder / f"{cell}.spice"
+    return netlists
+
+
 def corners():
     """The specification's corners as library sections, supply and temperature."""
     table = {}

@@ -17,44 +17,111 @@ HEADROOM_C = -40.0
 VREF_SHIFT_MAX = 0.3e-3
 HEADROOM_MIN = 0.05
 HEADROOM_CODES = (0, 16, 31)
-KICK_DRAIN = "xmkick1 pbias kick kick_mid vss"
-BUFFER_DEVICES = ("xbuffer.xmt", "xbuffer.xm1a", "xbuffer.xm2a")
+BUFFER_DEVICES = ("xmt", "xm1a", "xm2a")
 ACCURATE = "option gmin=1e-15 abstol=1e-15 vntol=1e-9 reltol=1e-6"
 # the specification's corners, and the hot ends at the low supply, where the cascodes have the least room
 CORNERS = dict(sim.corners(),
                ss_low_hot=("mos_ss", "res_bcs", "cap_bcs", 1.08, 125.0),
                ff_low_hot=("mos_ff", "res_bcs", "cap_bcs", 1.08, 125.0))
 LOOP_PM_MIN = 60.0
-REGULATOR = re.compile(r"^(xm11[a-z]+ ncas) d5 (vss .*)$", re.M)
 MARGIN_MIN = 0.05
 MARGIN_SAMPLES = 30
 # the headroom budget is held at slow_cold, 1.08 V, the other corners report theirs
 MISMATCH = {"slow_cold": ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch")}
 GATE_C = 125.0
-DEVICE = re.compile(r"^(x\S+) (\S+) (\S+) (\S+) \S+ sg13_lv_(nmos|pmos) ", re.M)
+TRANSISTOR = re.compile(r"^(x\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_(nmos|pmos) (.*)$", re.M | re.I)
+SIZE = re.compile(r"\b([wl])=([0-9.e+-]+)u\b")
+# cells whose transistors are probed by name, with their instance in the macro
+PROBED = {"farvis_mirror": "xmirror", "farvis_buffer": "xbuffer", "farvis_startup": "xstartup"}
 
 
-def lifted_startup(folder):
-    # the copy only lifts the drain of xmkick1 off pbias onto its own node, to measure its leakage
-    text = (sim.ROOT / "spice" / "farvis_startup.spice").read_text()
-    if text.count(KICK_DRAIN) != 1:
-        raise sim.SimulationError(f"spice/farvis_startup.spice has no single '{KICK_DRAIN}' line")
+def transistors(path):
+    """Name, drain, gate, source, bulk, kind and w, l in um of every transistor of a netlist."""
+    found = []
+    for match in TRANSISTOR.finditer(pathlib.Path(path).read_text()):
+        sizes = {key: float(value) for key, value in SIZE.findall(match.group(7))}
+        found.append((match.group(1).lower(), *match.group(2, 3, 4, 5), match.group(6),
+                      sizes.get("w"), sizes.get("l")))
+    return found
+
+
+def instance_names(schematic, netlist):
+    """Each schematic transistor's name in the netlist, and whether drain and source trade places there.
+
+    Extraction renumbers the devices, so a transistor is found by its nets, kind and size.
+    Parallel units share all of these and share their operating point too.
+    """
+    if pathlib.Path(schematic) == pathlib.Path(netlist):
+        return {name: (name, False) for name, *_ in transistors(schematic)}
+    free = transistors(netlist)
+    names = {}
+    for name, drain, gate, source, bulk, kind, width, length in transistors(schematic):
+        for index, (other, d, g, s, b, k, w, l) in enumerate(free):
+            if ((g, b, k.lower()) == (gate, bulk, kind.lower()) and {d, s} == {drain, source}
+                    and w and l and abs(w - width) <= 0.01 * width and abs(l - length) <= 0.01 * length):
+                names[name] = (other, d != drain)
+                del free[index]
+                break
+        else:
+            raise sim.SimulationError(f"{netlist}: no transistor matches {name} of {schematic}")
+    return names
+
+
+class Netlists:
+    """The cell netlists that the decks include, and the names of the probed transistors in them."""
+
+    def __init__(self, paths):
+        self.paths = paths
+        self.names = {cell: instance_names(sim.ROOT / "spice" / f"{cell}.spice", paths[cell]) for cell in PROBED}
+
+    def probe(self, cell, instance, quantity, kind):
+        name, swapped = self.names[cell][instance]
+        if swapped:
+            quantity = {"ide": "ise", "ise": "ide"}.get(quantity, quantity)
+        return sweep.device_value(f"{PROBED[cell]}.{name}", quantity, kind)
+
+    def replaced(self, cell, path):
+        return dict(self.paths, **{cell: path})
+
+
+def lifted_startup(folder, netlists):
+    # the copy only lifts the pbias end of xmkick1 onto its own node, to measure its leakage
+    name, _ = netlists.names["farvis_startup"]["xmkick1"]
+    source = netlists.paths["farvis_startup"]
+    lines = source.read_text().splitlines()
+    lifted = 0
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == name and "pbias" in (tokens[1], tokens[3]):
+            tokens[1 if tokens[1] == "pbias" else 3] = "kick_lifted"
+            lines[index] = " ".join(tokens)
+            lifted += 1
+    if lifted != 1:
+        raise sim.SimulationError(f"{source}: xmkick1 ({name}) has no single end on pbias")
     path = folder / "farvis_startup_lifted.spice"
-    path.write_text("* copy of spice/farvis_startup.spice, xmkick1 drain lifted off pbias\n"
-                    + text.replace(KICK_DRAIN, "xmkick1 kick_lifted kick kick_mid vss"))
-    return path
+    path.write_text(f"* copy of {source}, xmkick1 lifted off pbias\n" + "\n".join(lines) + "\n")
+    return netlists.replaced("farvis_startup", path)
 
 
-def broken_core(folder):
+def broken_core(folder, netlists):
     # the copy only opens the cascode regulation loop at the gates of m11 for a voltage injection
-    text = (sim.ROOT / "spice" / "farvis_core.spice").read_text()
-    text, count = REGULATOR.subn(r"\1 d5_probe \2", text)
-    if count == 0:
-        raise sim.SimulationError("spice/farvis_core.spice has no m11 unit with its gate on d5")
-    text = text.replace(".ends farvis_core", "vprobe d5_probe d5 dc 0 ac 1\n.ends farvis_core")
+    source = netlists.paths["farvis_core"]
+    lines = source.read_text().splitlines()
+    opened = 0
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if (len(tokens) > 5 and tokens[5] == "sg13_lv_nmos" and tokens[2] == "d5"
+                and {tokens[1], tokens[3]} == {"ncas", "vss"}):
+            tokens[2] = "d5_probe"
+            lines[index] = " ".join(tokens)
+            opened += 1
+        elif line.strip() == ".ends farvis_core":
+            lines[index] = "vprobe d5_probe d5 dc 0 ac 1\n.ends farvis_core"
+    if opened == 0:
+        raise sim.SimulationError(f"{source} has no m11 unit with its gate on d5")
     path = folder / "farvis_core_broken.spice"
-    path.write_text("* copy of spice/farvis_core.spice, regulation loop opened at d5\n" + text)
-    return path
+    path.write_text(f"* copy of {source}, regulation loop opened at d5\n" + "\n".join(lines) + "\n")
+    return netlists.replaced("farvis_core", path)
 
 
 def loop_deck(header, vdd, cells, temp):
@@ -79,69 +146,69 @@ def loop_margin(table):
     return gain_db[0], ugf, 180.0 + phase
 
 
-def leak_deck(header, vdd, cells):
+def leak_deck(header, vdd, netlists, cells):
     saves = ["v(vref)", "v(alive)", f"v({sweep.MACRO}.b)",
-             sweep.device_value("xstartup.xmkick1", "ide"),
-             sweep.device_value("xstartup.xmkick2", "ise")]
+             netlists.probe("farvis_startup", "xmkick1", "ide", "nmos"),
+             netlists.probe("farvis_startup", "xmkick2", "ise", "nmos")]
     control = [ACCURATE, "op", "wrdata leak.txt " + " ".join(saves)]
     return sweep.macro_deck("farvis start-up leakage", header, vdd, sweep.MID, LEAK_C,
                             saves, control, cells)
 
 
-def margin_saves(devices):
+def margin_saves(netlists, devices):
     saves = []
     for instance, kind in devices:
-        saves += [sweep.device_value(f"xmirror.{instance}", "vds", kind),
-                  sweep.device_value(f"xmirror.{instance}", "vdss", kind)]
+        saves += [netlists.probe("farvis_mirror", instance, "vds", kind),
+                  netlists.probe("farvis_mirror", instance, "vdss", kind)]
     return saves
 
 
-def headroom_deck(header, vdd, devices):
+def headroom_deck(header, vdd, netlists, devices):
     saves = ["v(vref)", "v(alive)"]
     for instance in BUFFER_DEVICES:
-        saves += [sweep.device_value(instance, "vds", "pmos"),
-                  sweep.device_value(instance, "vdss", "pmos")]
-    saves += margin_saves(devices)
+        saves += [netlists.probe("farvis_buffer", instance, "vds", "pmos"),
+                  netlists.probe("farvis_buffer", instance, "vdss", "pmos")]
+    saves += margin_saves(netlists, devices)
     control = []
     for code in HEADROOM_CODES:
         control += [f"alterparam code_ref={code}", "reset", "op",
                     "wrdata headroom.txt " + " ".join(saves), "set appendwrite"]
     return sweep.macro_deck("farvis buffer headroom", header, vdd, HEADROOM_CODES[0], HEADROOM_C,
-                            saves, control)
+                            saves, control, netlists.paths)
 
 
 def mirror_devices():
     """Every transistor of the mirror, the units, their cascodes and the cascode bias."""
-    text = (sim.ROOT / "spice" / "farvis_mirror.spice").read_text()
-    devices = [(match.group(1), match.group(5)) for match in DEVICE.finditer(text)]
+    devices = [(name, kind.lower()) for name, *_, kind, _, _ in transistors(sim.ROOT / "spice" / "farvis_mirror.spice")]
     if not devices:
         raise sim.SimulationError("spice/farvis_mirror.spice holds no transistor")
     return devices
 
 
-def pbias_gates():
+def pbias_gates(netlists):
     """Every transistor of the macro whose gate sits on pbias, by its instance path."""
     gates = []
-    for cell, prefix in (("farvis_mirror", "xmirror"), ("farvis_buffer", "xbuffer"),
-                         ("farvis_startup", "xstartup")):
-        text = (sim.ROOT / "spice" / f"{cell}.spice").read_text()
-        gates += [(f"{prefix}.{match.group(1)}", match.group(5))
-                  for match in DEVICE.finditer(text) if match.group(3) == "pbias"]
+    for cell, prefix in PROBED.items():
+        gates += [(f"{prefix}.{name}", kind.lower())
+                  for name, _, gate, _, _, kind, _, _ in transistors(netlists.paths[cell]) if gate == "pbias"]
     if not gates:
         raise sim.SimulationError("no gate on pbias found in the cells")
     return gates
 
 
-def margin_deck(header, vdd, devices, temp):
-    saves = ["v(alive)"] + margin_saves(devices)
+def margin_deck(header, vdd, netlists, devices, temp):
+    saves = ["v(alive)"] + margin_saves(netlists, devices)
     control = ["op", "wrdata margin.txt " + " ".join(saves)]
-    return sweep.macro_deck("farvis mirror margins", header, vdd, sweep.MID, temp, saves, control)
+    return sweep.macro_deck("farvis mirror margins", header, vdd, sweep.MID, temp, saves, control,
+                            netlists.paths)
 
 
-def gate_deck(header, vdd, gates):
+def gate_deck(header, vdd, netlists):
+    gates = pbias_gates(netlists)
     saves = ["v(alive)"] + [sweep.device_value(instance, "ige", kind) for instance, kind in gates]
     control = [ACCURATE, "op", "wrdata gate.txt " + " ".join(saves)]
-    return sweep.macro_deck("farvis gate current into pbias", header, vdd, sweep.MID, GATE_C, saves, control)
+    return sweep.macro_deck("farvis gate current into pbias", header, vdd, sweep.MID, GATE_C, saves, control,
+                            netlists.paths)
 
 
 def sample_headers(corner, folder, vdd):
@@ -161,7 +228,7 @@ def margins_of(values):
     return np.abs(values[0::2]) - np.abs(values[1::2])
 
 
-def mirror_margins(corner, folder, vdd, devices, headroom_tables):
+def mirror_margins(corner, folder, vdd, netlists, devices, headroom_tables):
     """VDS - VDSAT of every mirror device, nominal first and then each mismatch sample, in V.
 
     At the headroom's own temperature the mid-code operating points of the headroom decks serve,
@@ -171,7 +238,7 @@ def mirror_margins(corner, folder, vdd, devices, headroom_tables):
     if temp == HEADROOM_C:
         row = HEADROOM_CODES.index(sweep.MID)
         return np.array([margins_of(table[row, 2 + 2 * len(BUFFER_DEVICES):]) for table in headroom_tables])
-    decks = [("margin", margin_deck(folder / "header.spice", vdd, devices, temp), ["margin.txt"])]
+    decks = [("margin", margin_deck(folder / "header.spice", vdd, netlists, devices, temp), ["margin.txt"])]
     ((table,),) = sweep.run_decks(folder, decks)
     if table.shape != (1, 1 + 2 * len(devices)):
         raise sim.SimulationError(f"{folder / 'margin'}: margin table has the wrong shape")
@@ -182,20 +249,23 @@ def mirror_margins(corner, folder, vdd, devices, headroom_tables):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", nargs="?", default="tt", choices=sorted(CORNERS))
-    corner = parser.parse_args().corner
+    parser.add_argument("--schematic", action="store_true",
+                        help="every cell from its schematic, not the drawn cells as extracted")
+    args = parser.parse_args()
+    corner = args.corner
     folder = sim.ROOT / "build" / "op_checks" / corner
     mos, res, cap, vdd, _ = CORNERS[corner]
     header = sim.write_header(folder, mos, res, cap, vdd)
-    cells = {cell: sim.ROOT / "spice" / f"{cell}.spice" for cell in sweep.CELLS}
+    netlists = Netlists(sim.cell_netlists(None if args.schematic else folder / "extracted"))
     devices = mirror_devices()
     columns = 2 + 2 * (len(BUFFER_DEVICES) + len(devices))
-    lifted_cells = dict(cells, farvis_startup=lifted_startup(folder))
-    broken_cells = dict(cells, farvis_core=broken_core(folder))
+    lifted_cells = lifted_startup(folder, netlists)
+    broken_cells = broken_core(folder, netlists)
 
     samples = sample_headers(corner, folder, vdd)
-    decks = [("leak_wired", leak_deck(header, vdd, cells), ["leak.txt"]),
-             ("leak_lifted", leak_deck(header, vdd, lifted_cells), ["leak.txt"]),
-             ("headroom", headroom_deck(header, vdd, devices), ["headroom.txt"]),
+    decks = [("leak_wired", leak_deck(header, vdd, netlists, netlists.paths), ["leak.txt"]),
+             ("leak_lifted", leak_deck(header, vdd, netlists, lifted_cells), ["leak.txt"]),
+             ("headroom", headroom_deck(header, vdd, netlists, devices), ["headroom.txt"]),
              ("loop", loop_deck(header, vdd, broken_cells, CORNERS[corner][4]), ["loop.txt"])]
     (wired,), (lifted,), (headroom,), (loop,) = sweep.run_decks(folder, decks)
     if (wired.shape != (1, 5) or lifted.shape != (1, 5)
@@ -210,6 +280,8 @@ def main():
     vref_shift = lifted[0] - wired[0]
     leak_pass = abs(vref_shift) < VREF_SHIFT_MAX
     print(f"corner = {corner}")
+    print("cells = " + " ".join(f"{cell}:{'schematic' if path.parent.name == 'spice' else 'extracted'}"
+                                for cell, path in netlists.paths.items()))
     print(f"vdd_v = {vdd}")
     print(f"leak_temp_c = {LEAK_C:.0f}")
     print(f"kick_leak_from_pbias_pa = {wired[3] * 1e12:.3f}")
@@ -222,7 +294,7 @@ def main():
     # buffer headroom, also over the samples where the budget holds
     buffer_columns = slice(2, 2 + 2 * len(BUFFER_DEVICES))
     margins = np.array([margins_of(row) for row in headroom[:, buffer_columns]])
-    sample_decks = [(f"{name}/headroom", headroom_deck(sample, vdd, devices), ["headroom.txt"])
+    sample_decks = [(f"{name}/headroom", headroom_deck(sample, vdd, netlists, devices), ["headroom.txt"])
                     for name, sample in samples]
     sample_tables = []
     for (table,), (name, _, _) in zip(sweep.run_decks(folder, sample_decks), sample_decks):
@@ -257,13 +329,13 @@ def main():
         print(f"{name:10}  {row[2]:.7f}  {row[0]:.7f}  {-row[4] * 1e12:9.3f}")
     print()
     print("vds - vdsat in mV")
-    print("code  vref_v    " + "  ".join(f"{name.split('.')[1]:>6}" for name in BUFFER_DEVICES))
+    print("code  vref_v    " + "  ".join(f"{name:>6}" for name in BUFFER_DEVICES))
     for code, row, margin in zip(HEADROOM_CODES, headroom, margins):
         print(f"{code:4}  {row[0]:.6f}  " + "  ".join(f"{value * 1e3:6.1f}" for value in margin))
 
     # mirror and cascode margins, and the gate current into pbias
-    margins = mirror_margins(corner, folder, vdd, devices, [headroom] + sample_tables)
-    (gate,) = sweep.run_decks(folder, [("gate", gate_deck(header, vdd, pbias_gates()), ["gate.txt"])])[0]
+    margins = mirror_margins(corner, folder, vdd, netlists, devices, [headroom] + sample_tables)
+    (gate,) = sweep.run_decks(folder, [("gate", gate_deck(header, vdd, netlists), ["gate.txt"])])[0]
     sweep.require_alive(gate[:, 0], f"{corner} gate current")
     gate_na = float(abs(np.sum(gate[0, 1:])) * 1e9)
     judged = corner in MISMATCH

@@ -32,6 +32,10 @@ LAYERS = {
     "m3": (30, 0), "m3_pin": (30, 2), "m3_text": (30, 25),
     "via3": (49, 0),
     "m4": (50, 0), "m4_pin": (50, 2), "m4_text": (50, 25),
+    "via4": (66, 0),
+    "m5": (67, 0),
+    "topvia1": (125, 0),
+    "tm1": (126, 0),
 }
 # the layers that hold gates and resistor bodies, which the activ nofill marker must leave out
 POLY = [(5, 0), (128, 0)]
@@ -42,7 +46,11 @@ PAD = 0.29
 HALF = PAD / 2
 CUT = 0.19
 WIRE = 0.2
-VIAS = {1: ("m1", "via1", "m2"), 2: ("m2", "via2", "m3"), 3: ("m3", "via3", "m4")}
+VIAS = {1: ("m1", "via1", "m2"), 2: ("m2", "via2", "m3"), 3: ("m3", "via3", "m4"), 4: ("m4", "via4", "m5")}
+# topvia1 is 0.42 um, with 0.1 um of metal5 round it, and its topmetal1 pad is 1.64 um,
+# the width of TM1.a, which also gives the 0.42 um enclosure of TV1.d
+TOP_CUT = 0.42
+TOP_PAD = 1.64
 
 
 class Drawing:
@@ -69,6 +77,13 @@ class Drawing:
         self.box(lower, x - HALF, y - HALF, x + HALF, y + HALF)
         self.box(cut, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
         self.box(upper, x - HALF, y - HALF, x + HALF, y + HALF)
+
+    def top_via(self, x, y):
+        """A topvia1 from metal5 up to topmetal1, the way onto a MIM's top plate."""
+        half = TOP_CUT / 2
+        self.box("m5", x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+        self.box("topvia1", x - half, y - half, x + half, y + half)
+        self.box("tm1", x - TOP_PAD / 2, y - TOP_PAD / 2, x + TOP_PAD / 2, y + TOP_PAD / 2)
 
     def stack(self, low, high, x, y):
         """Cuts from metal low up to metal high at one spot."""

@@ -23,7 +23,4 @@ xminvn kick sense vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u 
 xmkick1 pbias kick kick_mid vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmkick2 kick_mid kick b vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* wire loads, estimates
-cwsense sense vss 2f
-cwkick kick vss 2f
 .ends farvis_startup

@@ -46,8 +46,6 @@ def main():
             merged.append(node)
         nodes = merged
 
-    text += "\n* wire loads, estimates\n"
-    text += "cwout out vss 5f\n"
     text += ".ends farvis_tapsel\n"
     pathlib.Path(__file__).with_name("farvis_tapsel.spice").write_text(text)
 
