@@ -53,7 +53,10 @@ def cell_netlists(folder=None):
     netlists = {cell: ROOT / "spice" / f"{cell}.spice" for cell in CELLS}
     if folder is None:
         return netlists
-    drawn = [cell["name"] for cell in CONFIG.get("cell", []) if cell.get("layout")]
+    default = CONFIG["library"].get("layout", "")
+    layouts = {cell: default.replace("{cell}", cell) for cell in CELLS}
+    layouts.update({cell["name"]: cell["layout"] for cell in CONFIG.get("cell", []) if "layout" in cell})
+    drawn = [cell for cell in CELLS if layouts[cell]]
     if not drawn:
         return netlists
     folder = pathlib.Path(folder)

@@ -27,7 +27,9 @@ MISMATCH_RUN = ROOT / "build" / "mismatch"
 SIMULATION = ["signoff", "sim", "signoff/farvis.toml", "trim", "psrr", "buffer_ac", "startup",
               "--corner", ",".join(CORNERS), "--samples", "0", "-j", "3",
               "--out", str(CORNER_RUN.relative_to(ROOT))]
-LAYOUT = ["python3", "layout/farvis_core.py", "--png", "doc/plots/layout.png"]
+# the core keeps its old picture's name, the other cells are named after their block
+LAYOUTS = {cell: f"doc/plots/{'layout' if cell == 'core' else 'layout_' + cell}.png"
+           for cell in ("core", "mirror", "buffer", "startup", "tapsel")}
 
 
 class PlotError(RuntimeError):
@@ -209,19 +211,21 @@ def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
     codes, samples = mismatch_codes(int(sys.argv[1]))
 
-    # layout first, as the corner runs simulate the extracted core
-    layout = PLOTS / "layout.png"
-    layout.unlink(missing_ok=True)
-    run(LAYOUT)
-    if not layout.is_file():
-        raise PlotError(f"{layout} not written")
-    compress(layout)
+    # layouts first, as the corner runs simulate the extracted cells
+    made = []
+    for cell, png in LAYOUTS.items():
+        layout = ROOT / png
+        layout.unlink(missing_ok=True)
+        run(["python3", f"layout/farvis_{cell}.py", "--png", png])
+        if not layout.is_file():
+            raise PlotError(f"{layout} not written")
+        compress(layout)
+        made.append((layout, [f"build/layout/farvis_{cell}.gds"]))
 
     # a stale run folder would pass its files off as this run's
     shutil.rmtree(CORNER_RUN, ignore_errors=True)
     output = run(SIMULATION)
 
-    made = [(layout, ["build/layout/farvis_core.gds"])]
     made.append(plot_vref(output))
     made.append(plot_readout(output))
     made.append(plot_codes(codes, samples))

@@ -107,7 +107,7 @@ def broken_core(folder, netlists):
     # the copy only opens the cascode regulation loop at the gates of m11 for a voltage injection
     source = netlists.paths["farvis_core"]
     lines = source.read_text().splitlines()
-    opened = 0
+    opened = ends = 0
     for index, line in enumerate(lines):
         tokens = line.split()
         if (len(tokens) > 5 and tokens[5] == "sg13_lv_nmos" and tokens[2] == "d5"
@@ -117,8 +117,9 @@ def broken_core(folder, netlists):
             opened += 1
         elif line.strip() == ".ends farvis_core":
             lines[index] = "vprobe d5_probe d5 dc 0 ac 1\n.ends farvis_core"
-    if opened == 0:
-        raise sim.SimulationError(f"{source} has no m11 unit with its gate on d5")
+            ends += 1
+    if opened == 0 or ends != 1:
+        raise sim.SimulationError(f"{source} has no m11 unit with its gate on d5, or no single end of farvis_core")
     path = folder / "farvis_core_broken.spice"
     path.write_text(f"* copy of {source}, regulation loop opened at d5\n" + "\n".join(lines) + "\n")
     return netlists.replaced("farvis_core", path)

@@ -24,3 +24,14 @@ def test_draws_at_once_all_finish_alike(tmp_path):
         other = db.Layout()
         other.read(str(tmp_path / f"core{i}.gds"))
         assert db.LayoutDiff().compare(first, other), f"draw {i} differs from draw 0"
+
+
+def test_every_cell_drawn_at_once(tmp_path):
+    scripts = sorted(SCRIPT.parent.glob("farvis_*.py"))
+    assert len(scripts) == 5
+    runs = [(script, subprocess.Popen([sys.executable, str(script), "--gds", str(tmp_path / f"{script.stem}_{copy}.gds")],
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
+            for script in scripts for copy in range(2)]
+    for script, run in runs:
+        log = run.communicate(timeout=300)[0]
+        assert run.returncode == 0, f"{script.name}: {log}"
