@@ -40,7 +40,7 @@ The first-order drift cancels at the code whose weight matches the ratio of the 
      +-------+-------+   +---------------+
              +--> VTEMP (1 pF)
 
-The core (M1, M2, M5, M11 and both strings) is drawn, and every figure below that is marked extracted comes from its capacitance-only extraction, with the other four cells from their schematics.
+All five cells (the core, the mirror, the buffer, the start-up and the selector) are drawn, and every figure below that is marked extracted comes from their capacitance-only extraction.
 
 Pins
 ----
@@ -107,7 +107,7 @@ The corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss process with wo
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run, ``signoff run signoff/farvis.toml --release`` at commit 2d14667, which ended in SIGNOFF PASS. farvis_core was simulated from its drawn layout with capacitance-only extraction and the other four cells from their schematics. The mismatch column is the worst of the run's 30 fixed-seed samples at tt, each trimmed by the procedure, or the statistic named. The first row holds the specification's three rows of the trimmed coefficient, at tt alone, at every corner and over the mismatch run. The VTEMP mismatch figure is a row of the project's own, printed and not binding, and the model's VTEMP row is a binding row of the project's own.
+Every figure below comes from one run, ``signoff run signoff/farvis.toml --release`` at commit f9a1beb, which ended in SIGNOFF PASS. All five cells were simulated from their drawn layouts with capacitance-only extraction. The mismatch column is the worst of the run's 30 fixed-seed samples at tt, each trimmed by the procedure, or the statistic named. The first row holds the specification's three rows of the trimmed coefficient, at tt alone, at every corner and over the mismatch run. The VTEMP mismatch figure is a row of the project's own, printed and not binding, and the model's VTEMP row is a binding row of the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -122,44 +122,44 @@ Every figure below comes from one run, ``signoff run signoff/farvis.toml --relea
      - netlist
    * - VREF temperature coefficient after trim, box method, -40 to 125 C
      - at most 150 ppm/C
-     - 22.4
-     - 16.5
-     - 31.9
-     - 37.7
+     - 22.5
+     - 16.4
+     - 31.6
+     - 34.8
      - extracted
    * - VTEMP error after two-point trim
      - at most 3 C
      - < 0.001
-     - 0.23
-     - 0.59
-     - 1.16
+     - 1.33
+     - 0.62
+     - 0.97
      - extracted
    * - VREF shift over 1.08 to 1.32 V
      - at most 4 mV
      - 0.13
      - 0.08
-     - 0.95
+     - 0.96
      -
      - extracted
    * - supply rejection at DC
      - at least 40 dB
      - 65.3
-     - 67.6
-     - 47.4
+     - 67.7
+     - 47.3
      -
      - extracted
    * - supply current, 1.2 V, 27 C
      - at most 80 uA
-     - 37.0
+     - 36.8
      -
      -
      -
      - extracted
    * - buffer phase margin into 5 pF
      - at least 55 deg
-     - 72.8
-     - 74.9
-     - 67.4
+     - 73.4
+     - 75.6
+     - 68.1
      -
      - extracted
    * - VREF error 20 us after a 10 us supply ramp, at -40 and 125 C
@@ -173,33 +173,33 @@ Every figure below comes from one run, ``signoff run signoff/farvis.toml --relea
      - at most 2 mV
      - 0.015
      - 0.028
-     - 0.073
+     - 0.078
      -
      - model against extracted
    * - model against transistors, VTEMP, -40 to 125 C (the project's own row)
      - at most 1 mV
-     - 0.032
-     - 0.025
-     - 0.081
+     - 0.031
+     - 0.026
+     - 0.086
      -
      - model against extracted
    * - untrimmed temperature coefficient, mid codes (stretch)
      - at most 300 ppm/C
-     - 32.5
-     - 8.1
-     - 59.5
+     - 32.9
+     - 8.3
+     - 60.0
      -
      - extracted
    * - supply rejection at 1 MHz (stretch)
      - at least 30 dB
-     - 24.4
-     - 24.0
-     - 23.4
+     - 26.0
+     - 25.6
+     - 24.8
      -
      - extracted, missed
    * - VREF at 27 C after trim (reported)
      -
-     - 434.0 mV
+     - 433.9 mV
      - 488.6 mV
      - 380.8 mV
      -
@@ -209,21 +209,21 @@ Every figure below comes from one run, ``signoff run signoff/farvis.toml --relea
      -
      -
      -
-     - 11.8 mV sigma
+     - 11.6 mV sigma
      - extracted
    * - untrimmed coefficient spread (reported)
      -
      -
      -
      -
-     - 34.8 ppm/C 3 sigma
+     - 31.6 ppm/C 3 sigma
      - extracted
 
-The trim chose VREF and VTEMP codes 13/16, 18/20 and 11/12 at tt, slow_cold and fast_hot, each at least 11 codes from the ends of the range, and the best of all 32 VREF taps, read with the buffer's drift, gives 21.9, 8.3 and 31.5 ppm/C. The buffer's loop crosses unity gain at 0.62, 0.50 and 0.78 MHz. The model's supply term tracks within 0.03, 0.03 and 0.30 mV over 1.08 to 1.32 V. The supply current is 26.0 uA at slow_cold and 58.9 uA at fast_hot. The drawn core alone is signed off by ``signoff run signoff/farvis_core.toml --release`` (SIGNOFF PASS): DRC clean, LVS matched on 372 devices and 71 ports, 208.2 fF of extracted wiring (89.8 fF on real nets), 9160 um2, and the same trimmed coefficients.
+The trim chose VREF and VTEMP codes 13/16, 18/21 and 11/12 at tt, slow_cold and fast_hot, each at least 10 codes from the ends of the range, and the best of all 32 VREF taps, read with the buffer's drift, gives 22.0, 8.3 and 31.2 ppm/C. The buffer's loop crosses unity gain at 0.60, 0.49 and 0.76 MHz. The model's supply term tracks within 0.03, 0.03 and 0.30 mV over 1.08 to 1.32 V. The supply current is 25.9 uA at slow_cold and 58.5 uA at fast_hot. Each cell is also signed off with its own row by a configuration of its own (``signoff run signoff/CELL.toml --release`` at the same commit, all SIGNOFF PASS), which holds all five cells to DRC and LVS: the core on the trimmed coefficient, the mirror on the supply rejection at DC, the buffer on the phase margin, the start-up on its error after the ramp and the selector on the VTEMP error.
 
-The project's design targets are printed rows of its own. The trimmed coefficient is within 40 ppm/C at every corner and on the 30 samples (the worst 37.7 ppm/C), the supply current within 40 uA at tt (37.0 uA), and the untrimmed spread of 11.8 mV (sigma) misses its target of 7 mV.
+The project's design targets are printed rows of its own. The trimmed coefficient is within 40 ppm/C at every corner and on the 30 samples (the worst 34.8 ppm/C), the supply current within 40 uA at tt (36.8 uA), and the untrimmed spread of 11.6 mV (sigma) misses its target of 7 mV.
 
-Outside CI, the six corner crossings of ``make crossings`` meet every binding row, with coefficients of 17.4 to 30.6 ppm/C, VTEMP errors up to 0.87 C and VREF codes 5 to 28, and the 200 samples of ``make mismatch`` (tt, seed 11) all trim, with coefficients of 18.0 to 39.3 ppm/C, VTEMP errors up to 1.23 C and VREF codes 10 to 21. On the kit's statistical resistor sheets, which draw rhigh and rppd apart as no corner does, ``make resistor-spread`` rejected 4 of 90 parts for a clamped code or a short margin, and every part that it trimmed stayed within 39.1 ppm/C and 1.93 C.
+Outside CI, at commit e1ab56f on all five cells as drawn and extracted, the six corner crossings of ``make crossings`` meet every binding row, with coefficients of 17.4 to 30.5 ppm/C, VTEMP errors up to 0.82 C and VREF codes 5 to 28, and the 200 samples of ``make mismatch`` (tt, seed 11) all trim, with coefficients of 18.0 to 39.4 ppm/C, VTEMP errors up to 1.40 C and VREF codes 10 to 21. On the kit's statistical resistor sheets, which draw rhigh and rppd apart as no corner does, ``make resistor-spread`` on the schematics before the mirror was drawn rejected 4 of 90 parts for a clamped code or a short margin, and every part that it trimmed stayed within 39.1 ppm/C and 1.93 C.
 
 Trim procedure
 --------------
@@ -233,8 +233,8 @@ The trim runs on the tester with no simulator. Each part is measured at two set 
 .. code-block:: text
 
    part,temp_c,ref_code,tmp_code,vref_v,vtemp_v
-   dut,27.000,16,16,0.4365531,0.1048996
-   dut,125.000,16,16,0.4388945,0.1545301
+   dut,27.000,16,16,0.4365101,0.1048765
+   dut,125.000,16,16,0.4388799,0.1545220
 
 These are the trim bench's readings of the tt part in the release run. Voltages are in volts, temperatures in degrees Celsius. A file may hold several parts, and ``--part`` selects one.
 
@@ -243,7 +243,7 @@ These are the trim bench's readings of the tt part in the release run. Voltages 
    python3 -m trim codes measurements.csv --out codes.json
    python3 -m trim verify measurements_with_verification.csv
 
-``codes`` computes both codes from the mid-code pair. The VREF code aims the VREF chord at the chord slope of the box-optimal setting at tt, corrected for the recorded temperatures and moved with the part's shape index by half the slope that the corner sweeps show (``s_ref_shape`` of ``trim/datasheet.json``, -0.41 uV/K per code), and the VTEMP code aims the VTEMP chord at the part's own nominal chord. The tester then programs the codes and measures the part again at the same two set points, appends those two rows to the file, and runs ``verify``, which accepts the part and prints ``v0`` and ``shape_index`` for the VTEMP readout. ``--out`` writes the result only for an accepted part. Both commands also print each code's margin to the ends of the range and ``margin_ok``, which reads no when a code lies within 3 codes of an end, outside the range that the corners and the mismatch runs cover. A command exits with 1 when it rejects the part and with 2 when the constants or the result file cannot be read or written. The constants come from ``trim/datasheet.json``, generated by ``benches/make_datasheet.py`` from sweeps of the schematic macro.
+``codes`` computes both codes from the mid-code pair. The VREF code aims the VREF chord at the chord slope of the box-optimal setting at tt, corrected for the recorded temperatures and moved with the part's shape index by half the slope that the corner sweeps show (``s_ref_shape`` of ``trim/datasheet.json``, -0.42 uV/K per code), and the VTEMP code aims the VTEMP chord at the part's own nominal chord. The tester then programs the codes and measures the part again at the same two set points, appends those two rows to the file, and runs ``verify``, which accepts the part and prints ``v0`` and ``shape_index`` for the VTEMP readout. ``--out`` writes the result only for an accepted part. Both commands also print each code's margin to the ends of the range and ``margin_ok``, which reads no when a code lies within 3 codes of an end, outside the range that the corners and the mismatch runs cover. A command exits with 1 when it rejects the part and with 2 when the constants or the result file cannot be read or written. The constants come from ``trim/datasheet.json``, generated by ``benches/make_datasheet.py`` from sweeps of the schematic macro.
 
 A part is rejected, with the reason printed, when:
 
@@ -284,7 +284,7 @@ Plots
 
 .. figure:: plots/vref_temperature.png
 
-   Figure 1. Trimmed VREF against temperature at the three corners, extracted core, with each corner's box coefficient (``make plots``, which runs ``signoff sim signoff/farvis.toml trim psrr buffer_ac startup --corner tt,slow_cold,fast_hot --samples 0``).
+   Figure 1. Trimmed VREF against temperature at the three corners, extracted cells, with each corner's box coefficient (``make plots``, which runs ``signoff sim signoff/farvis.toml trim psrr buffer_ac startup --corner tt,slow_cold,fast_hot --samples 0``).
 
 .. figure:: plots/vtemp_error.png
 
@@ -292,7 +292,7 @@ Plots
 
 .. figure:: plots/trim_codes.png
 
-   Figure 3. The codes chosen by the procedure over the 200 samples of ``make mismatch`` (tt, seed 11, extracted core).
+   Figure 3. The codes chosen by the procedure over the 200 samples of ``make mismatch`` (tt, seed 11, extracted cells).
 
 .. figure:: plots/psrr.png
 
@@ -310,15 +310,31 @@ Plots
 
    Figure 7. The drawn core, 58.0 by 157.9 um: the common-centroid array of M1, M2, M5 and M11 with dummies at the top, and below it the resistor array with R1, the two rhigh rows, the five tap rows and RT, each array in its substrate-tie ring and under the kit's nofill markers. The VREF taps leave on the left edge and the VTEMP taps on the right, each in code order (``layout/farvis_core.py``).
 
+.. figure:: plots/layout_mirror.png
+
+   Figure 8. The mirror, 75.1 by 39.3 um: the unit row and the cascode row in one n-well, each mirror-symmetric about its middle with a dummy at both ends, M8 at the right, and M5c and M9 in their substrate ring below (``layout/farvis_mirror.py``).
+
+.. figure:: plots/layout_buffer.png
+
+   Figure 9. The buffer, 115.9 by 57.8 um: the current sources and the cascode in the VDD well at the top, the ABBA input pair in its own well, the NMOS load and second stage in one array at the bottom, the seven units of the nulling resistor, and the 50 by 50 um Miller capacitor at the right (``layout/farvis_buffer.py``).
+
+.. figure:: plots/layout_startup.png
+
+   Figure 10. The start-up, 46.1 by 24.6 um: the two long clear devices and the kick stack in the substrate ring, the sense copy and the inverter's PMOS in their n-well, and the sense capacitor (``layout/farvis_startup.py``).
+
+.. figure:: plots/layout_tapsel.png
+
+   Figure 11. The selector, 40.6 by 41.0 um: the five levels of transmission gates in column pairs from the 32 tap pins at the left edge, at the core's 0.96 um pitch, to out at the right, with the code buffers along the bottom (``layout/farvis_tapsel.py``).
+
 Layout and integration
 ----------------------
 
-The core is 58.0 by 157.9 um. The level above must keep a halo of 2 um around it, clear of devices, wells and wires except the selectors' Metal3 tap wires at the left and right edges and the Metal2 connections to a, b, d5 and ncas at the top edge, route nothing over it, and keep every n-well 5 um from its boundary. The matched devices lie under the kit's nofill markers, so chip-level fill stays off them.
+The five cells are drawn and signed off one by one, and the top cell that places them is later work. The core is 58.0 by 157.9 um, the mirror 75.1 by 39.3 um, the buffer 115.9 by 57.8 um, the start-up 46.1 by 24.6 um and the selector, placed twice, 40.6 by 41.0 um. The level above must keep a halo of 2 um around the core, clear of devices, wells and wires except the selectors' Metal3 tap wires at the left and right edges and the Metal2 connections to a, b, d5 and ncas at the top edge, route nothing over it, and keep every n-well 5 um from its boundary. The selector's 32 tap pins meet the core's VTEMP edge as drawn and its VREF edge when the cell is turned through 180 degrees. The matched devices of every cell lie under the kit's nofill markers, so chip-level fill stays off them.
 
 Not covered
 -----------
 
-ngspice gives noise only from ``.noise``, a small-signal analysis at the operating point, so the noise figures are estimates. They come from ``make noise`` on the schematic macro at codes 16/16, with the supply source as the input and the loads of the pins.
+ngspice gives noise only from ``.noise``, a small-signal analysis at the operating point, so the noise figures are estimates. They come from ``make noise`` at commit e1ab56f on the schematic macro at codes 16/16, with the supply source as the input and the loads of the pins.
 
 .. list-table::
    :header-rows: 1
@@ -329,36 +345,36 @@ ngspice gives noise only from ``.noise``, a small-signal analysis at the operati
      - fast_hot
      - unit
    * - VREF noise density at 10 Hz
-     - 20.0
-     - 20.0
-     - 21.1
+     - 20.1
+     - 20.1
+     - 21.2
      - uV/rtHz
    * - VREF noise density at 1 kHz
-     - 2.02
-     - 2.02
-     - 2.13
+     - 2.03
+     - 2.03
+     - 2.14
      - uV/rtHz
    * - VREF noise, 0.1 to 10 Hz
+     - 137
      - 136
-     - 136
-     - 143
+     - 144
      - uV rms
    * - VREF noise, 10 Hz to 100 kHz
-     - 210
-     - 212
-     - 220
+     - 211
+     - 213
+     - 221
      - uV rms
    * - VTEMP noise, 0.1 to 10 Hz
-     - 71
-     - 59
+     - 72
+     - 60
      - 94
      - uV rms
    * - VTEMP noise, 10 Hz to 100 kHz
-     - 110
+     - 111
      - 93
      - 144
      - uV rms
 
-The noise is flicker noise up to about 10 kHz: at 1 kHz at tt the mirror's input M3 gives 34% of the VREF noise power and the six units of M5 about 35%. VTEMP's 0.1 to 10 Hz noise at tt is about 0.14 C rms, so an ADC that averages over milliseconds reads it as a slow wander of that size. The rppd units make the thermal noise of their resistance, and the kit's model gives them no flicker noise. The project's target of 60 uV rms for VREF from 0.1 to 10 Hz is missed.
+The noise is flicker noise up to about 10 kHz: at 1 kHz at tt the mirror's input M3 gives 35% of the VREF noise power and the six units of M5 about 35%. VTEMP's 0.1 to 10 Hz noise at tt is about 0.14 C rms, so an ADC that averages over milliseconds reads it as a slow wander of that size. The rppd units make the thermal noise of their resistance, and the kit's model gives them no flicker noise. The project's target of 60 uV rms for VREF from 0.1 to 10 Hz is missed.
 
-The start-up after supply dips was not simulated by the project. Settling after a code change, aging, ESD and the package were not simulated. The supply rejection at 1 MHz, a stretch row of 30 dB, is missed at every corner. The kit's statistical resistor sheets move rhigh and rppd apart, which the specification's corners do not, and ``make resistor-spread`` finds about one part in twenty that the procedure rejects for a clamped code or a short margin there.
+The extraction holds no n-well capacitance, so the buffer's pair well (about 790 um2 on tail) loads no node of the simulated netlists. The schematic with an estimate of 100 fF there read under half a degree less phase margin at fast_hot. The start-up after supply dips was not simulated by the project. Settling after a code change, aging, ESD and the package were not simulated. The supply rejection at 1 MHz, a stretch row of 30 dB, is missed at every corner. The kit's statistical resistor sheets move rhigh and rppd apart, which the specification's corners do not, and ``make resistor-spread`` finds about one part in twenty that the procedure rejects for a clamped code or a short margin there.

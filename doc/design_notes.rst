@@ -185,7 +185,7 @@ In attempt 1 a constant 10 mV lift of d5 alone took the ff corners from 45 to 12
 
 The nominal target leaves ff with wcs passives, 1.08 V and -40 C one code from the end of the range, and a dead band of 3 to 5 codes around the centre did no better than half the slope. The trim stays two-point and two-code, and the shape index keeps its meaning for the VTEMP readout.
 
-**Design as built.** M1, M2, M5 and M11 are six units each of W = 2.25 um, L = 1.5 um (20 um2 a device against 8), the mirror gives M2 4 I1, and R1 is 77 rppd units of w = 2 um, l = 2 um. Above b sit 26 rhigh units of w = 1.92 um, l = 2 um (40 kOhm), then the 32 VREF taps one rppd unit apart. The mirror's units are W/L 3 (6.9u/2.3u, 16 um2 each) at about 3 uA, so their overdrive is that of the first core's 4u/4u units at 1 uA, and M10 is 1.12 times a unit. The buffer's input pair has eight 10 um fingers a side. The design targets, each from the run named:
+**Design as built.** M1, M2, M5 and M11 are six units each of W = 2.25 um, L = 1.5 um (20 um2 a device against 8), the mirror gives M2 4 I1, and R1 is 77 rppd units of w = 2 um, l = 2 um. Above b sit 26 rhigh units of w = 1.92 um, l = 2 um (40 kOhm), then the 32 VREF taps one rppd unit apart. The mirror's units are W/L 3 (6.9u/2.3u, 16 um2 each) at about 3 uA, so their overdrive is that of the first core's 4u/4u units at 1 uA, and M10 is 1.12 times a unit. Since the mirror was drawn each unit is two fingers of half width (section Drawn blocks). The buffer's input pair has eight 10 um fingers a side. The design targets, each from the run named:
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +196,11 @@ The nominal target leaves ff with wcs passives, 1.08 V and -40 C one code from t
      - run
    * - trimmed VREF coefficient, worst of the corners, the crossings and 200 samples, at most 40 ppm/C
      - 106
-     - 39.3 (sample 110037 of ``make mismatch``)
+     - 39.3 (sample 110037 of ``make mismatch``), 39.4 with all five cells extracted (sample 110100)
      - release run, ``make crossings``, ``make mismatch``
    * - untrimmed VREF spread at tt, sigma, at most 7 mV
      - 16.7 to 20.0
-     - 11.8 (30 samples), 13.9 (200 samples), missed
+     - 11.8 (30 samples), 13.9 (200 samples), missed; 11.6 and 13.4 with all five cells extracted
      - release run, ``make mismatch``
    * - VREF noise from 0.1 to 10 Hz at tt, at most 60 uV rms
      - 170
@@ -208,11 +208,11 @@ The nominal target leaves ff with wcs passives, 1.08 V and -40 C one code from t
      - ``make noise``
    * - VDS - VDSAT of every mirror and cascode device at slow_cold, at least 50 mV
      - 9.9 nominal, -6.0 over 30 samples
-     - 108.5 nominal, 90.7 over 30 samples
+     - 108.5 nominal, 90.7 over 30 samples (107.7 and 89.2 with all five cells extracted)
      - ``make op-checks``
    * - gate current into pbias at fast_hot, at most 4 nA
      - 1.15
-     - 0.92
+     - 0.92 (0.83 with all five cells extracted)
      - ``make op-checks``
    * - supply current at tt, at most 40 uA
      - 19.8
@@ -316,7 +316,7 @@ Longer cascodes raise the gain but take headroom at slow_cold, where pbias is on
 Corner crossings
 ----------------
 
-``make crossings`` runs every bench once on the schematic macro at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). Since the rework it also runs the model bench. On the first core its last run gave 82.2 to 105.7 ppm/C, VTEMP errors up to 0.89 C and VREF codes 9 to 25. On the reworked core every bench ran at every crossing and every row is met (its last run, 319 s):
+``make crossings`` runs every bench once at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). Since the rework it also runs the model bench, and since all five cells are drawn it runs them as signoff extracts them (``--schematic`` takes the schematics). On the first core its last run gave 82.2 to 105.7 ppm/C, VTEMP errors up to 0.89 C and VREF codes 9 to 25, and on the reworked core's schematic 17.4 to 30.6 ppm/C and VTEMP errors up to 0.87 C. On the five extracted cells every bench ran at every crossing and every row is met (its last run at commit e1ab56f, 338 s):
 
 .. list-table::
    :header-rows: 1
@@ -333,66 +333,66 @@ Corner crossings
      - VTEMP error, nominal curve (C)
    * - ss, bcs, 1.08 V, -40 C
      - 26.2
-     - 0.87
+     - 0.82
      - 5, 9
      - 0.07
-     - 68.3
      - 68.4
-     - 32.4
+     - 69.3
+     - 32.2
      - 0.02
-     - 0.34
+     - 0.32
    * - ff, wcs, 1.32 V, 125 C
-     - 18.3
-     - 0.16
+     - 19.0
+     - 0.19
      - 26, 25
-     - 1.12
+     - 1.13
      - 45.7
-     - 74.6
-     - 46.2
+     - 75.1
+     - 45.9
      - 0.13
-     - 1.94
+     - 1.95
    * - ff, bcs, 1.08 V, 125 C
-     - 30.6
-     - 0.65
+     - 30.5
+     - 0.68
      - 12, 13
-     - 0.95
-     - 48.2
-     - 67.1
-     - 57.7
+     - 0.96
+     - 48.1
+     - 67.8
+     - 57.3
      - 0.07
-     - 0.65
+     - 0.68
    * - ff, wcs, 1.08 V, -40 C
-     - 21.9
-     - 0.30
+     - 22.3
+     - 0.25
      - 28, 27
      - 0.16
-     - 65.6
-     - 76.6
-     - 25.6
-     - 0.16
-     - 2.79
+     - 65.7
+     - 77.1
+     - 25.4
+     - 0.17
+     - 2.78
    * - sf, typ, 1.2 V, 27 C
      - 23.5
-     - 0.55
+     - 0.51
      - 10, 14
      - 0.16
-     - 63.8
-     - 72.6
-     - 37.4
+     - 63.4
+     - 73.2
+     - 37.1
      - 0.03
-     - 0.62
+     - 0.59
    * - fs, typ, 1.2 V, 27 C
      - 17.4
-     - 0.35
+     - 0.32
      - 17, 18
      - 0.15
      - 64.4
-     - 73.0
-     - 36.6
+     - 73.6
+     - 36.4
      - 0.05
-     - 0.51
+     - 0.48
 
-The start-up error stayed below 0.0004% at every crossing. The least code margin is 3, at ff with wcs passives, 1.08 V and -40 C, where the VREF code is 28. The last column reads the same parts through the nominal VTEMP curve, as before the shape readout. Supply rejection at 1 MHz lies between 22.9 and 24.5 dB at every crossing, short of the 30 dB stretch row as at the three corners. The shape readout's largest error over the crossings, 0.87 C at ss with bcs passives and -40 C, is worse than the nominal curve's 0.34 C there, while at ff with wcs passives it gives 0.16 and 0.30 C against 1.94 and 2.79 C.
+The start-up error stayed below 0.0004% at every crossing. The least code margin is 3, at ff with wcs passives, 1.08 V and -40 C, where the VREF code is 28. The last column reads the same parts through the nominal VTEMP curve, as before the shape readout. Supply rejection at 1 MHz lies between 24.3 and 26.3 dB at every crossing, short of the 30 dB stretch row as at the three corners. The shape readout's largest error over the crossings, 0.82 C at ss with bcs passives and -40 C, is worse than the nominal curve's 0.32 C there, while at ff with wcs passives it gives 0.19 and 0.25 C against 1.95 and 2.78 C. The model tracks within 0.17 mV on VREF and 0.12 mV on VTEMP at every crossing.
 
 VTEMP readout across process and mismatch
 -----------------------------------------
@@ -425,12 +425,12 @@ Attempts, each judged on every crossing and on the 200 samples of ``make mismatc
 
 The nominal and adopted figures come from the same runs (``make crossings``, ``make mismatch`` with seed 11), in which the trim bench prints ``vtemp_err_nominal_c``, the same part read through the nominal curve. The readout meets the 3 C limit at every corner, crossing and sample. The design target of 1.5 C is met at every corner and crossing, and missed on two of the 200 samples, 110157 with 1.93 C and 110077 with 1.52 C. Under mismatch the shape index tells little about the VTEMP curve: its spread (sigma 1.29 codes) comes with no like change of shape, and 59 samples read more than 0.01 C worse than through the nominal curve and 56 better, with mean errors of 0.574 and 0.570 C. A third trim temperature would take the shape of each part directly; the plan keeps the trim two-point.
 
-The figures above are from the first core. On the reworked core the shape index spans 3.2 (ss bcs) to 28.9 (ff wcs) over the nine corner pairs of ``make datasheet``, because the rhigh segment makes the unrounded VREF code follow the resistor corner too. Through the part's own curve the readout stays within 0.87 C at every crossing, against 2.79 C through the nominal curve at ff with wcs passives, 1.08 V and -40 C, and within 1.23 C over 200 samples, against 0.82 C through the nominal curve (``make crossings``, ``make mismatch``). On the kit's statistical resistor sheets, where rhigh moves the index without changing the curve (CR6 in the design review), it stays within 1.93 C (``make resistor-spread``).
+The figures above are from the first core. On the reworked core the shape index spans 3.2 (ss bcs) to 28.9 (ff wcs) over the nine corner pairs of ``make datasheet``, because the rhigh segment makes the unrounded VREF code follow the resistor corner too. Through the part's own curve the readout stays within 0.87 C at every crossing, against 2.79 C through the nominal curve at ff with wcs passives, 1.08 V and -40 C, and within 1.23 C over 200 samples, against 0.82 C through the nominal curve (``make crossings``, ``make mismatch``). On the kit's statistical resistor sheets, where rhigh moves the index without changing the curve (CR6 in the design review), it stays within 1.93 C (``make resistor-spread``). With all five cells drawn and extracted the readout stays within 0.82 C over the crossings and 1.40 C over the 200 samples (sections Corner crossings and Long mismatch run).
 
 Long mismatch run
 -----------------
 
-``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the extracted core and the shape readout, and summarises them with ``benches/mismatch_summary.py``. The trim bench fails any sample whose operating point comes from the transient fallback. On the reworked core no sample failed, and every sample meets the rows:
+``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the shape readout, and summarises them with ``benches/mismatch_summary.py``. The trim bench fails any sample whose operating point comes from the transient fallback. Its last run, at commit e1ab56f on all five cells as drawn and extracted (219 s on 8 cores), failed no sample, and every sample meets the rows:
 
 .. list-table::
    :header-rows: 1
@@ -442,55 +442,55 @@ Long mismatch run
      - sigma
      - greatest at
    * - trimmed VREF TC (ppm/C)
-     - 17.97
-     - 39.28
-     - 22.84
-     - 4.30
-     - sample 110037
+     - 18.04
+     - 39.44
+     - 23.19
+     - 4.41
+     - sample 110100
    * - VTEMP error (C)
-     - 0.02
-     - 1.23
-     - 0.37
-     - 0.23
-     - sample 110140
+     - 0.01
+     - 1.40
+     - 0.34
+     - 0.25
+     - sample 110065
    * - VREF code
      - 10
      - 21
-     - 13.95
-     - 2.30
+     - 13.85
+     - 2.28
      -
    * - VTEMP code
      - 13
-     - 21
+     - 20
      - 16.55
-     - 1.47
+     - 1.38
      -
    * - code margin
      - 10
      - 15
-     - 12.88
-     - 1.38
+     - 12.89
+     - 1.34
      -
    * - lowest I1 over the sweeps (uA)
-     - 1.95
-     - 2.47
+     - 1.93
+     - 2.51
      - 2.20
      - 0.11
-     - least at sample 110100
+     -
    * - untrimmed VREF at 27 C (mV)
-     - 404.4
-     - 474.1
-     - 438.4
-     - 13.85
+     - 410.6
+     - 475.0
+     - 438.7
+     - 13.45
      -
    * - untrimmed coefficient (ppm/C)
-     - 20.5
-     - 73.7
-     - 37.0
-     - 11.47
+     - 20.6
+     - 71.5
+     - 37.1
+     - 11.56
      -
 
-The untrimmed coefficient spreads 34.4 ppm/C (3 sigma). The first core gave 81.4 to 105.4 ppm/C trimmed, 17.9 mV of untrimmed spread and VREF codes 13 to 19 on the same draw. The same samples read through the nominal VTEMP curve stay within 0.82 C, against 1.23 C through their own curve, because under mismatch the shape index tells little about the VTEMP curve (CR6 in the design review).
+The untrimmed coefficient spreads 34.7 ppm/C (3 sigma). With the core alone extracted and the other cells on their old schematics the same draw gave 17.97 to 39.28 ppm/C, VTEMP errors up to 1.23 C and 13.85 mV of untrimmed spread, and the first core gave 81.4 to 105.4 ppm/C trimmed, 17.9 mV of untrimmed spread and VREF codes 13 to 19. Through the nominal VTEMP curve the same samples read within 0.94 C, against 1.40 C through each part's own curve, because under mismatch the shape index tells little about the VTEMP curve (CR6 in the design review).
 
 Running-core threshold
 ----------------------
@@ -577,10 +577,89 @@ The core's configuration first listed all five cells in the trim bench, as the m
 
 ``layout/check_rules.py`` measures LU.b and the wide-line spacings on the built GDS. It follows the kit's own definitions where they are more precise: M1.e also needs a parallel run above 1 um, the 0.6 um rule covers Metal1 as well, and LU.b flags every part of an N+ area beyond 20 um of a tie, where the kit's deck flags only an area wholly out of reach. The spacing is measured with shielding off, because with it on, two wide Metal1 lines 0.2 um apart were not flagged by KLayout 0.30.12. The drawn core passes both, with every N+ area within 8 um of a tie.
 
+Drawn blocks
+------------
+
+The mirror, the buffer, the start-up and the selector are drawn by their own scripts in ``layout/``, each from the kit's PCells. The primitives that every script uses (a PCell placement, boxes and wires, via stacks up to Metal5 and TopVia1, port labels, substrate and well ties, nofill markers, the written GDS and its picture) are in ``layout/primitives.py``, which the core's script uses as well. The core's GDS was compared with a LayoutDiff before and after that change and is the same. Every drawn cell lost its estimated wire loads, and signoff/farvis.toml gives all five their layouts, so every row of the macro now simulates the five extracted netlists.
+
+The mirror's units are split into two fingers of half width (3.45u/2.3u, M10 3.865u, the cascodes 6u/2u), so that a device of one unit still has its centroid at the middle of the row. The unit row reads d M7 M4 M6 M4 M3 M4 M10 M4 | M4 M10 M4 M3 M4 M6 M4 M7 d at a 3.4 um pitch, and the cascode row repeats it underneath. The script asserts the centroids. All PMOS share one n-well on VDD with M8 beyond the right dummy, and M5c and M9 lie in a substrate ring below it, turned so that their channels run along the row. The schematic holds the split fingers, so that the schematic and the extracted netlist simulate the same devices, and it leaves out the four shorted dummies, which LVS drops and op-checks would otherwise read as devices at VDS = 0.
+
+The buffer's input pair is one ABBA row of its 16 fingers with a dummy at each end, in its own n-well tied to tail by an ntap1 ring, 2.2 um from the VDD well. The NMOS load (xm3, xm4) sits in the middle of one array with the ten xm5 units around it, so that the ratio that sets d1 is matched too. The tail transistor's drain drops straight onto the pair's tie ring. The current sources and the cascode of the second stage share the VDD well, and the nulling resistor is seven 10 um rppd units in series, stacked between the pair and the Miller capacitor. The capacitor is one 50 by 50 um cap_cmim whose top plate comes down to z through TopMetal1. The schematic holds the seven resistor units and the shorted dummies of the layout.
+
+The selector is a column pair for each device type and tree level, one column for the even gates and one for the odd, so that every column's gates share one code line and one poly line runs down it. Every net of the tree has its own Metal2 lane at a multiple of 0.48 um, so no two lanes cross. The 32 tap inputs are Metal3 pins on the left edge at the core's 0.96 um pitch, tap0 lowest, and the VREF selector is the same cell turned through 180 degrees, so both meet the core's tap edges in code order. The code buffers sit under their levels.
+
+The start-up is plain: the two 40 um clear devices run along the bottom of a substrate ring with the inverter's NMOS and the kick stack above them, the sense copy and the inverter's PMOS in a small n-well on VDD, and the 10 by 10 um sense capacitor beside them. pbias and b leave on Metal3 at the left edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - devices, LVS
+     - wiring (fF)
+     - on resistor bodies (fF)
+     - gate area read as poly (fF)
+     - other wiring (fF)
+   * - farvis_core
+     - 58.0 x 157.9
+     - 372
+     - 208.2
+     - 118.4
+     - 9.4
+     - 80.4
+   * - farvis_mirror
+     - 75.1 x 39.3
+     - 35 (39 drawn)
+     - 58.4
+     - 0
+     - 51.1
+     - 7.3
+   * - farvis_buffer
+     - 115.9 x 57.8
+     - 57
+     - 98.0
+     - 6.1
+     - 59.6
+     - 32.3
+   * - farvis_startup
+     - 46.1 x 24.6
+     - 8
+     - 22.8
+     - 0
+     - 1.6
+     - 21.2
+   * - farvis_tapsel
+     - 40.6 x 41.0
+     - 144
+     - 24.8
+     - 0
+     - 1.8
+     - 23.0
+
+The wiring is signoff's pex figure of each cell in ``signoff run signoff/farvis_mirror.toml --release`` at commit f9a1beb, which checks all five cells (DRC clean, LVS matched). The resistor bodies' share is the capacitance on the floating nodes that the extraction gives each resistor body, which the kit's resistor model already holds. Magic's extraction rules for the kit count the area of every transistor gate in the poly area capacitance (87.4 aF/um2, ``allpoly`` includes the FET types), so a share of each gate's channel area appears as wiring to the substrate or the well below it. That share is the drawn gate area times 87.4 aF/um2, counted from the extracted netlists. It is under 1% of the gate's own oxide capacitance, which the model holds, so it only swells the figure. The mirror's real wiring is therefore about 7 fF, and its largest entries (pcas to vdd 20.7 fF, ncas to vss 17.5 fF, pbias to vdd 14.1 fF) are mostly the gates of the cascodes, M5c and the units.
+
+Each block's configuration (signoff/farvis_mirror.toml, farvis_buffer.toml, farvis_startup.toml and farvis_tapsel.toml) includes its locked limits with its one row and lists the five cells with their layouts, as does signoff/farvis_core.toml now. A plain deck holds every listed cell, and signoff fails a row on one block while any listed cell has no layout. During the drawing each block's configuration therefore listed that block alone, with the other cells from their schematics through the ``include`` of ``[spice]``, and each signed off that way. Since all five are drawn, the configurations list the five and the includes are gone.
+
+The release runs at commit f9a1beb took 15 s (farvis_core), 7 s (farvis_mirror), 7 s (farvis_buffer), 18 s (farvis_startup, with its layout fault), 11 s (farvis_tapsel) and 133 s (farvis), each ending in SIGNOFF PASS on 8 cores.
+
+The drawing found these failures:
+
+- A lone via pad of 0.29 um is under the minimum metal areas (0.09 um2 on Metal1, 0.144 um2 on Metal2 to Metal4), wherever vias stack with no wire on a level. The start-up and the buffer put larger landings on those levels, and the selector's lone Metal1 pads are 0.32 um.
+- The kit's PMOS PCell draws its p+ implant 0.18 um past the diffusion. At the mirror's 3.4 um pitch the units left 0.06 um between implants against the 0.31 um of pSD.b (17 errors). One implant box now covers the whole unit row.
+- LVS split the buffer's out into two nets, because the load array's out bus stopped at its riser and never reached the capacitor. A Metal3 link from that riser to the bottom plate joins them.
+- LVS split three of the selector's code lines, because the test for a level's outer column pair compared a floating-point offset with 4.4 and 4.4000000000000004 failed it. The script now tests the column index.
+- Magic extracts no capacitance from an n-well to the substrate, so the buffer's pair well (about 790 um2 on tail) has no load in the extracted netlist. The old schematic, whose wire-load estimates held 100 fF on tail, read 67.4 degrees of phase margin at fast_hot against 67.84 on the new schematic without them, so that load costs under half a degree, but no run that signoff judges carries it.
+- The split mirror moved the trimmed VTEMP code at slow_cold from 20 to 21 and the VTEMP error there from 0.23 to 1.33 C, on the schematic and on the extracted cells alike, with trim/datasheet.json rebuilt from the new schematic. A scratch copy with M10 back to one 7.73 um finger and everything else split gave code 21 and 0.58 C. The VTEMP row keeps 1.67 C of its 3 C at that corner. The readout at slow_cold is sensitive to small changes of the mirror's copies, and the split stays because it is what the matching needs.
+- Two layout runs started at once could fail to load the kit's PCell library (section Drawn core), which ``layout/primitives.py`` now avoids for every script.
+
+``make op-checks`` now runs on the drawn cells as extracted (``signoff extract`` of every cell with a layout in signoff/farvis.toml), and finds each probed transistor of the mirror, the buffer and the start-up in the extracted netlist by its nets, kind and size, because the extraction renumbers the devices. In its run at commit e1ab56f, at slow_cold every mirror and cascode device keeps 107.7 mV of VDS - VDSAT, and 89.2 mV over the 30 samples, against 108.5 and 90.7 mV before the drawing. The buffer's tail and pair keep 100.9 mV, and 56.0 mV over the samples, the start-up's lifted kick moves VREF by 1.4 uV at fast_hot, the cascode regulation has 110 to 119 degrees of phase margin and the gate current into pbias is 0.83 nA at fast_hot. The nominal figures equal those on the schematics, while the samples differ (62.0 mV of buffer headroom on the schematics): the extracted netlists hold the devices in another order and with the dummies, so the same seeds need not give the same draws. The hot ends at the low supply and fast_hot still report the input cascode M3c in triode (CR3).
+
+The planted start-up fault ``kick_gates_on_sense`` now changes the start-up's schematic and its layout script alike, so LVS passes on the patched copy and the start-up row must catch it. The second layout fault, ``b_riser_on_pbias``, sends the kick stack's bottom end up to the pbias track instead of b, a slip of one net name in ``layout/farvis_startup.py``. LVS refuses it in ``signoff run signoff/farvis_startup.toml`` (port b lacks its source/drain).
+
 Extraction's effect
 -------------------
 
-The rows on the schematic core and on the extracted one, with the other four cells from their schematics in both (``signoff sim signoff/farvis.toml trim line psrr buffer_ac idd startup --corner tt,slow_cold,fast_hot --samples 0``, once with ``--schematic`` and once without). The extraction is capacitance only. signoff's pex figure for the reworked core is 208.2 fF, of which 118.4 fF sits on the 340 floating nodes that the extraction gives the resistor bodies, which the kit's resistor model already holds, so the wiring on real nets is 89.8 fF: 72.0 fF on vss, a 5.4, b 12.0, d5 3.0, ncas 0.5, x 0.6 and t 0.6 fF, and each tap 0.65 to 0.95 fF (``signoff run signoff/farvis_core.toml --release``, the real-net sum counted from its extracted netlist). The first core's 800.6 fF held 493.7 fF on its resistor bodies.
+The rows on the schematics and on the five extracted cells (``signoff sim signoff/farvis.toml trim line psrr buffer_ac idd startup --corner tt,slow_cold,fast_hot --samples 0`` at commit f9a1beb, once with ``--schematic`` and once without). The extraction is capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -590,31 +669,47 @@ The rows on the schematic core and on the extracted one, with the other four cel
      - slow_cold, schematic / extracted
      - fast_hot, schematic / extracted
    * - trimmed VREF TC (ppm/C)
-     - 22.36 / 22.36
-     - 16.48 / 16.48
-     - 31.87 / 31.87
+     - 22.52 / 22.51
+     - 16.36 / 16.37
+     - 31.57 / 31.55
+   * - VREF after trim, 27 C (mV)
+     - 433.93 / 433.93
+     - 488.56 / 488.56
+     - 380.75 / 380.76
    * - VREF shift over the supply (mV)
-     - 0.133 / 0.133
-     - 0.082 / 0.082
-     - 0.954 / 0.954
+     - 0.135 / 0.134
+     - 0.081 / 0.081
+     - 0.965 / 0.962
    * - supply rejection at DC (dB)
-     - 65.3 / 65.3
-     - 67.6 / 67.6
-     - 47.4 / 47.4
+     - 65.23 / 65.26
+     - 67.73 / 67.72
+     - 47.30 / 47.34
    * - supply rejection at 1 MHz (dB, stretch)
-     - 24.37 / 24.40
-     - 23.96 / 24.00
-     - 23.40 / 23.42
+     - 25.42 / 26.05
+     - 24.99 / 25.57
+     - 24.26 / 24.80
    * - VTEMP error after trim (C)
      - 0.000 / 0.000
-     - 0.23 / 0.23
-     - 0.59 / 0.59
+     - 1.329 / 1.329
+     - 0.621 / 0.621
    * - buffer phase margin (deg)
-     - 72.80 / 72.81
-     - 74.93 / 74.94
-     - 67.38 / 67.39
+     - 73.14 / 73.43
+     - 75.23 / 75.58
+     - 67.84 / 68.13
+   * - buffer unity-gain frequency (MHz)
+     - 0.599 / 0.600
+     - 0.489 / 0.490
+     - 0.755 / 0.757
+   * - supply current (uA)
+     - 36.79 / 36.79
+     - 25.90 / 25.90
+     - 58.47 / 58.47
+   * - start-up error, worse of -40 and 125 C (%)
+     - 0.00009 / 0.00005
+     - 0.00021 / 0.00021
+     - 0.00013 / 0.00010
 
-The codes are the same on both (13/16, 18/20, 11/12). A capacitance cannot move a DC figure, and the AC rows move by at most 0.04 dB and 0.01 degree. The supply current (37.0, 26.0 and 58.9 uA) and the start-up error (below 0.0002%) are the same on both.
+The codes are the same on both (13/16, 18/21, 11/12). The DC figures move by at most 0.01 ppm/C and 3 uV, because the extracted devices carry the drawn source and drain areas and the mirror's dummies, whose junctions leak at 125 C. The extracted wiring helps the AC rows slightly: the phase margin rises by 0.3 degree and the supply rejection at 1 MHz by 0.5 to 0.6 dB. On the core alone (the core extracted, the other four from their schematics) the same rows had moved by at most 0.04 dB and 0.01 degree. The model rows on the extracted cells are 0.015, 0.028 and 0.078 mV for VREF and 0.031, 0.026 and 0.086 mV for VTEMP (``signoff run signoff/farvis.toml --release`` at commit f9a1beb).
 
 Simulation
 ----------
@@ -712,7 +807,7 @@ The planted fault ``r1_one_unit_short`` makes R1 one unit short in both ``spice/
 Noise
 -----
 
-The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners. On the first core VREF carried 170, 142 and 220 uV rms from 0.1 to 10 Hz at tt, slow_cold and fast_hot, mostly flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. On the reworked core it carries 135.9, 135.6 and 143.3 uV rms, and 2.0 to 2.1 uV/rtHz at 1 kHz. At tt and 1 kHz M3 gives 34% of the noise power and each of the six units of M5 6%. The project's target of 60 uV rms is missed. Because the rhigh correction raised the weight on VGS2 - VGS1 (section Curvature correction and larger units), the larger NMOS units only just paid for it, and M3 keeps the 16 um2 of every mirror unit since the gate area on pbias is held near 230 um2. The analysis needed ``option sparse``, because ngspice's KLU solver refuses ``.noise``.
+The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners. On the first core VREF carried 170, 142 and 220 uV rms from 0.1 to 10 Hz at tt, slow_cold and fast_hot, mostly flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. On the reworked core it carries 135.9, 135.6 and 143.3 uV rms, and 2.0 to 2.1 uV/rtHz at 1 kHz. With the mirror's units split into half-width fingers it carries 136.6, 136.3 and 144.0 uV rms (``make noise`` at commit e1ab56f). At tt and 1 kHz M3 gives 34% of the noise power and each of the six units of M5 6%. The project's target of 60 uV rms is missed. Because the rhigh correction raised the weight on VGS2 - VGS1 (section Curvature correction and larger units), the larger NMOS units only just paid for it, and M3 keeps the 16 um2 of every mirror unit since the gate area on pbias is held near 230 um2. The analysis needed ``option sparse``, because ngspice's KLU solver refuses ``.noise``.
 
 Logic
 -----

@@ -112,12 +112,12 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - DR20
      - Larger mirror units would multiply the gate area on pbias and its tunnelling at fast_hot, which leaves M3 and shortens every copy of I1.
      - erodes the trimmed rows at fast_hot
-     - The mirror's units keep 16 um2 each (W/L 3, 6.9u/2.3u, for three times the current at the same overdrive), and the area went to M1, M2 and M5. About 230 um2 of gate sits on pbias. The gate current into pbias at fast_hot is 0.92 nA, against 1.15 nA for the first core by the same check.
+     - The mirror's units keep 16 um2 each (W/L 3, 6.9u/2.3u, for three times the current at the same overdrive), and the area went to M1, M2 and M5. About 230 um2 of gate sits on pbias. The gate current into pbias at fast_hot is 0.92 nA, against 1.15 nA for the first core by the same check, and 0.83 nA with the mirror split into half-width fingers and all five cells extracted.
      - ``make op-checks`` (``pbias_gate_current_na``).
    * - DR22
      - The mirror's units sat 10 mV out of triode at slow_cold, -6 mV on the worst of 30 samples (the first core, ``make op-checks``).
      - mismatch or layout can push the mirror into triode
-     - The units of W/L 3 at L = 2.3 um against the cascode bias diode's L = 4 um raise VSD of the units, and every mirror and cascode device keeps 108.5 mV at slow_cold, 90.7 mV over 30 samples.
+     - The units of W/L 3 at L = 2.3 um against the cascode bias diode's L = 4 um raise VSD of the units, and every mirror and cascode device keeps 108.5 mV at slow_cold, 90.7 mV over 30 samples. With all five cells drawn and extracted it keeps 107.7 mV, and 89.2 mV over 30 samples.
      - ``make op-checks`` at slow_cold, nominal and 30 samples, and CR3 for the hot ends.
    * - DR24
      - The model bench stopped on its own fit gates at two crossings and ``make crossings`` never ran it.
@@ -153,7 +153,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - At slow_cold with code 31 the buffer's tail had 44.6 mV of VDS - VDSAT on one mismatch sample (86 mV nominal).
      - erodes the buffer's headroom
      - The input pair has eight 10 um fingers a side in place of four, which lowers its VSG. Wider fingers do not work: the kit's PMOS card carries less current per width above about 14 um, and a pair of 20 um fingers kept the same VSG.
-     - ``make op-checks`` at slow_cold over 30 samples: 58.7 mV.
+     - ``make op-checks`` at slow_cold over 30 samples: 58.7 mV on the schematics, 56.0 mV on the extracted cells.
    * - CR3
      - The input cascode M3c leaves saturation at 125 C at every process (-151 mV at fast_hot), and at ss with bcs passives, 1.08 V and 125 C M6c and M9 sit 12 and 30 mV inside triode. The copy of M6 against M3 moves by 0.24% there.
      - erodes the mirror's copies at the hot end
@@ -193,8 +193,8 @@ The architecture was reviewed before any circuit was designed, by reading and ha
    * - L1
      - Found while the core was drawn: with all five cells listed in the core configuration's trim bench, kind analog fails the extracted row while any listed cell has no layout.
      - the drawn core could not be signed off
-     - The core's trim bench holds farvis_core alone, as its locked row does, and the four undrawn cells reach its decks through the ``include`` of ``[spice]``, from their schematics.
-     - ``signoff run signoff/farvis_core.toml``.
+     - Until the other cells were drawn, the core's trim bench held farvis_core alone, as its locked row does, and the four undrawn cells reached its decks through the ``include`` of ``[spice]``. A plain deck holds every listed cell, so the blocks' configurations listed their own block alone while they were drawn. With all five drawn, every configuration lists the five with their layouts.
+     - ``signoff run`` on every configuration under signoff/.
    * - L2
      - Found with the extracted core: the power-up transient of the idd bench stopped at slow_cold on a too-small time step inside the RT string.
      - a crash in place of the supply current row
@@ -205,6 +205,31 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - small errors in the slow_cold figures, and a check that could not fail
      - The check reads both streams. The tester sweeps run from 125 C down to -40 C, the line sweep runs upwards from 1.08 V, the buffer's nodes have nodesets, and every deck runs at gmin 1e-15, which brings the transient's point within 5 uV of Newton's. The buffer_ac deck at slow_cold still takes the transient's point, which signoff notes.
      - ``test_benches.py`` (a note on standard error fails the run), the trim bench at every corner and ``make mismatch``, which now fail any run that falls back. Since node damping in the buffer_ac deck, its operating point comes by Newton at slow_cold and at every crossing.
+   * - L4
+     - Found by CI: two draws of a layout at once, as the two builds of the R1 fault run, deleted each other's files, because the kit's PCell library preprocesses its modules into the temporary folder under fixed names and removes them after loading.
+     - a fault build crashes, which fails sign-off
+     - ``layout/primitives.py`` gives each draw a temporary folder of its own before it loads the library.
+     - ``tests/test_layout_draw.py`` (six draws of the core at once, compared).
+   * - L5
+     - Found while the buffer was drawn: Magic extracts no capacitance from an n-well to the substrate, so the pair's well, about 790 um2 on tail, loads no node of the extracted netlist.
+     - the phase margin reads up to about half a degree high at fast_hot
+     - None in the extraction. The old schematic, with 100 fF on tail among its estimates, gave 67.4 degrees at fast_hot against 68.1 on the extracted cells, inside the 55 degrees of the row.
+     - The buffer_ac bench at every corner; the comparison in the design notes, section Drawn blocks.
+   * - L6
+     - Found while the mirror was drawn: the kit's Magic rules count every gate's area in the poly area capacitance (87.4 aF/um2), so 51 of the mirror's 58.4 fF and 60 of the buffer's 98.0 fF of extracted wiring are gate area.
+     - cosmetic, under 1% of the gates' own capacitance
+     - The design notes give each cell's wiring with the gate share and the resistor bodies' share apart.
+     - The wiring table of the design notes, section Drawn blocks.
+   * - L7
+     - Found while the mirror was drawn: its units split into half-width fingers moved the trimmed VTEMP code at slow_cold from 20 to 21 and the VTEMP error there from 0.23 to 1.33 C.
+     - erodes ``vtemp_error`` at slow_cold to 1.33 of 3 C
+     - None, since the split is what the common-centroid row needs. One 7.73 um finger for M10 alone gave 0.58 C.
+     - The trim bench at every corner in every release run, ``make crossings`` and ``make mismatch``.
+   * - L8
+     - Found while the start-up was drawn: the planted start-up fault changed only the schematic, so with the start-up drawn LVS would refuse it and the start-up row would no longer be tested by it.
+     - a planted fault that no longer aims at its row
+     - The patch changes the schematic and the layout script alike and rebuilds the layout, so LVS passes and the start-up row catches it. A separate layout fault (``b_riser_on_pbias``) is for LVS.
+     - ``signoff run signoff/farvis.toml`` and ``signoff run signoff/farvis_startup.toml``, faults.
    * - MF1
      - Found while the model was fitted: the tap voltages sat 0.2 to 0.4 mV below the core's equation, because M5 runs with d5 below a and copies 0.6% less than M1. Taking that copy from the string voltages would hide a slip in R1's count.
      - the model misses the transistors or hides the R1 fault
@@ -221,4 +246,4 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - The corner's block runs start from a temperature sweep's own point, with a nodeset on every node.
      - The model bench at slow_cold, on the design and under the fault.
 
-Not covered by any test or run of the project: the start-up over supply dips, which the second review and the core's reviewer ran (CR runs at 13 corners and crossings with 1 us, 10 us and 1 ms ramps and dips to 0 to 0.7 V, all recovered). Noise has an estimate from ``.noise`` only (``make noise``). Supply rejection at 1 MHz is a stretch row and stays missed, at 22.9 to 24.5 dB over the corners and crossings. DR16, DR19, DR21, DR23 and DR28 belong to later steps (the self-calibration mode, the macro's integration figures and the production lot) and are not covered yet. L1 and L2 are cases that the layout work found, L3 one that closing the corners found, and MF1 to MF3 cases that the model's fit found.
+Not covered by any test or run of the project: the start-up over supply dips, which the second review and the core's reviewer ran (CR runs at 13 corners and crossings with 1 us, 10 us and 1 ms ramps and dips to 0 to 0.7 V, all recovered). Noise has an estimate from ``.noise`` only (``make noise``). Supply rejection at 1 MHz is a stretch row and stays missed, at 22.9 to 24.5 dB over the corners and crossings. DR16, DR19, DR21, DR23 and DR28 belong to later steps (the self-calibration mode, the macro's integration figures and the production lot) and are not covered yet. L1, L2 and L4 to L8 are cases that the layout work and its CI found, L3 one that closing the corners found, and MF1 to MF3 cases that the model's fit found.

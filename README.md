@@ -38,32 +38,44 @@ The core uses strong-inversion VGS scaling. M1 and M2 are NMOS diodes of the sam
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives). Every figure of this table comes from one run, `signoff run signoff/farvis.toml --release` at commit 2d14667, which ended in SIGNOFF PASS, with farvis_core simulated from its drawn and extracted layout and the other four cells from their schematics. The mismatch column is the worst of that run's 30 fixed-seed samples at tt. The datasheet, section Electrical characteristics, holds the same table from the same run.
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives). Every figure of this table comes from one run, `signoff run signoff/farvis.toml --release` at commit f9a1beb, which ended in SIGNOFF PASS, with all five cells simulated from their drawn and extracted layouts. The mismatch column is the worst of that run's 30 fixed-seed samples at tt. The datasheet, section Electrical characteristics, holds the same table from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | mismatch, tt | status |
 |---|---|---|---|---|---|---|
-| VREF temperature coefficient after trim (ppm/C) | 150 | 22.4 | 16.5 | 31.9 | 37.7 | met |
-| VTEMP error after trim (C) | 3 | < 0.001 | 0.23 | 0.59 | 1.16 | met |
-| VREF shift over 1.08 to 1.32 V (mV) | 4 | 0.13 | 0.08 | 0.95 |  | met |
-| supply rejection at DC (dB) | 40 | 65.3 | 67.6 | 47.4 |  | met |
-| buffer phase margin into 5 pF (deg) | 55 | 72.8 | 74.9 | 67.4 |  | met |
+| VREF temperature coefficient after trim (ppm/C) | 150 | 22.5 | 16.4 | 31.6 | 34.8 | met |
+| VTEMP error after trim (C) | 3 | < 0.001 | 1.33 | 0.62 | 0.97 | met |
+| VREF shift over 1.08 to 1.32 V (mV) | 4 | 0.13 | 0.08 | 0.96 |  | met |
+| supply rejection at DC (dB) | 40 | 65.3 | 67.7 | 47.3 |  | met |
+| buffer phase margin into 5 pF (deg) | 55 | 73.4 | 75.6 | 68.1 |  | met |
 | VREF error 20 us after the ramp, -40 and 125 C (%) | 1 | < 0.001 | < 0.001 | < 0.001 |  | met |
-| supply current (uA) | 80 | 37.0 |  |  |  | met |
-| model against transistors, VREF (mV) | 2 | 0.015 | 0.028 | 0.073 |  | met |
-| model against transistors, VTEMP (mV, the project's own row) | 1 | 0.032 | 0.025 | 0.081 |  | met |
-| untrimmed temperature coefficient (ppm/C, stretch) | 300 | 32.5 | 8.1 | 59.5 |  | met |
-| supply rejection at 1 MHz (dB, stretch) | 30 | 24.4 | 24.0 | 23.4 |  | missed |
-| VREF at 27 C after trim (mV, reported) |  | 434.0 | 488.6 | 380.8 |  |  |
-| VREF spread at 27 C before trim (mV, reported) |  |  |  |  | 11.8 (sigma) |  |
-| untrimmed coefficient spread (ppm/C, reported) |  |  |  |  | 34.8 (3 sigma) |  |
+| supply current (uA) | 80 | 36.8 |  |  |  | met |
+| model against transistors, VREF (mV) | 2 | 0.015 | 0.028 | 0.078 |  | met |
+| model against transistors, VTEMP (mV, the project's own row) | 1 | 0.031 | 0.026 | 0.086 |  | met |
+| untrimmed temperature coefficient (ppm/C, stretch) | 300 | 32.9 | 8.3 | 60.0 |  | met |
+| supply rejection at 1 MHz (dB, stretch) | 30 | 26.0 | 25.6 | 24.8 |  | missed |
+| VREF at 27 C after trim (mV, reported) |  | 433.9 | 488.6 | 380.8 |  |  |
+| VREF spread at 27 C before trim (mV, reported) |  |  |  |  | 11.6 (sigma) |  |
+| untrimmed coefficient spread (ppm/C, reported) |  |  |  |  | 31.6 (3 sigma) |  |
 
-The project's design targets are stretch rows of its own: the trimmed coefficient at most 40 ppm/C (met at every corner and on the 30 samples), the untrimmed spread at most 7 mV (missed, 11.8 mV) and the supply current at most 40 uA (met, 37.0 uA). The same run catches both planted circuit faults: `kick_gates_on_sense` fails the start-up row (99.4% at -40 C) and `r1_one_unit_short`, planted twice, fails both model rows at every corner (VREF 2.07 to 2.51 mV against 2 mV, VTEMP 2.23 to 2.29 mV against 1 mV). The drawn core alone is signed off by `signoff run signoff/farvis_core.toml --release` (SIGNOFF PASS): DRC clean, LVS matched on 372 devices and 71 ports, 208.2 fF of extracted wiring (89.8 fF on real nets, the rest on the resistor bodies' own nodes), 58.0 by 157.9 um, the trimmed coefficient of the table, and the planted layout fault `ttap_one_segment_low` caught by LVS.
+The project's design targets are stretch rows of its own: the trimmed coefficient at most 40 ppm/C (met at every corner and on the 30 samples), the untrimmed spread at most 7 mV (missed, 11.6 mV) and the supply current at most 40 uA (met, 36.8 uA). The same run catches both planted circuit faults: `kick_gates_on_sense`, planted in the start-up's schematic and layout alike, fails the start-up row (99.4% at -40 C), and `r1_one_unit_short`, planted twice, fails both model rows at every corner (VREF 2.07 to 2.51 mV against 2 mV, VTEMP 2.23 to 2.29 mV against 1 mV).
 
-Outside CI, the six corner crossings of `make crossings` (schematic) run every bench, the model bench too, and meet every binding row, with a worst trimmed coefficient of 30.6 ppm/C and a worst VTEMP error of 0.87 C. The 200 samples of `make mismatch` (extracted core, seed 11) all trim and meet the rows: trimmed coefficient 18.0 to 39.3 ppm/C, VTEMP error up to 1.23 C, VREF codes 10 to 21, untrimmed VREF spread 13.9 mV (sigma) at 27 C and untrimmed coefficient spread 34.4 ppm/C (3 sigma). `make noise` gives 136 uV rms of VREF from 0.1 to 10 Hz at tt, against the project's target of 60 uV (missed). `signoff/pending`, which CI prints, is empty.
+Each cell is also signed off with its own row by a configuration of its own, which holds all five drawn cells to the kit's DRC and to LVS and simulates them extracted (`signoff run signoff/CELL.toml --release` at commit f9a1beb, each SIGNOFF PASS):
+
+| cell | configuration's row | worst corner | size (um) | devices | wiring (fF) |
+|---|---|---|---|---|---|
+| farvis_core | trimmed VREF coefficient, at most 150 ppm/C | 31.6 | 58.0 x 157.9 | 372 | 208.2 (89.8 off the resistor bodies) |
+| farvis_mirror | supply rejection at DC, at least 40 dB | 47.3 | 75.1 x 39.3 | 35 | 58.4 (51.1 of it gate area) |
+| farvis_buffer | phase margin into 5 pF, at least 55 deg | 68.1 | 115.9 x 57.8 | 57 | 98.0 (59.6 of it gate area) |
+| farvis_startup | VREF error after the ramp, at most 1 % | < 0.001 | 46.1 x 24.6 | 8 | 22.8 |
+| farvis_tapsel | VTEMP error after trim, at most 3 C | 1.33 | 40.6 x 41.0 | 144 | 24.8 |
+
+The wiring is signoff's extracted figure. Magic's rules for the kit count every gate's channel area as poly capacitance, and the core's figure holds the floating nodes of its resistor bodies, so the design notes (section Drawn blocks) give both shares apart. The planted layout faults are both caught by LVS: `ttap_one_segment_low` in the core's configuration and `b_riser_on_pbias`, the start-up's kick stack ending on the pbias track, in the start-up's.
+
+Outside CI, at commit e1ab56f on all five cells as drawn and extracted, the six corner crossings of `make crossings` run every bench, the model bench too, and meet every binding row, with a worst trimmed coefficient of 30.5 ppm/C and a worst VTEMP error of 0.82 C. The 200 samples of `make mismatch` (seed 11) all trim and meet the rows: trimmed coefficient 18.0 to 39.4 ppm/C, VTEMP error up to 1.40 C, VREF codes 10 to 21, untrimmed VREF spread 13.4 mV (sigma) at 27 C and untrimmed coefficient spread 34.7 ppm/C (3 sigma). `make op-checks` keeps every mirror and cascode device 107.7 mV out of triode at slow_cold, 89.2 mV over 30 samples. `make noise` gives 137 uV rms of VREF from 0.1 to 10 Hz at tt on the schematics, against the project's target of 60 uV (missed). `signoff/pending`, which CI prints, is empty.
 
 ![farvis_core layout](doc/plots/layout.png)
 
-The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M2, M5 and M11 with its dummies at the top, and below it the resistor array with R1, the two rhigh rows, the five tap rows whose VREF taps leave on the left edge and VTEMP taps on the right, and RT.
+The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M2, M5 and M11 with its dummies at the top, and below it the resistor array with R1, the two rhigh rows, the five tap rows whose VREF taps leave on the left edge and VTEMP taps on the right, and RT. The pictures of the other four cells are in doc/plots (`layout_mirror.png`, `layout_buffer.png`, `layout_startup.png`, `layout_tapsel.png`) and in the datasheet, section Plots.
 
 ## Use
 
@@ -72,11 +84,11 @@ The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M
 | command | what it does |
 |---|---|
 | `make` | regenerates the netlists and the trim constants, draws the core and compiles the model, then trims and characterises the macro at tt and prints each bench's figures, the model's too |
-| `make test` | regenerates the netlists and constants, builds the core's layout and runs its rule checks, compiles the model, runs the tests, then `signoff run` on signoff/farvis_core.toml and signoff/farvis.toml |
-| `make layout` | draws farvis_core into build/layout/farvis_core.gds (`layout/farvis_core.py --png FILE` also writes the picture) |
-| `make rules` | the project's own checks of LU.b, the wide-line spacings and the nofill cover of the matched devices on the built GDS |
+| `make test` | regenerates the netlists and constants, draws the five cells and runs their rule checks, compiles the model, runs the tests, then `signoff run` on each cell's configuration and on signoff/farvis.toml |
+| `make layout` | draws the five cells into build/layout/CELL.gds (`layout/CELL.py --png FILE` also writes the picture) |
+| `make rules` | the project's own checks of LU.b, the wide-line spacings and the nofill cover of the devices on each built GDS |
 | `make core-sweep CORNER=tt` | temperature sweep of the core with inversion coefficients, dVGS2/dT and the slope of every VREF tap |
-| `make crossings` | every bench, the model bench too, once at six corner crossings (ss with bcs passives, ff with wcs passives at 1.32 V and 125 C and at 1.08 V and -40 C, ff at 1.08 V, sf and fs at 1.2 V), on the schematic |
+| `make crossings` | every bench, the model bench too, once at six corner crossings (ss with bcs passives, ff with wcs passives at 1.32 V and 125 C and at 1.08 V and -40 C, ff at 1.08 V, sf and fs at 1.2 V), on the drawn cells as extracted (`benches/crossings.py --schematic` takes the schematics) |
 | `make mismatch` | the trim bench on 200 mismatch samples at tt with seed 11, and its summary; outside CI |
 | `make breakdown` | the trim bench on 30 samples at tt with mismatch in one device group at a time |
 | `make curvature-probe` | the core's taps between ideal mirrors for the curvature means, at five corners and crossings |
@@ -86,7 +98,7 @@ The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M
 | `make model-sweep` | fits the model at the three corners through the model bench and runs every code of it, both codes equal, from -40 to 125 C, into build/model_sweep/model_sweep.csv |
 | `make plots` | runs the corner benches that the datasheet plots and writes its PNGs into doc/plots, with the codes of the last `make mismatch` |
 | `make noise` | `.noise` estimate of VREF and VTEMP at the three corners, outside signoff |
-| `make op-checks` | start-up leakage, buffer headroom, the stability of the M5 cascode regulation, the VDS - VDSAT of every mirror and cascode device and the gate current into pbias, at the three corners (30 samples at slow_cold) and at the low-supply hot ends |
+| `make op-checks` | start-up leakage, buffer headroom, the stability of the M5 cascode regulation, the VDS - VDSAT of every mirror and cascode device and the gate current into pbias, at the three corners (30 samples at slow_cold) and at the low-supply hot ends, on the drawn cells as extracted (`--schematic` takes the schematics) |
 
 The tools are ngspice-45 with the PDK's OSDI models, OpenVAF for the model (the machine serves OpenVAF-reloaded, a fork of OpenVAF, as `openvaf`), Python 3 with numpy, pytest and the klayout module, matplotlib for `make plots` only, and magic and netgen, which signoff uses for DRC, extraction and LVS. `.ci/run` installs the Python packages, checks that the other tools are there and runs `make test`.
 
@@ -109,7 +121,7 @@ The VREF code aims the chord at a target slope: the typical corner's box-optimal
 | `model/` | the Verilog-A model `farvis.va` and the fit of its parameters from block runs |
 | `benches/` | signoff decks, the trim and model benches, the datasheet constants generator, the plot script and the design-check scripts; `benches/block/` holds the block testbenches |
 | `trim/` | production trim procedure |
-| `layout/` | the core's layout script and the project's own rule checks |
+| `layout/` | one drawing script for each cell, the primitives that they share and the project's own rule checks |
 | `tests/` | procedure, model-fit, rule-check and bench-table tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the locked limits (also of the blocks that later steps draw), the two configurations (the macro and the drawn core) and the pending list |
+| `signoff/` | the locked limits, a configuration for each of the five cells and one for the macro, and the pending list |
 | `doc/` | the datasheet, the design review table, the design notes and the datasheet's plots |
