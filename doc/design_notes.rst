@@ -580,7 +580,7 @@ The core's configuration first listed all five cells in the trim bench, as the m
 Drawn blocks
 ------------
 
-The mirror, the buffer, the start-up and the selector are drawn by their own scripts in ``layout/``, each from the kit's PCells. The primitives that every script uses (a PCell placement, boxes and wires, via stacks up to Metal5 and TopVia1, port labels, substrate and well ties, nofill markers, the written GDS and its picture) are in ``layout/primitives.py``, which the core's script uses as well. The core's GDS was compared with a LayoutDiff before and after that change and is the same. Every drawn cell lost its estimated wire loads, and signoff/farvis.toml gives all five their layouts, so every row of the macro now simulates the five extracted netlists.
+The mirror, the buffer, the start-up and the selector are drawn by their own scripts in ``layout/``, each from the kit's PCells. The primitives that every script uses (a PCell placement, boxes and wires, via stacks up to Metal5 and TopVia1, port labels, substrate and well ties, nofill markers, the command line, the written GDS and its picture) are in ``layout/primitives.py``, which the core's script uses as well. The core's GDS was compared with a LayoutDiff before and after that change and is the same. Every drawn cell lost its estimated wire loads, and signoff/farvis.toml gives all five their layouts, so every row of the macro now simulates the five extracted netlists.
 
 The mirror's units are split into two fingers of half width (3.45u/2.3u, M10 3.865u, the cascodes 6u/2u), so that a device of one unit still has its centroid at the middle of the row. The unit row reads d M7 M4 M6 M4 M3 M4 M10 M4 | M4 M10 M4 M3 M4 M6 M4 M7 d at a 3.4 um pitch, and the cascode row repeats it underneath. The script asserts the centroids. All PMOS share one n-well on VDD with M8 beyond the right dummy, and M5c and M9 lie in a substrate ring below it, turned so that their channels run along the row. The schematic holds the split fingers, so that the schematic and the extracted netlist simulate the same devices, and it leaves out the four shorted dummies, which LVS drops and op-checks would otherwise read as devices at VDS = 0.
 
@@ -640,7 +640,7 @@ The wiring is signoff's pex figure of each cell in ``signoff run signoff/farvis_
 
 Each block's configuration (signoff/farvis_mirror.toml, farvis_buffer.toml, farvis_startup.toml and farvis_tapsel.toml) includes its locked limits with its one row and lists the five cells with their layouts, as does signoff/farvis_core.toml now. A plain deck holds every listed cell, and signoff fails a row on one block while any listed cell has no layout. During the drawing each block's configuration therefore listed that block alone, with the other cells from their schematics through the ``include`` of ``[spice]``, and each signed off that way. Since all five are drawn, the configurations list the five and the includes are gone.
 
-The release runs at commit f9a1beb took 15 s (farvis_core), 7 s (farvis_mirror), 7 s (farvis_buffer), 18 s (farvis_startup, with its layout fault), 11 s (farvis_tapsel) and 133 s (farvis), each ending in SIGNOFF PASS on 8 cores.
+The release runs at commit f9a1beb took 15 s (farvis_core), 7 s (farvis_mirror), 7 s (farvis_buffer), 18 s (farvis_startup, with its layout fault), 11 s (farvis_tapsel) and 133 s (farvis), each ending in SIGNOFF PASS on 8 cores. ``.ci/run`` on a clean clone of commit b1c1a06 with an empty HOME, which runs all six configurations and the tests, took 3 min 1 s, and its values equal those of the release runs.
 
 The drawing found these failures:
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draws farvis_buffer from the SG13G2 PCells into build/layout/farvis_buffer.gds."""
-from primitives import HALF, PAD, WIRE, Drawing, arguments, render
+from primitives import HALF, PAD, build
 
 # input pair, cross-coupled, every finger with its source on the left
 PAIR = "m1 m2 m2 m1 m1 m2 m2 m1 m1 m2 m2 m1 m1 m2 m2 m1"
@@ -276,9 +276,7 @@ def draw_capacitor(drawing, z_y, out_ys):
         drawing.box("m5", OUT_DROP - HALF, y - 0.4, CAP_X - 0.5, y + 0.4)
 
 
-def main():
-    args = arguments("farvis_buffer", __doc__)
-    drawing = Drawing("farvis_buffer")
+def draw(drawing):
     check_centroids()
     drain_y = draw_pair(drawing)
     out_low = draw_load(drawing, drain_y)
@@ -288,10 +286,7 @@ def main():
 
     resistor = (RES_X - 0.9, centres[0] - 1.0, RES_X + RES_LENGTH + 0.9, centres[-1] + 1.0)
     drawing.nofill([LOAD_RING, PAIR_RING, SUPPLY_RING, resistor])
-    drawing.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
 
 
 if __name__ == "__main__":
-    main()
+    build("farvis_buffer", draw, __doc__)

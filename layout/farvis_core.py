@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draws farvis_core from the SG13G2 PCells into build/layout/farvis_core.gds."""
-from primitives import HALF, PAD, WIRE, Drawing, arguments, render
+from primitives import HALF, PAD, build
 
 # string plan, typed here apart from spice/make_core.py so that LVS sees a slip in either.
 # a run is the row and the first and last column of the string's units in it, in the string's order.
@@ -326,14 +326,5 @@ def draw(drawing):
     drawing.nofill([(RING_LEFT, RING_BOTTOM, RING_RIGHT, RING_TOP), (MOS_LEFT, RING_TOP - 1, MOS_RIGHT, MOS_TOP)])
 
 
-def main():
-    args = arguments("farvis_core", __doc__)
-    drawing = Drawing("farvis_core")
-    draw(drawing)
-    drawing.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    build("farvis_core", draw, __doc__)

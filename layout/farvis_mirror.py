@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draws farvis_mirror from the SG13G2 PCells into build/layout/farvis_mirror.gds."""
-from primitives import HALF, PAD, WIRE, Drawing, arguments, render
+from primitives import HALF, PAD, WIRE, build
 
 # matched rows, every unit a pair of half-width fingers, mirror-symmetric about the middle.
 # the cascode row repeats the order under the units, and a dummy ends each row.
@@ -218,14 +218,5 @@ def draw(drawing):
     drawing.nofill([(WELL_LEFT, WELL_BOTTOM, WELL_RIGHT, WELL_TOP), (SUB_LEFT, SUB_BOTTOM, WELL_RIGHT, SUB_TOP)])
 
 
-def main():
-    args = arguments("farvis_mirror", __doc__)
-    drawing = Drawing("farvis_mirror")
-    draw(drawing)
-    drawing.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    build("farvis_mirror", draw, __doc__)

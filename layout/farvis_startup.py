@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draws farvis_startup from the SG13G2 PCells into build/layout/farvis_startup.gds."""
-from primitives import HALF, PAD, Drawing, arguments, render
+from primitives import HALF, PAD, build
 
 # cell outline, with the substrate ring round the nmos and the n-well above it
 WIDTH = 46.0
@@ -143,14 +143,5 @@ def draw(drawing):
     drawing.nofill([(0, 0, WIDTH, RING_TOP), WELL])
 
 
-def main():
-    args = arguments("farvis_startup", __doc__)
-    drawing = Drawing("farvis_startup")
-    draw(drawing)
-    drawing.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    build("farvis_startup", draw, __doc__)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draws farvis_tapsel from the SG13G2 PCells into build/layout/farvis_tapsel.gds."""
-from primitives import HALF, PAD, WIRE, Drawing, arguments, render
+from primitives import HALF, PAD, build
 
 BITS = 5
 TAP_PITCH = 0.96
@@ -203,14 +203,5 @@ def draw(drawing):
     drawing.nofill([ring])
 
 
-def main():
-    args = arguments("farvis_tapsel", __doc__)
-    drawing = Drawing("farvis_tapsel")
-    draw(drawing)
-    drawing.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    build("farvis_tapsel", draw, __doc__)

@@ -164,10 +164,15 @@ def render(gds, png, width=480):
     view.save_image(str(png), width, round(width * box.height() / box.width()))
 
 
-def arguments(cell, description):
-    """The command line that every cell script takes."""
+def build(cell, draw, description):
+    """The command line of every cell script: draws the cell and writes its GDS, and its picture if asked."""
     import argparse
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--gds", type=pathlib.Path, default=ROOT / "build" / "layout" / f"{cell}.gds")
     parser.add_argument("--png", type=pathlib.Path, help="also render the layout to this file")
-    return parser.parse_args()
+    args = parser.parse_args()
+    drawing = Drawing(cell)
+    draw(drawing)
+    drawing.write(args.gds)
+    if args.png:
+        render(args.gds, args.png)

@@ -83,7 +83,7 @@ The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M
 
 | command | what it does |
 |---|---|
-| `make` | regenerates the netlists and the trim constants, draws the core and compiles the model, then trims and characterises the macro at tt and prints each bench's figures, the model's too |
+| `make` | regenerates the netlists and the trim constants, draws the five cells and compiles the model, then trims and characterises the macro at tt and prints each bench's figures, the model's too |
 | `make test` | regenerates the netlists and constants, draws the five cells and runs their rule checks, compiles the model, runs the tests, then `signoff run` on each cell's configuration and on signoff/farvis.toml |
 | `make layout` | draws the five cells into build/layout/CELL.gds (`layout/CELL.py --png FILE` also writes the picture) |
 | `make rules` | the project's own checks of LU.b, the wide-line spacings and the nofill cover of the devices on each built GDS |
