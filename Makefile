@@ -30,7 +30,7 @@ spice/farvis_tapsel.spice: spice/make_tapsel.py
 
 # the trim constants follow every circuit change, so they are rebuilt each time
 datasheet: netlists
-	$(PYTHON) benches/make_datasheet.py trim/datasheet.json
+	$(PYTHON) analysis/make_datasheet.py trim/datasheet.json
 
 # the gds is built from source every time and never committed
 layout:
@@ -47,51 +47,51 @@ rules: layout
 	@for cell in $(DRAWN); do $(PYTHON) layout/check_rules.py build/layout/$$cell.gds || exit 1; done
 
 core-sweep: netlists
-	$(PYTHON) benches/core_sweep.py $(CORNER)
+	$(PYTHON) analysis/core_sweep.py $(CORNER)
 
 # the headroom budget holds at slow_cold, with 30 samples; the low-supply hot ends report their margins
 op-checks: netlists
-	$(PYTHON) benches/op_checks.py fast_hot
-	$(PYTHON) benches/op_checks.py slow_cold
-	$(PYTHON) benches/op_checks.py tt
-	$(PYTHON) benches/op_checks.py ss_low_hot
-	$(PYTHON) benches/op_checks.py ff_low_hot
+	$(PYTHON) analysis/op_checks.py fast_hot
+	$(PYTHON) analysis/op_checks.py slow_cold
+	$(PYTHON) analysis/op_checks.py tt
+	$(PYTHON) analysis/op_checks.py ss_low_hot
+	$(PYTHON) analysis/op_checks.py ff_low_hot
 
 crossings: netlists datasheet layout model
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) analysis/crossings.py
 
 # a sample that fails stops no other, and the summary lists it with its reason
 mismatch: netlists datasheet
 	-signoff sim signoff/farvis.toml trim --corner tt --samples $(MISMATCH_SAMPLES) \
 		--seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch
-	$(PYTHON) benches/mismatch_summary.py build/mismatch
+	$(PYTHON) analysis/mismatch_summary.py build/mismatch
 
 # the model's every code at the three corners, fitted by the model bench on the drawn core
 model-sweep: netlists datasheet layout model
-	$(PYTHON) benches/model_sweep.py
+	$(PYTHON) analysis/model_sweep.py
 
 # datasheet plots from their own corner runs and the last make mismatch, which they read and do not rerun
 plots: netlists datasheet
-	$(PYTHON) benches/make_plots.py $(MISMATCH_SAMPLES)
+	$(PYTHON) analysis/make_plots.py $(MISMATCH_SAMPLES)
 
 # small-signal estimate from .noise, on the schematic macro
 noise: netlists
-	$(PYTHON) benches/noise.py
+	$(PYTHON) analysis/noise.py
 
 # one device group at a time with mismatch, 30 samples at tt on the schematic
 breakdown: netlists datasheet
-	$(PYTHON) benches/mismatch_breakdown.py -j $(JOBS)
+	$(PYTHON) analysis/mismatch_breakdown.py -j $(JOBS)
 
 # the kit's statistical sheets move rhigh and rppd apart, which the corners never do
 resistor-spread: netlists datasheet
-	$(PYTHON) benches/resistor_spread.py -j $(JOBS)
+	$(PYTHON) analysis/resistor_spread.py -j $(JOBS)
 
 # the core's taps between ideal mirrors, for the choice of the curvature correction
 curvature-probe:
-	$(PYTHON) benches/curvature_probe.py -j $(JOBS)
+	$(PYTHON) analysis/curvature_probe.py -j $(JOBS)
 
 d5-sweep: netlists datasheet
-	$(PYTHON) benches/d5_sweep.py
+	$(PYTHON) analysis/d5_sweep.py
 
 clean:
 	rm -rf build

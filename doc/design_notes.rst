@@ -45,7 +45,7 @@ Curvature correction and larger units
 
 The first core left a curve of 89 ppm/C at tt after the first-order cancellation, and its 2u/2u units set the untrimmed spread and the flicker noise of VREF. The rework below changes the core for those figures and keeps the trim at two codes from two temperatures.
 
-**Mismatch breakdown.** ``benches/mismatch_breakdown.py`` turns the kit's mismatch off (``mm_ok=0``) on every device outside one group and trims 30 samples at tt (seeds 1 to 30, schematic). On the first core:
+**Mismatch breakdown.** ``analysis/mismatch_breakdown.py`` turns the kit's mismatch off (``mm_ok=0``) on every device outside one group and trims 30 samples at tt (seeds 1 to 30, schematic). On the first core:
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The first core left a curve of 89 ppm/C at tt after the first-order cancellation
 
 M5 and M11 give the largest share, because an error of M5 against M1 scales every copy of I1 and also moves the density ratio of M2. M1 and M2 come next, and the mirror's PMOS units give a fifth of the variance. Area pays on M1, M2 and M5, and the strings and the buffer need none. The run also showed that the configuration's ``vref_tc_spread_untrimmed`` row, whose statistic is 3 sigma about the mean, prints the lower end (mean less 3 sigma, 69.5 ppm/C on the schematic) and not the spread. The spread itself is 32.6 ppm/C (3 sigma).
 
-**Probe.** ``benches/curvature_probe.py`` (``make curvature-probe``) holds the real M1, M2 and strings between ideal mirrors and reports the box coefficient of the best tap at tt, at ss with wcs passives and at ff with bcs passives, and also at the two crossings of process against passives:
+**Probe.** ``analysis/curvature_probe.py`` (``make curvature-probe``) holds the real M1, M2 and strings between ideal mirrors and reports the box coefficient of the best tap at tt, at ss with wcs passives and at ff with bcs passives, and also at the two crossings of process against passives:
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ M5 and M11 give the largest share, because an error of M5 against M1 scales ever
 
 A higher density ratio with the first R1 puts the zero-slope tap at b or below, and the probe finds no tap (density 3 and density 4 with R1 of 35 units, 120 to 920 ppm/C). The rhigh segment gives the ratio of the tap's resistance to R1 a negative coefficient, which bends the tap against the convex curve of VGS2 - VGS1. Its weakness is the resistor corner. rhigh moves 25% and rppd 10% between bcs and wcs, so the segment's share of the ratio moves by about 15% against a correction sized for typical passives, and the crossings show it: the 85 kOhm segment reaches 43.6 ppm/C at ff with wcs passives. A higher density ratio (4, with R1 scaled to keep I1) halves the weight on VGS2 - VGS1 and with it the spread, and a shorter L bends the curve less, at a higher VREF. The figures are from one run of ``make curvature-probe``.
 
-**Attempts in the macro.** Each attempt was built into a copy of the macro with the real mirror, start-up, selectors and buffer, given its own trim constants by ``benches/make_datasheet.py`` and trimmed by ``benches/trim_bench.py`` at the corners and crossings (scratch copies of the schematic macro, not kept; the last line is the committed design, from the release run on the extracted core and ``make crossings``).
+**Attempts in the macro.** Each attempt was built into a copy of the macro with the real mirror, start-up, selectors and buffer, given its own trim constants by ``analysis/make_datasheet.py`` and trimmed by ``benches/trim_bench.py`` at the corners and crossings (scratch copies of the schematic macro, not kept; the last line is the committed design, from the release run on the extracted core and ``make crossings``).
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ A higher density ratio with the first R1 puts the zero-slope tap at b or below, 
 
 In attempt 1 a constant 10 mV lift of d5 alone took the ff corners from 45 to 129 ppm/C down to 6 to 17 ppm/C, so d5 - a is the lever that the design must hold. In attempt 2 five units of M11 against six of M1 raise d5 to within 2 mV of a over the temperature range at tt. Attempt 3 feeds six units of M11 from a wider M10 instead, which keeps the four devices symmetric in the array and moves the ff corners toward the middle of their wcs and bcs spread. Between attempts 2 and 3, 13, 14 and 15 rhigh units with the shape-following target gave 43.2 to 45.5 ppm/C at fast_hot, L = 1.25 um gave 39.2 ppm/C at fast_hot with code 2 at ss bcs (short of the 3-code margin), and six units of M11 fed 1.0 I1 moved ff wcs to code 41 and out of range. After the review, M10 at 1.12 I1 took fast_hot to 33.9 ppm/C but left ff wcs at 1.08 V and -40 C at code 29, two codes from the end. A 27th rhigh unit would have centred the codes, but the string's runs turn at the row ends only after an odd number of units, so 27 units do not fit two rows, and rhigh units 1.92 um wide give the same 4% in the drawn slots.
 
-**Shape-following target.** The box-optimal chord of a part moves with its resistor corner, because a wcs part has more rhigh against R1 and a bcs part less. Its shape index, the unrounded VREF code at the nominal target, moves the same way (3.2 at ss bcs to 28.9 at ff wcs in the last ``make datasheet``). ``benches/make_datasheet.py`` therefore also fits the chord of each corner's own box-optimal setting against its shape index, through tt, and the procedure aims at s_ref + s_ref_shape (index - center). Mismatch moves the chord the other way: over the 200 samples of ``make mismatch`` the box-optimal chord rises by 1.02 uV/K per code of shape index (correlation 0.89) where the corners lower it by 0.82 uV/K. On the saved tester readings and tap sweeps of those samples, of the release run's corners and of ``make crossings``, the procedure gave (scratch evaluation of the saved runs, not kept):
+**Shape-following target.** The box-optimal chord of a part moves with its resistor corner, because a wcs part has more rhigh against R1 and a bcs part less. Its shape index, the unrounded VREF code at the nominal target, moves the same way (3.2 at ss bcs to 28.9 at ff wcs in the last ``make datasheet``). ``analysis/make_datasheet.py`` therefore also fits the chord of each corner's own box-optimal setting against its shape index, through tt, and the procedure aims at s_ref + s_ref_shape (index - center). Mismatch moves the chord the other way: over the 200 samples of ``make mismatch`` the box-optimal chord rises by 1.02 uV/K per code of shape index (correlation 0.89) where the corners lower it by 0.82 uV/K. On the saved tester readings and tap sweeps of those samples, of the release run's corners and of ``make crossings``, the procedure gave (scratch evaluation of the saved runs, not kept):
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +399,7 @@ VTEMP readout across process and mismatch
 
 The trim reads temperature as T = h^-1((VTEMP - V0)/S). With one nominal curve h from tt, the read at ff with wcs passives was 3.41 C wrong at 1.32 V and 125 C and 3.33 C at 1.08 V and -40 C (``make crossings``, nominal column above), because the VTEMP curve there is less convex: its shape follows the inversion level of M1 and M2, which process, the resistor corner and mismatch all move. The trim stays two-point, so the shape must come from the two mid-code readings that the tester already takes.
 
-The ratio of the two VTEMP readings cannot serve. A 2 mV threshold offset between M1 and M2 moves it as much as the whole ff wcs change, so parts at two sigma would read several degrees wrong. The unrounded VREF code of the mid-code pair, which the procedure already computes from the VREF chord, moves with an offset only through I1, and it follows the corners: 8.5 at ss bcs, 16.1 at tt, 24.9 at ff wcs (``make datasheet``). It is the part's shape index. ``benches/make_datasheet.py`` sweeps the schematic macro at the mid codes at tt and at the eight other pairs of ss, tt, ff with typ, wcs and bcs passives, takes each sweep's shape index as the procedure finds it, and fits two tables by least squares: the change of h per square of the index's distance above the tt index, and per square below it. Both tables are zero at the set points, so the slope code and the offset fit keep their meaning, and the loader refuses tables that make h non-monotonic anywhere in the fitted range. A part's index is held inside the fitted range, 8.52 to 24.92. The procedure reads a part through its own curve, and ``python3 -m trim`` prints ``shape_index`` beside the codes for the tester. ``tests/test_procedure.py`` trims synthetic parts of two known shapes, reads them within 0.05 C with their own index and fails a read with an index wrong by a factor of 2 or of the wrong sign, and shows that a 4 mV VGS offset moves the ratio of the VTEMP readings more than a real shape change while the shape index stays put.
+The ratio of the two VTEMP readings cannot serve. A 2 mV threshold offset between M1 and M2 moves it as much as the whole ff wcs change, so parts at two sigma would read several degrees wrong. The unrounded VREF code of the mid-code pair, which the procedure already computes from the VREF chord, moves with an offset only through I1, and it follows the corners: 8.5 at ss bcs, 16.1 at tt, 24.9 at ff wcs (``make datasheet``). It is the part's shape index. ``analysis/make_datasheet.py`` sweeps the schematic macro at the mid codes at tt and at the eight other pairs of ss, tt, ff with typ, wcs and bcs passives, takes each sweep's shape index as the procedure finds it, and fits two tables by least squares: the change of h per square of the index's distance above the tt index, and per square below it. Both tables are zero at the set points, so the slope code and the offset fit keep their meaning, and the loader refuses tables that make h non-monotonic anywhere in the fitted range. A part's index is held inside the fitted range, 8.52 to 24.92. The procedure reads a part through its own curve, and ``python3 -m trim`` prints ``shape_index`` beside the codes for the tester. ``tests/test_procedure.py`` trims synthetic parts of two known shapes, reads them within 0.05 C with their own index and fails a read with an index wrong by a factor of 2 or of the wrong sign, and shows that a 4 mV VGS offset moves the ratio of the VTEMP readings more than a real shape change while the shape index stays put.
 
 Attempts, each judged on every crossing and on the 200 samples of ``make mismatch``:
 
@@ -430,7 +430,7 @@ The figures above are from the first core. On the reworked core the shape index 
 Long mismatch run
 -----------------
 
-``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the shape readout, and summarises them with ``benches/mismatch_summary.py``. The trim bench fails any sample whose operating point comes from the transient fallback. Its last run, at commit e1ab56f on all five cells as drawn and extracted (219 s on 8 cores), failed no sample, and every sample meets the rows:
+``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the shape readout, and summarises them with ``analysis/mismatch_summary.py``. The trim bench fails any sample whose operating point comes from the transient fallback. Its last run, at commit e1ab56f on all five cells as drawn and extracted (219 s on 8 cores), failed no sample, and every sample meets the rows:
 
 .. list-table::
    :header-rows: 1
@@ -728,7 +728,7 @@ That check of the trim bench never fired. It searched ngspice's standard output 
 
 The fallback is not exact. Where one set of nodesets reached Newton's point and another took the fallback, on the same slow_cold psrr run, the fallback sat 6.9 to 9.2 uV lower in VREF on all 13 such runs, and a longer transient (100 us and 1 ms, on 5 of them) did not close the gap. The gap follows gmin, which the transient holds on every node: at gmin 1e-15 in place of the default 1e-12 the two agree within 0.52 uV on 6 of 14 such runs and within 5 uV on all 14. Nodesets (none, core only, core and buffer), the iteration limits ``itl1`` and ``itl2``, ``abstol``, ``vntol`` and other shunts were each tried on the 31 slow_cold psrr runs; none brought every run through Newton's method, and a 1 nS shunt left 30 of the 31 without a running point.
 
-The fixes: the tester sweeps of the trim bench and the datasheet generator run from 125 C down to -40 C, each point starting from the one before, and reach every point by Newton's method at every corner and on every sample of that run; the line deck sweeps the supply upwards from 1.08 V, where the nodesets fit the corner's supply; nodesets on the buffer's nodes bring the nominal psrr point through; and all decks run at gmin 1e-15, which also ended a hard failure of the buffer_ac deck on slow_cold sample 30 (the transient itself stopped on a too-small step). What stayed: the buffer_ac deck at slow_cold and at the ss bcs -40 C crossing (section Corner crossings) took its operating point from the fallback. Skipping the first Newton try (``.option noopiter``) brought both points through in a copy of the deck under the project's own start-up file, but not the slow_cold point under signoff's start-up file, which loads the models in another order, and it left more slow_cold samples to the fallback (17 of 31 against 13). With the debug output on, the first undamped Newton steps from the nodesets exceed 10 V and drive nodes of the core's rppd strings to a non-number, in psrr and line too, which reach their points only by gmin or source stepping. For buffer_ac the extra node of the loop break decides by rounding whether the last gmin step lands. The deck now sets ``option nodedamping``, which scales a Newton update larger than 10 V down before it is applied, so the equations and the convergence test are unchanged. The operating point then comes by plain Newton at slow_cold and at that crossing, with a phase margin of 80.416 and 73.349 degrees, and the other corners and crossings move by at most 0.01 degree (``signoff sim signoff/farvis.toml buffer_ac`` at the three corners and on 30 samples at tt, ``python3 benches/crossings.py`` at all six crossings). Seventeen other variants of the loop break, the nodesets and the stepping options were tried on the slow_cold point first. Six came through by stepping and none by plain Newton. On the slow_cold mismatch samples, which no row of the specification holds (the mismatch rows run at typical), line, psrr, buffer_ac and startup take about half their points from the fallback, within the 5 uV above.
+The fixes: the tester sweeps of the trim bench and the datasheet generator run from 125 C down to -40 C, each point starting from the one before, and reach every point by Newton's method at every corner and on every sample of that run; the line deck sweeps the supply upwards from 1.08 V, where the nodesets fit the corner's supply; nodesets on the buffer's nodes bring the nominal psrr point through; and all decks run at gmin 1e-15, which also ended a hard failure of the buffer_ac deck on slow_cold sample 30 (the transient itself stopped on a too-small step). What stayed: the buffer_ac deck at slow_cold and at the ss bcs -40 C crossing (section Corner crossings) took its operating point from the fallback. Skipping the first Newton try (``.option noopiter``) brought both points through in a copy of the deck under the project's own start-up file, but not the slow_cold point under signoff's start-up file, which loads the models in another order, and it left more slow_cold samples to the fallback (17 of 31 against 13). With the debug output on, the first undamped Newton steps from the nodesets exceed 10 V and drive nodes of the core's rppd strings to a non-number, in psrr and line too, which reach their points only by gmin or source stepping. For buffer_ac the extra node of the loop break decides by rounding whether the last gmin step lands. The deck now sets ``option nodedamping``, which scales a Newton update larger than 10 V down before it is applied, so the equations and the convergence test are unchanged. The operating point then comes by plain Newton at slow_cold and at that crossing, with a phase margin of 80.416 and 73.349 degrees, and the other corners and crossings move by at most 0.01 degree (``signoff sim signoff/farvis.toml buffer_ac`` at the three corners and on 30 samples at tt, ``python3 analysis/crossings.py`` at all six crossings). Seventeen other variants of the loop break, the nodesets and the stepping options were tried on the slow_cold point first. Six came through by stepping and none by plain Newton. On the slow_cold mismatch samples, which no row of the specification holds (the mismatch rows run at typical), line, psrr, buffer_ac and startup take about half their points from the fallback, within the 5 uV above.
 
 The project's own runs (the command benches, the datasheet generator, the crossings, the noise estimate) wrote a start-up file of their own that loaded the kit's OSDI models in another order than signoff's and left out ``norefvalue``. It now loads them in name order, as signoff does. ``trim/datasheet.json`` came out identical, and ``make crossings`` and ``make mismatch`` gave the same figures as before to every digit that the design notes show.
 

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from benches import farvis_sim as sim
-from benches.make_datasheet import chord
+from analysis.make_datasheet import chord
 
 
 def tables(alive=2.0):

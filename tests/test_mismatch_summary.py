@@ -1,6 +1,6 @@
 import pytest
 
-from benches import mismatch_summary as summary
+from analysis import mismatch_summary as summary
 
 BOUNDS = {"vref_tc_ppm": 150.0, "vtemp_err_c": 3.0}
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from benches import farvis_sim as sim
-from benches import op_checks
+from analysis import op_checks
 
 CASES = Path(__file__).resolve().parent / "cases"
 SCHEMATIC = CASES / "probe_schematic.spice"

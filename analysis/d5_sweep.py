@@ -6,8 +6,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import core_sweep as sweep  # noqa: E402
-from benches import crossings  # noqa: E402
+from analysis import core_sweep as sweep  # noqa: E402
+from analysis import crossings  # noqa: E402
 from benches import farvis_sim as sim  # noqa: E402
 
 CORNER = "fast_hot"

@@ -149,7 +149,7 @@ def main(out):
 
     names = ", ".join(f"{mos} {res}" for mos, res in SHAPE_CORNERS[1:])
     data["generator"] = (
-        f"benches/make_datasheet.py, schematic macro at {VDD:g} V: typical corner (tt), "
+        f"analysis/make_datasheet.py, schematic macro at {VDD:g} V: typical corner (tt), "
         f"box-optimal setting {best_setting:.2f} at {best_tc:.1f} ppm/C; VTEMP shape tables "
         f"fitted over the unrounded VREF code {min(indices):.2f} to {max(indices):.2f} "
         f"of mid-code sweeps at tt and {names}")

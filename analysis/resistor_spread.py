@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import crossings  # noqa: E402
+from analysis import crossings  # noqa: E402
 from benches import farvis_sim as sim  # noqa: E402
 
 # process, supply and temperature of the specification's corners, with typical capacitors

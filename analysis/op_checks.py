@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import core_sweep as sweep  # noqa: E402
+from analysis import core_sweep as sweep  # noqa: E402
 from benches import farvis_sim as sim  # noqa: E402
 
 LEAK_C = 125.0

@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import crossings  # noqa: E402
+from analysis import crossings  # noqa: E402
 from benches import farvis_sim as sim  # noqa: E402
 
 # cell and instance pattern of each group; every device outside the group gets mm_ok=0

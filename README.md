@@ -88,7 +88,7 @@ The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M
 | `make layout` | draws the five cells into build/layout/CELL.gds (`layout/CELL.py --png FILE` also writes the picture) |
 | `make rules` | the project's own checks of LU.b, the wide-line spacings and the nofill cover of the devices on each built GDS |
 | `make core-sweep CORNER=tt` | temperature sweep of the core with inversion coefficients, dVGS2/dT and the slope of every VREF tap |
-| `make crossings` | every bench, the model bench too, once at six corner crossings (ss with bcs passives, ff with wcs passives at 1.32 V and 125 C and at 1.08 V and -40 C, ff at 1.08 V, sf and fs at 1.2 V), on the drawn cells as extracted (`benches/crossings.py --schematic` takes the schematics) |
+| `make crossings` | every bench, the model bench too, once at six corner crossings (ss with bcs passives, ff with wcs passives at 1.32 V and 125 C and at 1.08 V and -40 C, ff at 1.08 V, sf and fs at 1.2 V), on the drawn cells as extracted (`analysis/crossings.py --schematic` takes the schematics) |
 | `make mismatch` | the trim bench on 200 mismatch samples at tt with seed 11, and its summary; outside CI |
 | `make breakdown` | the trim bench on 30 samples at tt with mismatch in one device group at a time |
 | `make curvature-probe` | the core's taps between ideal mirrors for the curvature means, at five corners and crossings |
@@ -111,7 +111,7 @@ python3 -m trim codes measurements.csv --out codes.json
 python3 -m trim verify measurements_with_verification.csv
 ```
 
-The VREF code aims the chord at a target slope: the typical corner's box-optimal chord slope, corrected for the recorded temperatures and moved with the part's shape index by half the slope that the corners show. The VTEMP code aims its chord at the chord of the part's own curve. A part is rejected on a clamped code, on any input check, or when a verification chord lies more than one code step from its target. Temperature is read as T = h^-1((VTEMP - V0)/S) with the scale S and the part's own curve h, which follows its shape index, the unrounded VREF code of the mid-code pair at the nominal target. The commands print `shape_index` and `v0` for the tester. `trim/datasheet.json` holds S, the targets, the nominal curve and its shape tables, and `benches/make_datasheet.py` generates it from sweeps of the schematic macro at tt and eight corner pairs of process and passives.
+The VREF code aims the chord at a target slope: the typical corner's box-optimal chord slope, corrected for the recorded temperatures and moved with the part's shape index by half the slope that the corners show. The VTEMP code aims its chord at the chord of the part's own curve. A part is rejected on a clamped code, on any input check, or when a verification chord lies more than one code step from its target. Temperature is read as T = h^-1((VTEMP - V0)/S) with the scale S and the part's own curve h, which follows its shape index, the unrounded VREF code of the mid-code pair at the nominal target. The commands print `shape_index` and `v0` for the tester. `trim/datasheet.json` holds S, the targets, the nominal curve and its shape tables, and `analysis/make_datasheet.py` generates it from sweeps of the schematic macro at tt and eight corner pairs of process and passives.
 
 ## Layout
 
@@ -119,7 +119,8 @@ The VREF code aims the chord at a target slope: the typical corner's box-optimal
 |---|---|
 | `spice/` | one subcircuit per block, the top level `farvis.spice`, and the generators of the core and selector netlists |
 | `model/` | the Verilog-A model `farvis.va` and the fit of its parameters from block runs |
-| `benches/` | signoff decks, the trim and model benches, the datasheet constants generator, the plot script and the design-check scripts; `benches/block/` holds the block testbenches |
+| `benches/` | the benches that signoff runs: the plain decks, the trim and model benches and their deck writer `farvis_sim.py`; `benches/block/` holds the block testbenches |
+| `analysis/` | what signoff does not run: the datasheet constants generator, the plot script, the design-check sweeps (crossings, mismatch, op checks, noise and the others of the make targets) |
 | `trim/` | production trim procedure |
 | `layout/` | one drawing script for each cell, the primitives that they share and the project's own rule checks |
 | `tests/` | procedure, model-fit, rule-check and bench-table tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
