@@ -19,6 +19,9 @@ OPTIONS = ".option " + CONFIG["spice"]["options"]
 PINS = ("xdut vdd 0 vref vtemp tref0 tref1 tref2 tref3 tref4 "
         "ttmp0 ttmp1 ttmp2 ttmp3 ttmp4 farvis")
 CELLS = tuple(CONFIG["library"]["cells"])
+# the drawn top cell extracts flat, so its inner nets are named xmacro_a for the schematic's xmacro.a
+TOP = re.compile(r"^\.subckt\s+farvis\s.*?^\.ends", re.M | re.I | re.S)
+INNER = re.compile(r"\bxdut\.(xmacro\.[\w.]+)")
 
 
 class SimulationError(RuntimeError):
@@ -82,8 +85,37 @@ def corners():
     return table
 
 
-def tap_node(code):
-    return f"xdut.xmacro.rtap{code}"
+def flat_macro(includes):
+    """The nets of the macro when an included netlist holds it flat, as signoff extracts the top cell, else None."""
+    for path in includes:
+        match = TOP.search(pathlib.Path(path).read_text())
+        if match:
+            return {token for line in match.group(0).splitlines()[1:] for token in line.split()
+                    if "=" not in token}
+    return None
+
+
+def inner_node(path, flat=None):
+    """A node inside the macro by its schematic path (xmacro.a), named as the netlist under test names it."""
+    if flat is None:
+        return f"xdut.{path}"
+    name = path.replace(".", "_")
+    if name not in flat:
+        raise SimulationError(f"{name} ({path} of the schematic) is no net of the flat macro")
+    return f"xdut.{name}"
+
+
+def tap_node(code, flat=None):
+    return inner_node(f"xmacro.rtap{code}", flat)
+
+
+def dut_lines(flat):
+    """benches/dut.inc, with its inner nodes renamed for a flat macro."""
+    if flat is None:
+        return [f".include {ROOT}/benches/dut.inc"]
+    text = (ROOT / "benches" / "dut.inc").read_text()
+    text = INNER.sub(lambda match: inner_node(match.group(1), flat), text)
+    return ["* benches/dut.inc, inner nodes named as in the flat macro"] + text.splitlines()
 
 
 def sweep_temperatures():
@@ -109,16 +141,17 @@ def write_spiceinit(folder, header_text):
 
 def macro_netlist(title, includes, vdd, code_ref, code_tmp, supply=None):
     """The macro with its pin drivers and loads, up to its control block."""
+    flat = flat_macro(includes)
     lines = [title]
     lines += [f".include {path}" for path in includes]
+    if flat is None:
+        lines.append(f".include {ROOT}/spice/farvis.spice")
     lines += [
-        f".include {ROOT}/spice/farvis.spice",
         f".param code_ref={code_ref} code_tmp={code_tmp}",
         f"vsup vdd 0 {supply or vdd}",
         PINS,
-        f".include {ROOT}/benches/dut.inc",
     ]
-    return lines
+    return lines + dut_lines(flat)
 
 
 def macro_deck(title, includes, vdd, code_ref, code_tmp, taps=False):
@@ -127,7 +160,8 @@ def macro_deck(title, includes, vdd, code_ref, code_tmp, taps=False):
     low, high = SET_POINTS_C
     saved = "v(vref) v(vtemp) v(alive)"
     if taps:
-        saved += " " + " ".join(f"v({tap_node(k)})" for k in range(TAPS))
+        flat = flat_macro(includes)
+        saved += " " + " ".join(f"v({tap_node(k, flat)})" for k in range(TAPS))
     body = macro_netlist(title, includes, vdd, code_ref, code_tmp)
     body += [
         ".control",
@@ -181,7 +215,7 @@ def run_macro(folder, name, deck):
     for stale in ("points.txt", "sweep.txt"):
         (work / stale).unlink(missing_ok=True)
     run_ngspice(folder, name, deck)
-    saved_taps = "xdut.xmacro.rtap" in deck
+    saved_taps = re.search(r"xdut\.xmacro[._]rtap", deck) is not None
     points = read_table(work / "points.txt", 3)
     sweep = read_table(work / "sweep.txt", 3 + (TAPS if saved_taps else 0))[::-1]
     check_tables(points, sweep, work)
