@@ -6,17 +6,19 @@ MISMATCH_SEED ?= 11
 MISMATCH_SAMPLES ?= 200
 JOBS ?= 8
 DRAWN = farvis_core farvis_mirror farvis_buffer farvis_startup farvis_tapsel
+# the top cell draws the five leaves again into its own layout
+TOP = farvis
 # every block on its own, then the whole macro
-CONFIGS = farvis_core farvis_mirror farvis_buffer farvis_startup farvis_tapsel farvis
+CONFIGS = farvis_core farvis_mirror farvis_buffer farvis_startup farvis_tapsel farvis farvis_macro
 
-.PHONY: all test netlists datasheet layout rules model model-sweep plots noise core-sweep op-checks crossings mismatch breakdown curvature-probe resistor-spread d5-sweep clean
+.PHONY: all test netlists datasheet layout lef rules model model-sweep plots noise core-sweep op-checks crossings mismatch breakdown curvature-probe resistor-spread d5-sweep views integration dips clean
 
 all: netlists datasheet layout model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/farvis.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done
 
-test: netlists datasheet layout rules model
+test: netlists datasheet layout lef rules model
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
@@ -34,7 +36,11 @@ datasheet: netlists
 
 # the gds is built from source every time and never committed
 layout:
-	@for cell in $(DRAWN); do echo "layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
+	@for cell in $(DRAWN) $(TOP); do echo "layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
+
+# the top cell's abstract, from its drawn layout
+lef: layout
+	$(PYTHON) layout/farvis_lef.py
 
 # generic code, because the osdi file may run on another host than the one that built it
 model: build/model/farvis.osdi
@@ -44,7 +50,7 @@ build/model/farvis.osdi: model/farvis.va
 	openvaf --target_cpu generic -o $@ $<
 
 rules: layout
-	@for cell in $(DRAWN); do $(PYTHON) layout/check_rules.py build/layout/$$cell.gds || exit 1; done
+	@for cell in $(DRAWN) $(TOP); do $(PYTHON) layout/check_rules.py build/layout/$$cell.gds || exit 1; done
 
 core-sweep: netlists
 	$(PYTHON) analysis/core_sweep.py $(CORNER)
@@ -92,6 +98,17 @@ curvature-probe:
 
 d5-sweep: netlists datasheet
 	$(PYTHON) analysis/d5_sweep.py
+
+# the integrator's views in build/views, the cards from one model-bench run at the three corners
+views: netlists datasheet layout lef model
+	$(PYTHON) views/build_views.py -j 3
+
+# VTEMP's source and kickback, code steps and supply dips at the three corners, on the extracted cells
+integration: netlists layout
+	$(PYTHON) analysis/integration.py
+
+dips: netlists layout
+	$(PYTHON) analysis/integration.py --bench supply_dips
 
 clean:
 	rm -rf build

@@ -85,14 +85,23 @@ def corners():
     return table
 
 
-def flat_macro(includes):
-    """The nets of the macro when an included netlist holds it flat, as signoff extracts the top cell, else None."""
+def macro_in(includes):
+    """The text of subckt farvis when an included netlist defines it, else None."""
     for path in includes:
         match = TOP.search(pathlib.Path(path).read_text())
         if match:
-            return {token for line in match.group(0).splitlines()[1:] for token in line.split()
-                    if "=" not in token}
+            return match.group(0)
     return None
+
+
+def flat_macro(includes):
+    """The nets of the macro when an included netlist holds it flat, as signoff extracts the top cell, else None."""
+    text = macro_in(includes)
+    if text is None:
+        return None
+    tokens = {token for line in text.splitlines()[1:] for token in line.split() if "=" not in token}
+    # the schematic's farvis is the wrapper of farvis_open, and keeps the hierarchical names
+    return None if "farvis_open" in {token.lower() for token in tokens} else tokens
 
 
 def inner_node(path, flat=None):
@@ -144,7 +153,7 @@ def macro_netlist(title, includes, vdd, code_ref, code_tmp, supply=None):
     flat = flat_macro(includes)
     lines = [title]
     lines += [f".include {path}" for path in includes]
-    if flat is None:
+    if macro_in(includes) is None:
         lines.append(f".include {ROOT}/spice/farvis.spice")
     lines += [
         f".param code_ref={code_ref} code_tmp={code_tmp}",

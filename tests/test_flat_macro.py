@@ -38,3 +38,12 @@ def test_a_tap_missing_from_the_flat_macro_fails(tmp_path):
     flat.write_text(FLAT.read_text().replace("xmacro_rtap7 ", "xmacro_rtapseven "))
     with pytest.raises(sim.SimulationError, match="xmacro_rtap7"):
         sim.macro_deck("case", [flat], 1.2, 16, 16, taps=True)
+
+
+def test_the_schematic_macro_is_not_read_as_flat(tmp_path):
+    # a netlist that holds the schematic's farvis keeps its hierarchical names and is not included twice
+    netlist = tmp_path / "macro.spice"
+    netlist.write_text((sim.ROOT / "spice" / "farvis.spice").read_text())
+    deck = sim.macro_deck("case", [netlist], 1.2, 16, 16, taps=True)
+    assert "spice/farvis.spice" not in deck
+    assert "v(xdut.xmacro.rtap31)" in deck

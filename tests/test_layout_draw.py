@@ -27,8 +27,7 @@ def test_draws_at_once_all_finish_alike(tmp_path):
 
 
 def test_every_cell_drawn_at_once(tmp_path):
-    scripts = sorted(SCRIPT.parent.glob("farvis_*.py"))
-    assert len(scripts) == 5
+    scripts = [SCRIPT.parent / f"farvis_{cell}.py" for cell in ("core", "mirror", "buffer", "startup", "tapsel")]
     runs = [(script, subprocess.Popen([sys.executable, str(script), "--gds", str(tmp_path / f"{script.stem}_{copy}.gds")],
                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
             for script in scripts for copy in range(2)]
