@@ -28,8 +28,9 @@ SIMULATION = ["signoff", "sim", "signoff/farvis.toml", "trim", "psrr", "buffer_a
               "--corner", ",".join(CORNERS), "--samples", "0", "-j", "3",
               "--out", str(CORNER_RUN.relative_to(ROOT))]
 # the core keeps its old picture's name, the other cells are named after their block
-LAYOUTS = {cell: f"doc/plots/{'layout' if cell == 'core' else 'layout_' + cell}.png"
+LAYOUTS = {f"layout/farvis_{cell}.py": f"doc/plots/{'layout' if cell == 'core' else 'layout_' + cell}.png"
            for cell in ("core", "mirror", "buffer", "startup", "tapsel")}
+LAYOUTS["layout/farvis.py"] = "doc/plots/layout_macro.png"
 
 
 class PlotError(RuntimeError):
@@ -213,14 +214,14 @@ def main():
 
     # layouts first, as the corner runs simulate the extracted cells
     made = []
-    for cell, png in LAYOUTS.items():
+    for script, png in LAYOUTS.items():
         layout = ROOT / png
         layout.unlink(missing_ok=True)
-        run(["python3", f"layout/farvis_{cell}.py", "--png", png])
+        run(["python3", script, "--png", png])
         if not layout.is_file():
             raise PlotError(f"{layout} not written")
         compress(layout)
-        made.append((layout, [f"build/layout/farvis_{cell}.gds"]))
+        made.append((layout, [f"build/layout/{pathlib.Path(script).stem}.gds"]))
 
     # a stale run folder would pass its files off as this run's
     shutil.rmtree(CORNER_RUN, ignore_errors=True)

@@ -279,6 +279,31 @@ Verilog-A model
 
 ``model/farvis.va`` gives VREF and VTEMP against temperature, supply and both codes, with the macro's pins, for system simulation and for records too long for the transistors. It reads a code bit as high above half the supply, and it is written as the core's equations: VGS1 and VGS2 against temperature with a supply term, I1 = (VGS2 - VGS1)/R1, the VREF tap above the rhigh segment with the VREF selector's leakage into its string, the buffer's offset and output resistance, the RT tap with the VTEMP selector's leakage into it, and VTEMP's source resistance. The unit counts of the strings are the model's own parameters. Every other parameter is fitted at each corner by the model bench from block simulations of that corner, and ``make model`` compiles the model with OpenVAF into build/model. The model has no mismatch, noise, start-up or supply-current term and no dynamics beyond its output resistances. It tracks the transistors within the figures of the two model rows above.
 
+``make views`` writes the fitted card of each corner (build/views/farvis_tt.model, farvis_slow_cold.model and farvis_fast_hot.model, each a ``.model farvis_fit farvis`` line) and the compiled model build/views/farvis.osdi. ``views/example.sp``, run from the project's root with ``ngspice -b views/example.sp``, instantiates the model with the typical card and codes 16/16 and prints both outputs at five temperatures:
+
+.. code-block:: text
+
+   farvis model, codes 16 and 16, typical card
+   .include build/views/farvis_tt.model
+
+   vsup vdd 0 1.2
+   * trim_ref4 and trim_tmp4 high, the rest low
+   nfarvis vdd 0 vref vtemp 0 0 0 0 vdd 0 0 0 0 vdd farvis_fit
+
+   .control
+   pre_osdi build/views/farvis.osdi
+   set num_threads=1
+   foreach celsius -40 0 27 85 125
+     option temp=$celsius
+     op
+     echo "$celsius C"
+     print v(vref) v(vtemp)
+   end
+   .endc
+   .end
+
+With the typical card it prints VREF of 437.3, 436.5 and 438.9 mV and VTEMP of 78.5, 104.9 and 154.5 mV at -40, 27 and 125 C. A card fitted at slow_cold or fast_hot belongs with that corner's supply (1.08 or 1.32 V), and the deck's ``vsup`` must then be set to match. ``tests/test_views.py`` runs the deck.
+
 Plots
 -----
 
@@ -326,10 +351,48 @@ Plots
 
    Figure 11. The selector, 40.6 by 41.0 um: the five levels of transmission gates in column pairs from the 32 tap pins at the left edge, at the core's 0.96 um pitch, to out at the right, with the code buffers along the bottom (``layout/farvis_tapsel.py``).
 
+.. figure:: plots/layout_macro.png
+
+   Figure 12. The macro, 178.3 by 225.0 um: the core in the middle, the VTEMP selector at its right, the VREF selector turned through 180 degrees at its left, the mirror and the start-up above it, the buffer with its Miller capacitor at the top left, and the supply rings at the boundary (``layout/farvis.py``).
+
 Layout and integration
 ----------------------
 
-The five cells are drawn and signed off one by one, and the top cell that places them is later work. The core is 58.0 by 157.9 um, the mirror 75.1 by 39.3 um, the buffer 115.9 by 57.8 um, the start-up 46.1 by 24.6 um and the selector, placed twice, 40.6 by 41.0 um. The level above must keep a halo of 2 um around the core, clear of devices, wells and wires except the selectors' Metal3 tap wires at the left and right edges and the Metal2 connections to a, b, d5 and ncas at the top edge, route nothing over it, and keep every n-well 5 um from its boundary. The selector's 32 tap pins meet the core's VTEMP edge as drawn and its VREF edge when the cell is turned through 180 degrees. The matched devices of every cell lie under the kit's nofill markers, so chip-level fill stays off them.
+The macro is one cell, farvis, 178.255 by 225.030 um (40 113 um2), origin at its lower left corner, drawn by ``layout/farvis.py`` from the five cells (Figure 12). vss is a 2 um Metal4 ring on the boundary and vdd a 2 um Metal5 ring 1 um inside it, with a Metal5 tab to the bottom edge. The other pins are 0.29 um squares on the boundary:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - edge
+     - centre (um)
+   * - vdd
+     - Metal5
+     - ring, and a tab at the bottom edge
+     - tab x = 89.10
+   * - vss
+     - Metal4
+     - ring on the boundary
+     -
+   * - vref
+     - Metal2
+     - left
+     - y = 150.93
+   * - vtemp
+     - Metal3
+     - right
+     - y = 74.56
+   * - trim_ref0 to trim_ref4 (TRIM_REF[0] to [4])
+     - Metal2
+     - bottom
+     - x = 23.31, 23.91, 24.51, 25.11, 25.71
+   * - trim_tmp0 to trim_tmp4 (TRIM_TMP[0] to [4])
+     - Metal2
+     - bottom
+     - x = 136.14, 143.62, 149.32, 156.80, 162.50
+
+The abstract build/views/farvis.lef (``make views``) has the same pins, obstructions over the whole cell on Metal1 to TopMetal1 apart from the pins, and on TopMetal2 over the core, so the level above must route nothing over the macro and reaches a pin from outside its edge. The outermost diffusion lies 7.0 um and the outermost n-well 11.5 um inside the boundary, so the level above can abut the macro with its own wells and devices at the kit's spacings from the boundary. The cells inside are the core (58.0 by 157.9 um), the mirror (75.1 by 39.3 um), the buffer (115.9 by 57.8 um), the start-up (46.1 by 24.6 um) and the selector, placed twice (40.6 by 41.0 um), and the matched devices of every cell lie under the kit's nofill markers, so chip-level fill stays off them.
 
 Not covered
 -----------

@@ -656,6 +656,29 @@ The drawing found these failures:
 
 The planted start-up fault ``kick_gates_on_sense`` now changes the start-up's schematic and its layout script alike, so LVS passes on the patched copy and the start-up row must catch it. The second layout fault, ``b_riser_on_pbias``, sends the kick stack's bottom end up to the pbias track instead of b, a slip of one net name in ``layout/farvis_startup.py``. LVS refuses it in ``signoff run signoff/farvis_startup.toml`` (port b lacks its source/drain).
 
+Top cell
+--------
+
+``layout/farvis.py`` draws the macro as one cell, 178.3 by 225.0 um (40 113 um2). It runs the five leaf scripts' own draw functions into its layout under the leaves' names, so it needs no leaf GDS, and joins them with straight tracks (Metal2 vertical, Metal3 horizontal) that the script asserts onto their pins. The core is the middle column. The VTEMP selector sits 2 um right of it as drawn and the VREF selector 2 um left of it turned through 180 degrees, each joined by 32 straight Metal3 tap wires. The mirror stands above the core over a channel of seven Metal3 tracks (a, d5, ncas, b, pbias, t, pcas), the start-up beside the mirror, turned a quarter, drops b and pbias into that channel, and the buffer stands on end above the VREF selector with its bias pins toward the core. x and t run up the gaps between the core and the selectors. vss is a 2 um Metal4 ring at the boundary and vdd a 2 um Metal5 ring inside it, and every leaf's rings reach them through via stacks. The pins are on the boundary: the ten code bits on Metal2 at the bottom edge, vref on Metal2 at the left edge, vtemp on Metal3 at the right edge, vss on its ring and vdd on a Metal5 tab at the bottom. Inside the core's 2 um halo lie only the tap wires, the risers of a, b, d5 and ncas, the x and t runs and one Metal1 tab from the core's own tie ring to vss, and no n-well lies within 5 um of the core (the buffer's is 6 um away).
+
+signoff/farvis_macro.toml lists farvis alone with its layout and its LEF. Its LVS schematic ``spice/farvis_lvs.spice`` includes the five leaf netlists under ``spice/farvis.spice``, because the ``include`` of ``[spice]`` does not reach LVS. ``signoff run signoff/farvis_macro.toml --release`` at commit aa8c23f ended in SIGNOFF PASS in 18 s: DRC clean, 760 devices and 14 ports matched, 678.5 fF of extracted wiring, of which the five leaves extracted alone hold 437 fF, the LEF check passed (size, 14 pins, no metal outside a PIN or OBS), the trimmed coefficient of the whole extracted macro is 22.51, 16.37 and 31.55 ppm/C at tt, slow_cold and fast_hot, the same as with the leaves extracted one by one, and the planted fault ``trim_ref_bits_crossed`` (the VREF selector's code1 and code2 lines led to each other's pins) is caught by LVS.
+
+The extraction of the whole macro is flat, and its inner nets are named after the schematic's paths (xmacro/a becomes xmacro_a). The trim and model benches therefore take the names of the inner nodes that they probe (the alive monitor on a and b, the taps, the nodesets of benches/dut.inc) from the netlist that they run on: a netlist that holds the flat farvis gets the flat names, each checked against the nets of that netlist, so a name that the extraction lacks stops the run instead of reading an open node that rshunt holds at 0 V. ``tests/test_flat_macro.py`` builds the decks on a small flat netlist and fails a missing tap and a missing buffer node.
+
+``layout/farvis_lef.py`` writes the abstract build/views/farvis.lef from the drawn layout: CLASS BLOCK, every pin with its direction and its rectangles on its own metal, and an obstruction on every metal layer that the cell uses, TopMetal2 over the core included. ``make views`` builds the GDS, the LEF, the Verilog stub (``views/write_stub.py``, from the ports of ``spice/farvis.spice``), the compiled model, its fitted card of each corner and the extracted netlist of the whole macro into build/views, in 41 s on a built tree.
+
+The drawing found these failures:
+
+- The first vdd tab on Metal5 was centred off the kit's 5 nm grid and failed DRC. Its centre is rounded to 0.1 um.
+- The mirror's Metal1 vss line first lay 0.2 um inside the core's halo. DRC does not see a halo, the script's own check did, and the line moved up by half a strap.
+- LVS of the top cell stopped while its LEF was missing, because signoff reads the pin order from the LEF. ``make test`` writes the LEF before the sign-off runs.
+- The test that draws every cell at once counted the layout scripts by a file pattern, which the LEF writer matched too. It now names the five leaf scripts.
+
+Tree and set-up
+---------------
+
+benches/ now holds only what signoff runs: the plain decks, the trim and model benches with their deck writer ``farvis_sim.py``, and the block testbenches. The datasheet generator, the plot script and the design-check sweeps moved to analysis/, and ``trim/datasheet.json`` names its generator there. Where python3 is a system Python that is externally managed (PEP 668), pip refused the packages of ``.ci/run`` with "externally-managed-environment". ``.ci/run`` now makes a virtual environment in build/venv, installs the Debian package python3-venv first where the module is missing, installs numpy 2.4.6, pytest 9.2.0 and klayout 0.30.12 into it and puts it first on PATH, so that make, the tests and signoff's command benches all use it. Unpinned, a run with the system's Python 3.13 first on PATH installed newer numpy and klayout and wrote trim/datasheet.json with other last digits. With both PATHs, the new ``.ci/run`` passed on a clean clone of commit 68e5381 with the views copied in and an empty HOME (208 and 200 s, before the pins and the top cell).
+
 Extraction's effect
 -------------------
 

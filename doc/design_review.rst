@@ -104,6 +104,11 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - M11 is part of farvis_core, drawn in the common-centroid array with M1, M2 and M5, and ncas is a core port. In the reworked core d5 - a is the strongest lever on the ff corners (CR4), and M10 feeds M11 1.12 I1 so that the ff corners sit between their wcs and bcs ends. Moving d5 5 mV either way at fast_hot gives 24.1 to 41.3 ppm/C and 0.59 to 1.36 C after trim.
      - ``make d5-sweep`` and the extracted core at every corner.
 
+   * - DR17
+     - A configuration that lists the whole macro alone sees a flat extracted netlist with renamed nets, so the trim bench's probes (the alive monitor on a and b, the taps, the nodesets) name nodes that no longer exist and rshunt holds them at 0 V. The deck's own farvis.spice also holds no leaf subcircuits for LVS.
+     - the whole-macro row cannot run
+     - The command benches take the inner node names from the netlist they run on, flat names for a flat farvis, and fail on a name that the netlist lacks. The macro's LVS schematic ``spice/farvis_lvs.spice`` includes the five leaves.
+     - ``tests/test_flat_macro.py`` (a small flat netlist, and a missing tap and buffer node that fail), and the row of ``signoff run signoff/farvis_macro.toml``, met at 22.5, 16.4 and 31.6 ppm/C.
    * - DR18
      - A finer VREF step cannot cover the crossings of the first core: code 25 at 31 ppm/C a step, and 3 codes of margin needed a step of at least 23 ppm/C.
      - the 40 ppm/C target could be promised on a step that clamps parts

@@ -73,9 +73,26 @@ The wiring is signoff's extracted figure. Magic's rules for the kit count every 
 
 Outside CI, at commit e1ab56f on all five cells as drawn and extracted, the six corner crossings of `make crossings` run every bench, the model bench too, and meet every binding row, with a worst trimmed coefficient of 30.5 ppm/C and a worst VTEMP error of 0.82 C. The 200 samples of `make mismatch` (seed 11) all trim and meet the rows: trimmed coefficient 18.0 to 39.4 ppm/C, VTEMP error up to 1.40 C, VREF codes 10 to 21, untrimmed VREF spread 13.4 mV (sigma) at 27 C and untrimmed coefficient spread 34.7 ppm/C (3 sigma). `make op-checks` keeps every mirror and cascode device 107.7 mV out of triode at slow_cold, 89.2 mV over 30 samples. `make noise` gives 137 uV rms of VREF from 0.1 to 10 Hz at tt on the schematics, against the project's target of 60 uV (missed). `signoff/pending`, which CI prints, is empty.
 
-![farvis_core layout](doc/plots/layout.png)
+The whole macro is drawn as one cell, farvis, 178.3 by 225.0 um, and signed off whole by `signoff run signoff/farvis_macro.toml --release` at commit aa8c23f (SIGNOFF PASS): DRC clean, LVS matched on 760 devices and 14 ports, 678.5 fF of extracted wiring, the LEF abstract checked, the trimmed coefficient of the flat extracted macro 22.5, 16.4 and 31.6 ppm/C at tt, slow_cold and fast_hot, and the planted fault `trim_ref_bits_crossed` caught by LVS.
 
-The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M2, M5 and M11 with its dummies at the top, and below it the resistor array with R1, the two rhigh rows, the five tap rows whose VREF taps leave on the left edge and VTEMP taps on the right, and RT. The pictures of the other four cells are in doc/plots (`layout_mirror.png`, `layout_buffer.png`, `layout_startup.png`, `layout_tapsel.png`) and in the datasheet, section Plots.
+![farvis layout](doc/plots/layout_macro.png)
+
+The macro as drawn by `layout/farvis.py`: the core in the middle with the VTEMP selector at its right and the VREF selector, turned through 180 degrees, at its left, the mirror and the start-up above it, the buffer and its Miller capacitor at the top left, and the vss and vdd rings on Metal4 and Metal5 at the boundary. The pictures of each cell are in doc/plots and in the datasheet, section Plots.
+
+## Views
+
+`make views` builds what an integrator takes into build/views (none of it is committed):
+
+| file | view |
+|---|---|
+| `farvis.gds` | the drawn macro |
+| `farvis.lef` | abstract, CLASS BLOCK, every pin on its metal and obstructions over the rest, from `layout/farvis_lef.py` |
+| `farvis.v` | Verilog stub of the pins, the analog pins as inout wires, from `views/write_stub.py` |
+| `farvis.spice` | the flat extracted netlist of the whole macro, from signoff |
+| `farvis.osdi` | the compiled Verilog-A model |
+| `farvis_tt.model`, `farvis_slow_cold.model`, `farvis_fast_hot.model` | the model's fitted card of each corner, from `views/model_cards.py` |
+
+`views/example.sp` instantiates the compiled model with one card, and the datasheet (section Verilog-A model) shows it.
 
 ## Use
 
@@ -84,8 +101,11 @@ The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M
 | command | what it does |
 |---|---|
 | `make` | regenerates the netlists and the trim constants, draws the five cells and compiles the model, then trims and characterises the macro at tt and prints each bench's figures, the model's too |
-| `make test` | regenerates the netlists and constants, draws the five cells and runs their rule checks, compiles the model, runs the tests, then `signoff run` on each cell's configuration and on signoff/farvis.toml |
-| `make layout` | draws the five cells into build/layout/CELL.gds (`layout/CELL.py --png FILE` also writes the picture) |
+| `make test` | regenerates the netlists and constants, draws the five cells and the top cell, writes the LEF, runs the rule checks, compiles the model, runs the tests, then `signoff run` on each cell's configuration, on signoff/farvis.toml and on signoff/farvis_macro.toml |
+| `make layout` | draws the five cells and the top cell farvis into build/layout/CELL.gds (`layout/CELL.py --png FILE` also writes the picture) |
+| `make lef` | writes the top cell's abstract build/views/farvis.lef from its layout |
+| `make views` | the integrator's views into build/views (section Views) |
+| `make integration` | VTEMP's source resistance and a switched-capacitor kickback, code steps on both codes and supply dips, at the three corners on the drawn cells as extracted; `make dips` runs the dips alone |
 | `make rules` | the project's own checks of LU.b, the wide-line spacings and the nofill cover of the devices on each built GDS |
 | `make core-sweep CORNER=tt` | temperature sweep of the core with inversion coefficients, dVGS2/dT and the slope of every VREF tap |
 | `make crossings` | every bench, the model bench too, once at six corner crossings (ss with bcs passives, ff with wcs passives at 1.32 V and 125 C and at 1.08 V and -40 C, ff at 1.08 V, sf and fs at 1.2 V), on the drawn cells as extracted (`analysis/crossings.py --schematic` takes the schematics) |
@@ -100,7 +120,14 @@ The core as drawn by `layout/farvis_core.py`: the common-centroid array of M1, M
 | `make noise` | `.noise` estimate of VREF and VTEMP at the three corners, outside signoff |
 | `make op-checks` | start-up leakage, buffer headroom, the stability of the M5 cascode regulation, the VDS - VDSAT of every mirror and cascode device and the gate current into pbias, at the three corners (30 samples at slow_cold) and at the low-supply hot ends, on the drawn cells as extracted (`--schematic` takes the schematics) |
 
-The tools are ngspice-45 with the PDK's OSDI models, OpenVAF for the model (the machine serves OpenVAF-reloaded, a fork of OpenVAF, as `openvaf`), Python 3 with numpy, pytest and the klayout module, matplotlib for `make plots` only, and magic and netgen, which signoff uses for DRC, extraction and LVS. `.ci/run` installs the Python packages, checks that the other tools are there and runs `make test`.
+The tools are ngspice-45 with the PDK's OSDI models, OpenVAF for the model (the machine serves OpenVAF-reloaded, a fork of OpenVAF, as `openvaf`), Python 3 with numpy, pytest and the klayout module, matplotlib for `make plots` only, yosys for the stub's test, and magic and netgen, which signoff uses for DRC, extraction and LVS. A system Python that is externally managed (PEP 668) refuses pip, so the Python packages go into a virtual environment under build/:
+
+```
+python3 -m venv build/venv && build/venv/bin/python3 -m pip install numpy==2.4.6 pytest==9.2.0 klayout==0.30.12 matplotlib
+PATH="$PWD/build/venv/bin:$PATH" make test
+```
+
+`.ci/run` does the same with the pinned versions, checks that the other tools are there and runs `make test`. `make clean` removes the environment with the rest of build/.
 
 ## Trim
 
