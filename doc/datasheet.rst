@@ -267,12 +267,38 @@ The thermal-throttling ADC reads temperature as
 
 with S = 0.5064 mV/K, V0 the offset that ``verify`` fits to the two verification readings, and h the part's own normalized curve. The curve follows the inversion level of M1 and M2, so it is taken from the part's shape index, the unrounded VREF code of its mid-code pair at the nominal target, through the shape tables of ``trim/datasheet.json`` (``trim/constants.py`` evaluates h and its inverse). At code 16 VTEMP spans about 79 to 155 mV over the temperature range at tt. The readout error after trim is in the table above and in Figure 2.
 
-VTEMP is unbuffered. Its source resistance is the RT tap below the selected code plus the selector, 49 kOhm at code 16 at tt, and 44 to 57 kOhm over the codes and corners at 27 C (model fit of ``make model-sweep``). The ADC must draw no DC current from it: 1 nA of leakage moves VTEMP by about 0.05 mV, which is 0.1 C. With 1 pF on the pin the time constant is about 0.05 us, and an ADC that samples onto its own capacitor must allow for the charge that it takes from that node.
+VTEMP is unbuffered. Its source resistance is the RT tap below the selected code plus the selector (``make integration``, a small DC current drawn from the pin, on the five extracted cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTEMP source resistance (kOhm)
+     - code 0
+     - code 16
+     - code 31
+   * - tt
+     - 43.9
+     - 48.8
+     - 53.5
+   * - slow_cold
+     - 46.5
+     - 51.9
+     - 57.0
+   * - fast_hot
+     - 44.6
+     - 49.3
+     - 53.6
+
+The ADC must draw no DC current from it: 1 nA of leakage moves VTEMP by about 0.05 mV, which is 0.1 C. A switched-capacitor input takes charge from the pin. With 0.5 pF reset to 0 V and connected to VTEMP for 100 ns, as the switched-capacitor input of the integration bench is, the held voltage is 7.2 to 17.3 mV low (20.6 to 26.3 C) at codes 16 and 31 over the three corners, and 0.7 to 1.6 mV (1.6 to 2.6 C) low after 300 ns. The sampling window must therefore be at least 0.6 us for 0.1 C with such an input (0.52 to 0.60 us over the corners and codes; after 1 us the error is below 0.002 C). A 100 ns window holds within 0.1 C only with at most 2.2 fF of hold capacitance, so an ADC with a shorter window or a larger sampling capacitor needs a buffer in front of VTEMP. The 1 pF on the pin is part of this result.
 
 Loads and settling
 ------------------
 
-VREF is driven by the buffer in unity gain, with an output resistance of 161 to 259 Ohm at DC over the corners (model fit, 0 to 200 nA of load). Into 5 pF its loop crosses unity gain at 0.5 to 0.8 MHz with the phase margin of the table (Figure 5). After a 10 us supply ramp VREF is within 1% of its final value long before 20 us at both temperature ends (Figure 6). The settling of VREF and VTEMP after a code change was not simulated.
+VREF is driven by the buffer in unity gain, with an output resistance of 161 to 259 Ohm at DC over the corners (model fit, 0 to 200 nA of load). Into 5 pF its loop crosses unity gain at 0.5 to 0.8 MHz with the phase margin of the table (Figure 5). After a 10 us supply ramp VREF is within 1% of its final value long before 20 us at both temperature ends (Figure 6).
+
+A code write moves one output and disturbs the other a little (``make integration``, every bit driven through 1 kOhm with 1 ns edges, on the five extracted cells). A TRIM_REF step from 0 to 31 moves VREF by 19.5 to 40.3 mV, which settles to 0.1% of the step within 0.98 to 1.49 us, and kicks VTEMP by 0.11 to 0.27 mV (0.31 to 0.46 C), which stays above 0.1 C for 0.50 to 0.59 us. A TRIM_TMP step from 0 to 31 moves VTEMP by 19.5 to 40.3 mV, which settles within 0.31 to 0.41 us, and moves VREF by at most 4.2 uV. Codes may therefore be written at any time while neither output is being used, and a VTEMP sample or a VREF-referenced conversion must wait 2 us after a TRIM_REF write and 1 us after a TRIM_TMP write.
+
+A supply dip of 50 us to 0 V stops the core, and one to 0.5 or 0.7 V leaves it running, at every corner and at -40 and 125 C (``make dips``, from a running macro at codes 16/16). In every case the macro starts again by itself. With 1 us ramps VREF is back within 1% of its final value 0.26 to 0.84 us after the supply has returned. With 1 ms ramps it is back within 1% before the ramp ends, once the supply has passed 0.67 to 0.82 V.
 
 Verilog-A model
 ---------------
@@ -440,4 +466,4 @@ ngspice gives noise only from ``.noise``, a small-signal analysis at the operati
 
 The noise is flicker noise up to about 10 kHz: at 1 kHz at tt the mirror's input M3 gives 35% of the VREF noise power and the six units of M5 about 35%. VTEMP's 0.1 to 10 Hz noise at tt is about 0.14 C rms, so an ADC that averages over milliseconds reads it as a slow wander of that size. The rppd units make the thermal noise of their resistance, and the kit's model gives them no flicker noise. The project's target of 60 uV rms for VREF from 0.1 to 10 Hz is missed.
 
-The extraction holds no n-well capacitance, so the buffer's pair well (about 790 um2 on tail) loads no node of the simulated netlists. The schematic with an estimate of 100 fF there read under half a degree less phase margin at fast_hot. The start-up after supply dips was not simulated by the project. Settling after a code change, aging, ESD and the package were not simulated. The supply rejection at 1 MHz, a stretch row of 30 dB, is missed at every corner. The kit's statistical resistor sheets move rhigh and rppd apart, which the specification's corners do not, and ``make resistor-spread`` finds about one part in twenty that the procedure rejects for a clamped code or a short margin there.
+The extraction holds no n-well capacitance, so the buffer's pair well (about 790 um2 on tail) loads no node of the simulated netlists. The schematic with an estimate of 100 fF there read under half a degree less phase margin at fast_hot. Aging, ESD and the package were not simulated. The supply rejection at 1 MHz, a stretch row of 30 dB, is missed at every corner. The kit's statistical resistor sheets move rhigh and rppd apart, which the specification's corners do not, and ``make resistor-spread`` finds about one part in twenty that the procedure rejects for a clamped code or a short margin there.

@@ -119,11 +119,21 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - erodes the trimmed rows at fast_hot
      - The mirror's units keep 16 um2 each (W/L 3, 6.9u/2.3u, for three times the current at the same overdrive), and the area went to M1, M2 and M5. About 230 um2 of gate sits on pbias. The gate current into pbias at fast_hot is 0.92 nA, against 1.15 nA for the first core by the same check, and 0.83 nA with the mirror split into half-width fingers and all five cells extracted.
      - ``make op-checks`` (``pbias_gate_current_na``).
+   * - DR21
+     - A switched-capacitor ADC input (0.5 pF reset to 0 V, sampled for 100 ns) on VTEMP, whose source is tens of kOhm, holds a voltage tens of degrees low, and the datasheet gave no sampling rule.
+     - a user's ADC reads a wrong temperature
+     - The datasheet gives the source resistance at codes 0, 16 and 31 (43.9 to 57.0 kOhm over the corners) and the rule: a window of at least 0.6 us for 0.1 C with such an input, or a buffer in front of VTEMP, since a 100 ns window needs at most 2.2 fF of hold capacitance.
+     - ``make integration`` (source resistance and kickback decks at the three corners on the extracted cells).
    * - DR22
      - The mirror's units sat 10 mV out of triode at slow_cold, -6 mV on the worst of 30 samples (the first core, ``make op-checks``).
      - mismatch or layout can push the mirror into triode
      - The units of W/L 3 at L = 2.3 um against the cascode bias diode's L = 4 um raise VSD of the units, and every mirror and cascode device keeps 108.5 mV at slow_cold, 90.7 mV over 30 samples. With all five cells drawn and extracted it keeps 107.7 mV, and 89.2 mV over 30 samples.
      - ``make op-checks`` at slow_cold, nominal and 30 samples, and CR3 for the hot ends.
+   * - DR23
+     - A TRIM_REF step 0 to 31 through 1 kOhm with 1 ns edges kicks VTEMP, whose code does not change, by about a degree for a fraction of a microsecond.
+     - a temperature sample taken during a code write is off
+     - The datasheet states the disturbance (0.31 to 0.46 C for at most 0.59 us above 0.1 C) and the settling (VREF within 0.1% after 1.49 us, VTEMP after 0.41 us), and that a sample must wait 2 us after a TRIM_REF write and 1 us after a TRIM_TMP write.
+     - ``make integration`` (code-step deck on both codes at the three corners on the extracted cells).
    * - DR24
      - The model bench stopped on its own fit gates at two crossings and ``make crossings`` never ran it.
      - no model at legal operating points
@@ -251,4 +261,4 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - The corner's block runs start from a temperature sweep's own point, with a nodeset on every node.
      - The model bench at slow_cold, on the design and under the fault.
 
-Not covered by any test or run of the project: the start-up over supply dips, which the second review and the core's reviewer ran (CR runs at 13 corners and crossings with 1 us, 10 us and 1 ms ramps and dips to 0 to 0.7 V, all recovered). Noise has an estimate from ``.noise`` only (``make noise``). Supply rejection at 1 MHz is a stretch row and stays missed, at 22.9 to 24.5 dB over the corners and crossings. DR16, DR19, DR21, DR23 and DR28 belong to later steps (the self-calibration mode, the macro's integration figures and the production lot) and are not covered yet. L1, L2 and L4 to L8 are cases that the layout work and its CI found, L3 one that closing the corners found, and MF1 to MF3 cases that the model's fit found.
+The start-up over supply dips, which the second review and the core's reviewer ran, is now ``make dips``: 50 us dips to 0, 0.5 and 0.7 V with 1 us and 1 ms ramps at the three corners and at -40 and 125 C on the extracted cells, all recovered. Noise has an estimate from ``.noise`` only (``make noise``). Supply rejection at 1 MHz is a stretch row and stays missed, at 24.3 to 26.3 dB over the corners and crossings on the extracted cells. DR16, DR19 and DR28 belong to later steps (the self-calibration mode and the production lot) and are not covered yet. L1, L2 and L4 to L8 are cases that the layout work and its CI found, L3 one that closing the corners found, and MF1 to MF3 cases that the model's fit found.
