@@ -267,7 +267,7 @@ The thermal-throttling ADC reads temperature as
 
 with S = 0.5064 mV/K, V0 the offset that ``verify`` fits to the two verification readings, and h the part's own normalized curve. The curve follows the inversion level of M1 and M2, so it is taken from the part's shape index, the unrounded VREF code of its mid-code pair at the nominal target, through the shape tables of ``trim/datasheet.json`` (``trim/constants.py`` evaluates h and its inverse). At code 16 VTEMP spans about 79 to 155 mV over the temperature range at tt. The readout error after trim is in the table above and in Figure 2.
 
-VTEMP is unbuffered. Its source resistance is the RT tap below the selected code plus the selector (``make integration``, a small DC current drawn from the pin, on the five extracted cells):
+VTEMP is unbuffered. Its source resistance is the RT tap below the selected code plus the selector (``make integration`` at commit a017db0, from an AC current drawn from the pin at 1 Hz, on the five extracted cells):
 
 .. list-table::
    :header-rows: 1
@@ -289,16 +289,16 @@ VTEMP is unbuffered. Its source resistance is the RT tap below the selected code
      - 49.3
      - 53.6
 
-The ADC must draw no DC current from it: 1 nA of leakage moves VTEMP by about 0.05 mV, which is 0.1 C. A switched-capacitor input takes charge from the pin. With 0.5 pF reset to 0 V and connected to VTEMP for 100 ns, as the switched-capacitor input of the integration bench is, the held voltage is 7.2 to 17.3 mV low (20.6 to 26.3 C) at codes 16 and 31 over the three corners, and 0.7 to 1.6 mV (1.6 to 2.6 C) low after 300 ns. The sampling window must therefore be at least 0.6 us for 0.1 C with such an input (0.52 to 0.60 us over the corners and codes; after 1 us the error is below 0.002 C). A 100 ns window holds within 0.1 C only with at most 2.2 fF of hold capacitance, so an ADC with a shorter window or a larger sampling capacitor needs a buffer in front of VTEMP. The 1 pF on the pin is part of this result.
+The ADC must draw no DC current from it: 1 nA of leakage moves VTEMP by about 0.05 mV, which is 0.1 C. A switched-capacitor input takes charge from the pin. With 0.5 pF reset to 0 V and connected to VTEMP for 100 ns through a 1 kOhm switch, as the switched-capacitor input of the integration bench is, the held voltage is 7.2 to 17.3 mV low (20.6 to 26.3 C) at codes 16 and 31 over the three corners, and 0.7 to 1.6 mV (1.6 to 2.6 C) low after 300 ns. The sampling window must therefore be at least 0.6 us for 0.1 C with such an input (0.52 to 0.60 us over the corners and codes; after 1 us the error is below 0.002 C). A 100 ns window holds within 0.1 C only with at most 2.2 fF of hold capacitance, whose kT/C noise of about 1.4 mV rms is itself about 3 C, so an ADC with a shorter window needs a buffer in front of VTEMP. The effect of precharging the sampling capacitor was not simulated. The 1 pF on the pin is part of this result.
 
 Loads and settling
 ------------------
 
 VREF is driven by the buffer in unity gain, with an output resistance of 161 to 259 Ohm at DC over the corners (model fit, 0 to 200 nA of load). Into 5 pF its loop crosses unity gain at 0.5 to 0.8 MHz with the phase margin of the table (Figure 5). After a 10 us supply ramp VREF is within 1% of its final value long before 20 us at both temperature ends (Figure 6).
 
-A code write moves one output and disturbs the other a little (``make integration``, every bit driven through 1 kOhm with 1 ns edges, on the five extracted cells). A TRIM_REF step from 0 to 31 moves VREF by 19.5 to 40.3 mV, which settles to 0.1% of the step within 0.98 to 1.49 us, and kicks VTEMP by 0.11 to 0.27 mV (0.31 to 0.46 C), which stays above 0.1 C for 0.50 to 0.59 us. A TRIM_TMP step from 0 to 31 moves VTEMP by 19.5 to 40.3 mV, which settles within 0.31 to 0.41 us, and moves VREF by at most 4.2 uV. Codes may therefore be written at any time while neither output is being used, and a VTEMP sample or a VREF-referenced conversion must wait 2 us after a TRIM_REF write and 1 us after a TRIM_TMP write.
+A code write moves one output and disturbs the other a little (``make integration`` at commit a017db0, every bit driven through 1 kOhm with 1 ns edges, on the five extracted cells). A TRIM_REF step from 0 to 31 moves VREF by 19.5 to 40.3 mV, which settles to 0.1% of the step within 0.98 to 1.49 us, and kicks VTEMP by 0.11 to 0.27 mV (0.31 to 0.46 C), which stays above 0.1 C for 0.50 to 0.59 us. A TRIM_TMP step from 0 to 31 moves VTEMP by 19.5 to 40.3 mV, which settles within 0.31 to 0.41 us, and moves VREF by at most 4.2 uV. Codes may therefore be written at any time while neither output is being used, and a VTEMP sample or a VREF-referenced conversion must wait 2 us after a TRIM_REF write and 1 us after a TRIM_TMP write. All bits switched together in these runs, and a write with skew between the bits was not simulated.
 
-A supply dip of 50 us to 0 V stops the core, and one to 0.5 or 0.7 V leaves it running, at every corner and at -40 and 125 C (``make dips``, from a running macro at codes 16/16). In every case the macro starts again by itself. With 1 us ramps VREF is back within 1% of its final value 0.26 to 0.84 us after the supply has returned. With 1 ms ramps it is back within 1% before the ramp ends, once the supply has passed 0.67 to 0.82 V.
+A supply dip of 50 us to 0 V stops the core, and one to 0.5 or 0.7 V leaves it running, at every corner and at -40 and 125 C (``make integration`` at commit a017db0, whose dips ``make dips`` runs alone, from a running macro at codes 16/16). In every case the macro starts again by itself. With 1 us ramps VREF is back within 1% of its final value 0.26 to 0.84 us after the supply has returned. With 1 ms ramps it is back within 1% before the ramp ends, once the supply has passed 0.67 to 0.82 V. During a dip VREF is not valid: at 0.5 V it is up to 54% and at 0.7 V up to 22% off.
 
 Verilog-A model
 ---------------

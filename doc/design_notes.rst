@@ -674,6 +674,25 @@ The drawing found these failures:
 - LVS of the top cell stopped while its LEF was missing, because signoff reads the pin order from the LEF. ``make test`` writes the LEF before the sign-off runs.
 - The test that draws every cell at once counted the layout scripts by a file pattern, which the LEF writer matched too. It now names the five leaf scripts.
 
+Integration figures
+-------------------
+
+``make integration`` runs four plain decks of ``analysis/`` at the three corners on the five extracted cells (``analysis/integration.py``, two runs at a time, ``--schematic`` for the schematics), and ``make dips`` the dips alone. Its figures are in the datasheet (sections VTEMP readout and Loads and settling), from its run at commit a017db0.
+
+- ``vtemp_source.sp`` draws 1 A of AC current from VTEMP at 1 Hz at codes 0, 16 and 31, which gives the DC source resistance without moving the operating point, since the 1 pF on the pin is 160 GOhm there.
+- ``vtemp_kickback.sp`` resets 0.5 pF to 0 V, connects it to VTEMP through an ideal switch of 1 kOhm for windows of 0.1 to 10 us, and reads the held value as the switch opens, at codes 16 and 31, the latter with the highest VTEMP and source resistance. The error in C uses VTEMP's local slope over 10 K about the corner's temperature at the same code (0.435 mV/K at tt and code 16, against the scale S of 0.5066 mV/K, because VTEMP is convex). The hold capacitance that a 100 ns window allows is found by eight halvings between 0.1 and 500 fF.
+- ``code_step.sp`` steps one word from 0 to 31 at 2 us and back at 22 us, every bit from its own source on VDD through 1 kOhm with 1 ns edges, with the other word at 16.
+- ``supply_dips.sp`` starts from the running state and dips the supply for 50 us to 0, 0.5 and 0.7 V with 1 us and 1 ms ramps, at the corner's temperature and at -40 and 125 C. A dip recovers when the alive monitor reads 1 and VREF is within 1% over the last microsecond, and the runner fails a dip that does not recover as it fails a run that stops.
+
+The schematic gives the same kickback within 0.01 C, and a somewhat larger disturbance of VTEMP on a TRIM_REF step (0.35 to 0.51 C for 0.54 to 0.66 us, against 0.31 to 0.46 C for 0.50 to 0.59 us extracted). Which path couples the TRIM_REF step into VTEMP was not traced. The operating points of these decks come through gmin stepping at tt and at -40 C at tt and fast_hot, as those of the start-up, psrr and buffer_ac decks do at tt, and never from the transient fallback, which the runner refuses.
+
+The decks failed on the way in these ways:
+
+- The 1 ms dip to 0 V at slow_cold and -40 C stopped on 'timestep too small' at an rhigh node of the core with steps of 1 us. The 1 ms ramps run with steps of at most 0.2 us.
+- Values kept with ``let`` vanish when the next analysis runs, so the values that must survive it are kept with ``set``.
+- An unquoted dip name such as 500mv_1us was read as a number. The names are quoted.
+- Measured and substituted values keep 6 to 7 digits, which left a floor of 0.5 uV on the small errors. They are taken against the first point of the same run.
+
 Tree and set-up
 ---------------
 
