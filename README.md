@@ -71,7 +71,7 @@ Each cell is also signed off with its own row by a configuration of its own, whi
 
 The wiring is signoff's extracted figure. Magic's rules for the kit count every gate's channel area as poly capacitance, and the core's figure holds the floating nodes of its resistor bodies, so the design notes (section Drawn blocks) give both shares apart. The planted layout faults are both caught by LVS: `ttap_one_segment_low` in the core's configuration and `b_riser_on_pbias`, the start-up's kick stack ending on the pbias track, in the start-up's.
 
-Outside CI, at commit e1ab56f on all five cells as drawn and extracted, the six corner crossings of `make crossings` run every bench, the model bench too, and meet every binding row, with a worst trimmed coefficient of 30.5 ppm/C and a worst VTEMP error of 0.82 C. The 200 samples of `make mismatch` (seed 11) all trim and meet the rows: trimmed coefficient 18.0 to 39.4 ppm/C, VTEMP error up to 1.40 C, VREF codes 10 to 21, untrimmed VREF spread 13.4 mV (sigma) at 27 C and untrimmed coefficient spread 34.7 ppm/C (3 sigma). `make op-checks` keeps every mirror and cascode device 107.7 mV out of triode at slow_cold, 89.2 mV over 30 samples. `make noise` gives 137 uV rms of VREF from 0.1 to 10 Hz at tt on the schematics, against the project's target of 60 uV (missed). `signoff/pending`, which CI prints, is empty.
+Outside CI, at commit e1ab56f on all five cells as drawn and extracted, the six corner crossings of `make crossings` run every bench, the model bench too, and meet every binding row, with a worst trimmed coefficient of 30.5 ppm/C and a worst VTEMP error of 0.82 C. The 200 samples of `make mismatch` (seed 11) all trim and meet the rows: trimmed coefficient 18.0 to 39.4 ppm/C, VTEMP error up to 1.40 C, VREF codes 10 to 21, untrimmed VREF spread 13.4 mV (sigma) at 27 C and untrimmed coefficient spread 34.7 ppm/C (3 sigma). `make op-checks` keeps every mirror and cascode device 107.7 mV out of triode at slow_cold, 89.2 mV over 30 samples. `make noise` gives 137 uV rms of VREF from 0.1 to 10 Hz at tt on the schematics, against the project's target of 60 uV (missed). `make integration` at commit a017db0 gives the figures that an integrator needs on the extracted cells: VTEMP's source resistance (43.9 to 57.0 kOhm), the sampling window that a switched-capacitor input needs (0.6 us for 0.1 C with 0.5 pF), the settling and cross-talk of code writes (wait 2 us after a TRIM_REF write, 1 us after a TRIM_TMP write) and the recovery from supply dips, all stated in the datasheet. `signoff/pending`, which CI prints, is empty.
 
 The whole macro is drawn as one cell, farvis, 178.3 by 225.0 um, and signed off whole by `signoff run signoff/farvis_macro.toml --release` at commit aa8c23f (SIGNOFF PASS): DRC clean, LVS matched on 760 devices and 14 ports, 678.5 fF of extracted wiring, the LEF abstract checked, the trimmed coefficient of the flat extracted macro 22.5, 16.4 and 31.6 ppm/C at tt, slow_cold and fast_hot, and the planted fault `trim_ref_bits_crossed` caught by LVS.
 
