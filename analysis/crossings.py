@@ -49,14 +49,16 @@ def run_command(bench, name, folder, header, cells, vdd, temp):
     return result.returncode, result.stdout + result.stderr
 
 
-def run_deck(name, folder, header, cells):
-    text = (sim.ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(sim.ROOT))
+def run_deck(name, folder, header, cells, decks=sim.ROOT / "benches"):
+    text = (decks / f"{name}.sp").read_text().replace("$ROOT", str(sim.ROOT))
     title, rest = text.split("\n", 1)
     deck = f"{title}\n.include {header}\n.include {cells}\n{rest}"
     try:
         return 0, sim.run_ngspice(folder, name, deck)
     except sim.SimulationError as error:
         return 1, str(error)
+    except subprocess.TimeoutExpired:
+        return 1, f"ngspice did not finish in {folder / name}"
 
 
 def main():

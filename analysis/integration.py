@@ -5,11 +5,11 @@ import concurrent.futures
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from analysis import crossings  # noqa: E402
 from benches import farvis_sim as sim  # noqa: E402
 
 OUT = sim.ROOT / "build" / "integration"
@@ -63,15 +63,8 @@ def setup(root, corner, temp, netlists):
 
 
 def run_deck(name, folder, header, cells):
-    text = (HERE / f"{name}.sp").read_text().replace("$ROOT", str(sim.ROOT))
-    title, rest = text.split("\n", 1)
-    deck = f"{title}\n.include {header}\n.include {cells}\n{rest}"
-    try:
-        return None, sim.run_ngspice(folder, name, deck)
-    except sim.SimulationError as error:
-        return str(error), ""
-    except subprocess.TimeoutExpired:
-        return f"ngspice did not finish in {folder / name}", ""
+    status, output = crossings.run_deck(name, folder, header, cells, HERE)
+    return (output, "") if status else (None, output)
 
 
 def check(name, output):

@@ -13,25 +13,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import farvis_sim as sim  # noqa: E402
 from benches import model_bench  # noqa: E402
 from trim import measure  # noqa: E402
+from views import model_cards  # noqa: E402
 
 OUT = sim.ROOT / "build" / "model_sweep"
-FIT_RUN = ["signoff", "sim", "signoff/farvis.toml", "model", "--corner", "tt,slow_cold,fast_hot",
-           "--samples", "0", "--out", str(OUT / "fit")]
+FIT = OUT / "fit"
 CODES = range(32)
 
 
-def fitted_card(corner):
-    path = OUT / "fit" / "spec" / "model" / corner / "farvis_fit.model"
-    if not path.exists():
-        raise sim.SimulationError(f"{path} missing, the model bench did not fit {corner}")
-    card = path.read_text().strip()
-    if not re.match(r"^\.model farvis_fit farvis ", card):
-        raise sim.SimulationError(f"{path} is no model card")
-    return card
-
-
 def sweep_corner(name, vdd, temp):
-    card = fitted_card(name)
+    card = model_cards.fitted_card(FIT, name)
     folder = OUT / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -55,7 +45,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=3, help="cores of the fitting run")
     parser.add_argument("--schematic", action="store_true", help="fit on the schematic core")
     args = parser.parse_args()
-    fit_run = FIT_RUN + ["-j", str(args.jobs)] + (["--schematic"] if args.schematic else [])
+    fit_run = model_cards.fit_command(FIT, args.jobs) + (["--schematic"] if args.schematic else [])
 
     model_bench.check_osdi()
     result = subprocess.run(fit_run, cwd=sim.ROOT, capture_output=True, text=True)
@@ -94,5 +84,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, ValueError) as error:
+    except (sim.SimulationError, model_cards.CardError, ValueError) as error:
         sys.exit(f"model-sweep: {error}")

@@ -94,9 +94,8 @@ def macro_in(includes):
     return None
 
 
-def flat_macro(includes):
-    """The nets of the macro when an included netlist holds it flat, as signoff extracts the top cell, else None."""
-    text = macro_in(includes)
+def flat_macro(text):
+    """The nets of the macro when its text (macro_in) is flat, as signoff extracts the top cell, else None."""
     if text is None:
         return None
     tokens = {token for line in text.splitlines()[1:] for token in line.split() if "=" not in token}
@@ -150,10 +149,11 @@ def write_spiceinit(folder, header_text):
 
 def macro_netlist(title, includes, vdd, code_ref, code_tmp, supply=None):
     """The macro with its pin drivers and loads, up to its control block."""
-    flat = flat_macro(includes)
+    macro = macro_in(includes)
+    flat = flat_macro(macro)
     lines = [title]
     lines += [f".include {path}" for path in includes]
-    if macro_in(includes) is None:
+    if macro is None:
         lines.append(f".include {ROOT}/spice/farvis.spice")
     lines += [
         f".param code_ref={code_ref} code_tmp={code_tmp}",
@@ -169,7 +169,7 @@ def macro_deck(title, includes, vdd, code_ref, code_tmp, taps=False):
     low, high = SET_POINTS_C
     saved = "v(vref) v(vtemp) v(alive)"
     if taps:
-        flat = flat_macro(includes)
+        flat = flat_macro(macro_in(includes))
         saved += " " + " ".join(f"v({tap_node(k, flat)})" for k in range(TAPS))
     body = macro_netlist(title, includes, vdd, code_ref, code_tmp)
     body += [
