@@ -59,9 +59,10 @@ def sweep_corner(corner):
 
 
 def box_optimal(temps, sweep):
-    """Box-optimal setting between taps of one mid-code sweep, with the buffer's own drift."""
-    offset = sweep[:, 1] - sweep[:, 4 + MID]
-    pins = sweep[:, 4:].T + offset
+    """Box-optimal setting between taps of one mid-code sweep, through the output's divider and drift."""
+    # every tap reaches the pin through the follower and divider, so the mid code's ratio scales them all
+    gain = sweep[:, 1] / sweep[:, 4 + MID]
+    pins = sweep[:, 4:].T * gain
     weights = np.linspace(0.0, 1.0, 21)
     best = None
     for code in range(sim.TAPS - 1):
