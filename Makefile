@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BENCHES = trim line psrr buffer_ac startup idd model
+BENCHES = trim line psrr buffer_ac follower_ac startup idd model
 CORNER ?= tt
 # another draw than the 30 samples of signoff/farvis.toml
 MISMATCH_SEED ?= 11

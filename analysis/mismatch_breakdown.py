@@ -20,6 +20,8 @@ GROUPS = {
     "vref_string": {"farvis_core": r"xr(s|h)\d+"},
     "rt": {"farvis_core": r"xrt\d+"},
     "buffer_pair": {"farvis_buffer": r"xm[12][a-h]"},
+    "follower_pair": {"farvis_buffer": r"xf[12][a-d]"},
+    "divider": {"farvis_buffer": r"xd\d+"},
     "all": {cell: r"x\S+" for cell in sim.CELLS},
 }
 DEVICE = re.compile(r"^(x\S+)\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b", re.I)

@@ -17,7 +17,8 @@ HEADROOM_C = -40.0
 VREF_SHIFT_MAX = 0.3e-3
 HEADROOM_MIN = 0.05
 HEADROOM_CODES = (0, 16, 31)
-BUFFER_DEVICES = ("xmt", "xm1a", "xm2a")
+# the follower sits on the tap, the buffer on the divided node
+BUFFER_DEVICES = ("xft", "xf1a", "xf2a", "xmt", "xm1a", "xm2a")
 ACCURATE = "option gmin=1e-15 abstol=1e-15 vntol=1e-9 reltol=1e-6"
 # the specification's corners, and the hot ends at the low supply, where the cascodes have the least room
 CORNERS = dict(sim.corners(),

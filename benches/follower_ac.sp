@@ -11,7 +11,6 @@ iinject 0 xdut.xmacro.vsel dc 0 ac 1u
 
 .control
 set num_threads=1
-option nodedamping
 op
 if v(alive) < 1
   echo "follower_ac: core not running"

@@ -17,7 +17,7 @@ from trim import procedure  # noqa: E402
 
 SOURCE = sim.ROOT / "model" / "farvis.va"
 OSDI = sim.ROOT / "build" / "model" / "farvis.osdi"
-VIN_FIT = 0.35
+VIN_FIT = 0.43
 BLOCK_CODE = 16
 SUPPLY_SWEEP = (1.08, 1.32, 0.01)
 BITS = 5
@@ -25,7 +25,8 @@ BITS = 5
 # what the block deck writes for each column of the fit's temperature table
 TEMP_VECTORS = {
     "vgs1": "v(a)", "vgs2": "v(b)", "vd5": "v(d5c)",
-    "i_ref": "i(vref_string)", "i_d5": "i(vd5)", "i_tmp": "i(vtmp_string)", "vos": "vos",
+    "i_ref": "i(vref_string)", "i_d5": "i(vd5)", "i_tmp": "i(vtmp_string)", "follower_vos": "follower_vos",
+    "vos": "vos",
     "i_m1": "i(vm1)", "i_m5": "i(vm5)", "i_unit": "iunit", "i_high": "ihigh", "i_leak_ref": "ileak_ref",
     "i_leak_tmp": "ileak_tmp",
 }
@@ -50,7 +51,7 @@ xseltmp vdd 0 {ttaps} {code_pins} vtemp farvis_tapsel
 cvtemp vtemp 0 1p
 itmp 0 vtemp 0
 
-* buffer from a source at its input, biased by the mirror
+* follower, divider and buffer from a source at the tap, biased by the mirror
 xbuffer vdd 0 vin vref vref pbias pcas farvis_buffer
 vin vin 0 {vin}
 cvref vref 0 5p
@@ -87,7 +88,8 @@ dc temp 125 -40 -5
 set wr_vecnames
 wrdata nodes.txt all
 unset wr_vecnames
-let vos = v(vref) - v(vin)
+let follower_vos = v(xbuffer.fout) - v(vin)
+let vos = v(vref) - v(xbuffer.div)
 let iunit = -i(vunit)
 let ihigh = -i(vhigh)
 let ileak_ref = {leak_ref}
@@ -96,9 +98,11 @@ wrdata temp.txt {vectors}"""
 
 CORNER_ANALYSIS = """\
 dc vsup {supply_start} {supply_stop} {supply_step}
-wrdata supply.txt v(a) v(b) v(vref)-v(vin)
-dc vin 0.25 0.5 0.01
-wrdata input.txt v(vref)-v(vin)
+wrdata supply.txt v(a) v(b) v(xbuffer.fout)-v(vin) v(vref)-v(xbuffer.div)
+* every code's tap lies within 0.37 to 0.51 V at the corners, and under 0.3 V the buffer's offset
+* leaves its line at fast_hot
+dc vin 0.3 0.6 0.01
+wrdata input.txt v(xbuffer.fout)-v(vin) v(vref)-v(xbuffer.div)
 * the output resistance near no load, because the buffer's falls by a tenth over 1 uA at fast_hot
 dc ibuf 0 200n 50n
 wrdata load_ref.txt v(vref)
@@ -108,8 +112,9 @@ wrdata load_tmp.txt v(vtemp)"""
 # near the running state, never the dead one
 START = """\
 .nodeset v(a)=0.28 v(b)=0.32 v(d5c)=0.3 v(xc)=0.4 v(pbias)={vdd-0.55} v(pcas)={vdd-0.75} v(ncas)=0.65
-+ v(vref)=0.35 v(xbuffer.tail)={vdd-0.3} v(xbuffer.s6)={vdd-0.19} v(xbuffer.d1)=0.32
-+ v(xbuffer.d2)=0.32 v(xbuffer.z)=0.32"""
++ v(vref)=0.3 v(xbuffer.tail)={vdd-0.3} v(xbuffer.s6)={vdd-0.19} v(xbuffer.d1)=0.32
++ v(xbuffer.d2)=0.32 v(xbuffer.z)=0.32 v(xbuffer.ftail)={vdd-0.3} v(xbuffer.fd1)=0.26
++ v(xbuffer.fd2)=0.26 v(xbuffer.fz)=0.26 v(xbuffer.fout)=0.45 v(xbuffer.div)=0.31"""
 
 MODEL = """\
 farvis model, codes {code_ref} and {code_tmp}
@@ -128,6 +133,16 @@ dc vsup {supply_start} {supply_stop} {supply_step}
 wrdata supply.txt v(vref) v(vtemp)
 dc temp 125 -40 -5
 wrdata sweep.txt v(vref) v(vtemp)
+.endc
+.end
+"""
+
+MACRO_NODES = """\
+.control
+set num_threads=1
+dc temp 125 -40 -5
+set wr_vecnames
+wrdata nodes.txt all
 .endc
 .end
 """
@@ -233,7 +248,7 @@ def run_blocks(folder, includes, vdd, temp):
     sim.run_ngspice(folder, "blocks_corner", deck)
     tables |= {
         "supply": sim.read_table(work / "supply.txt", len(fit.SUPPLY_COLUMNS)),
-        "inputs": sim.read_table(work / "input.txt", 1),
+        "inputs": sim.read_table(work / "input.txt", len(fit.INPUT_COLUMNS)),
         "load_ref": sim.read_table(work / "load_ref.txt", 1),
         "load_tmp": sim.read_table(work / "load_tmp.txt", 1),
     }
@@ -252,11 +267,21 @@ def run_model(folder, card, vdd, temp, code_ref, code_tmp):
     return sweep, supply
 
 
-def run_macro_supply(folder, includes, vdd, code_ref, code_tmp):
+def run_macro_supply(folder, includes, vdd, temp, code_ref, code_tmp):
+    # every node starts from a sweep at the first supply point, because at slow_cold, -40 C, the
+    # nodesets of benches/dut.inc left that point to the transient fallback once the follower came in
+    name = f"macro_nodes_{code_ref}_{code_tmp}"
+    start = SUPPLY_SWEEP[0]
+    lines = sim.macro_netlist(f"farvis macro at {start} V over temperature, codes {code_ref} and {code_tmp}",
+                              includes, vdd, code_ref, code_tmp, supply=start)
+    fresh(folder / name, "nodes.txt")
+    sim.run_ngspice(folder, name, "\n".join(lines) + "\n" + MACRO_NODES)
+    nodeset = sweep_nodeset(folder / name / "nodes.txt", temp)
+
     name = f"macro_supply_{code_ref}_{code_tmp}"
     lines = sim.macro_netlist(f"farvis macro over supply, codes {code_ref} and {code_tmp}",
                               includes, vdd, code_ref, code_tmp)
-    deck = "\n".join(lines) + "\n" + SUPPLY_ANALYSIS.format(**supply_sweep())
+    deck = "\n".join(lines + [nodeset]) + "\n" + SUPPLY_ANALYSIS.format(**supply_sweep())
     fresh(folder / name, "supply.txt")
     sim.run_ngspice(folder, name, deck)
     supply = sim.read_table(folder / name / "supply.txt", 3)
@@ -322,7 +347,7 @@ def main():
             model_supply = supply
 
     # and over supply at the corner's temperature, mid codes
-    macro_supply = run_macro_supply(folder, includes, vdd, mid, mid)
+    macro_supply = run_macro_supply(folder, includes, vdd, temp, mid, mid)
     if not np.allclose(model_supply[:, 0], macro_supply[:, 0]):
         raise sim.SimulationError("model and macro supply sweeps are at other points")
     model_shift = model_supply[:, 1] - np.interp(vdd, model_supply[:, 0], model_supply[:, 1])

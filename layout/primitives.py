@@ -24,7 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 LAYERS = {
     "activ": (1, 0), "nwell": (31, 0), "psd": (14, 0), "nsd": (7, 0),
-    "poly": (5, 0), "cont": (6, 0),
+    "poly": (5, 0), "cont": (6, 0), "salblock": (28, 0), "extblock": (111, 0),
     "m1": (8, 0), "m1_pin": (8, 2), "m1_text": (8, 25),
     "via1": (19, 0),
     "m2": (10, 0), "m2_pin": (10, 2), "m2_text": (10, 25),

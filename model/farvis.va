@@ -10,11 +10,13 @@ module farvis(vdd, vss, vref, vtemp, trim_ref0, trim_ref1, trim_ref2, trim_ref3,
     electrical trim_ref0, trim_ref1, trim_ref2, trim_ref3, trim_ref4;
     electrical trim_tmp0, trim_tmp1, trim_tmp2, trim_tmp3, trim_tmp4;
 
-    // unit counts of the strings, typed from the design and never read from its generator
+    // unit counts of the strings and the divider, typed from the design and never read from its generator
     parameter integer r1_units = 77 from [1:inf);
     parameter integer high_units = 26 from [0:inf);
     parameter integer ref_above_high = 0 from [0:inf);
     parameter integer rt_bottom = 106 from [1:inf);
+    parameter integer div_above = 4 from [0:inf);
+    parameter integer div_below = 9 from [1:inf);
 
     // fit point
     parameter real tnom = 27;                           // C
@@ -58,8 +60,16 @@ module farvis(vdd, vss, vref, vtemp, trim_ref0, trim_ref1, trim_ref2, trim_ref3,
     parameter real leak_tmp_hot = 0;                    // A
     parameter real leak_tmp_tk = 15 from (0:inf);       // K
 
-    // buffer offset against temperature, input and supply
-    parameter real vin_fit = 0.35;                      // V
+    // follower and buffer offsets against temperature, tap and supply
+    parameter real vin_fit = 0.43;                      // V, tap
+    parameter real follower_vos_0 = 0;                  // V
+    parameter real follower_vos_t1 = 0;                 // V/K
+    parameter real follower_vos_t2 = 0;                 // V/K^2
+    parameter real follower_vos_t3 = 0;                 // V/K^3
+    parameter real follower_vos_t4 = 0;                 // V/K^4
+    parameter real follower_vos_in = 0;                 // V/V
+    parameter real follower_vos_in2 = 0;                // V/V^2
+    parameter real follower_vos_sup = 0;                // V/V
     parameter real vos_0 = 0;                           // V
     parameter real vos_t1 = 0;                          // V/K
     parameter real vos_t2 = 0;                          // V/K^2
@@ -83,7 +93,7 @@ module farvis(vdd, vss, vref, vtemp, trim_ref0, trim_ref1, trim_ref2, trim_ref3,
 
     real dt, supply, half, code_ref, code_tmp;
     real vgs1, vgs2, runit, rhigh, i1, i5, iref, itmp;
-    real ileak_ref, vtap, vos, vref_out, ileak_tmp, vtemp_out, rsource;
+    real ileak_ref, vtap, vfollow, vdiv, vos, vref_out, ileak_tmp, vtemp_out, rsource;
 
     analog function real bit;
         input v, threshold, width;
@@ -116,13 +126,20 @@ module farvis(vdd, vss, vref, vtemp, trim_ref0, trim_ref1, trim_ref2, trim_ref3,
         iref = i5 * (mirror_ref_0 + dt * (mirror_ref_t1 + dt * mirror_ref_t2));
         itmp = i5 * (mirror_tmp_0 + dt * (mirror_tmp_t1 + dt * mirror_tmp_t2));
 
-        // vref tap over the rhigh segment, and buffer
+        // vref tap over the rhigh segment
         ileak_ref = leak_ref_0 + dt * (leak_ref_t1 + dt * leak_ref_t2)
                   + leak_ref_hot * exp((dt + tnom - leak_thot) / leak_ref_tk);
         vtap = vgs2 + (iref + ileak_ref) * (high_units * rhigh + (ref_above_high + code_ref) * runit);
+
+        // follower, divider and buffer
+        vfollow = vtap + follower_vos_0
+                + dt * (follower_vos_t1 + dt * (follower_vos_t2 + dt * (follower_vos_t3 + dt * follower_vos_t4)))
+                + (vtap - vin_fit) * (follower_vos_in + (vtap - vin_fit) * follower_vos_in2)
+                + follower_vos_sup * (supply - vdd_fit);
+        vdiv = vfollow * div_below / (div_above + div_below);
         vos = vos_0 + dt * (vos_t1 + dt * (vos_t2 + dt * (vos_t3 + dt * vos_t4)))
             + vos_in * (vtap - vin_fit) + vos_sup * (supply - vdd_fit);
-        vref_out = vtap + vos;
+        vref_out = vdiv + vos;
         I(vref, vss) <+ (V(vref, vss) - vref_out) / rout_ref;
 
         // vtemp tap, unbuffered

@@ -8,25 +8,26 @@ SOURCE = pathlib.Path(__file__).with_name("farvis.va")
 TNOM_C = 27.0
 LEAK_THOT_C = 125.0
 TAPS = 32
-COUNTS = ("r1_units", "high_units", "ref_above_high", "rt_bottom")
+COUNTS = ("r1_units", "high_units", "ref_above_high", "rt_bottom", "div_above", "div_below")
 # across each probe unit of the string resistors
 UNIT_VOLTS = 10e-3
 
 # columns of the block tables, after the swept quantity
-TEMP_COLUMNS = ("vgs1", "vgs2", "vd5", "i_ref", "i_d5", "i_tmp", "vos", "i_m1", "i_m5", "i_unit",
-                "i_high", "i_leak_ref", "i_leak_tmp")
-SUPPLY_COLUMNS = ("vgs1", "vgs2", "vos")
-INPUT_COLUMNS = ("vos",)
+TEMP_COLUMNS = ("vgs1", "vgs2", "vd5", "i_ref", "i_d5", "i_tmp", "follower_vos", "vos", "i_m1", "i_m5",
+                "i_unit", "i_high", "i_leak_ref", "i_leak_tmp")
+SUPPLY_COLUMNS = ("vgs1", "vgs2", "follower_vos", "vos")
+INPUT_COLUMNS = ("follower_vos", "vos")
+OFFSETS = ("follower_vos", "vos")
 LOAD_COLUMNS = ("v",)
 
 # largest residual of each fit, about a tenth of what it may add to the model's error against
 # the 2 mV of model_tracking, or the 1 mV of model_vtemp_tracking for the vtemp leakage
 TOLERANCE = {
-    # an error of VGS2 reaches VREF up to 3.4 times, through the string's share of VGS2 - VGS1
+    # an error of VGS2 reaches the tap up to 3.4 times, through the string's share of VGS2 - VGS1
     "vgs": 50e-6,      # V
     # each copy of I1 scales a string drop of up to 0.2 V
     "ratio": 5e-4,
-    # the offset adds to VREF as it is
+    # the follower's offset reaches VREF through the divider, the buffer's as it is
     "vos": 10e-6,      # V
     # at the tap of the block code, through the string under it
     "leak": 10e-6,     # V
@@ -138,7 +139,7 @@ def fit_parameters(temp, supply, inputs, load_ref, load_tmp, vdd_fit, temp_fit, 
                    code_tmp, counts=None):
     """Model parameters from the block tables of one corner.
 
-    temp, supply and inputs are sweeps of temperature (C), supply (V) and buffer input (V),
+    temp, supply and inputs are sweeps of temperature (C), supply (V) and the VREF tap (V),
     load_ref and load_tmp sweeps of a current (A) into VREF and into VTEMP. The selectors sit at
     code_ref and code_tmp.
     """
@@ -171,10 +172,16 @@ def fit_parameters(temp, supply, inputs, load_ref, load_tmp, vdd_fit, temp_fit, 
     params |= fit_leak(dt, temp["i_leak_ref"], ref_string(counts, code_ref, runit, rhigh).mean(), "leak_ref")
     params |= fit_leak(dt, temp["i_leak_tmp"], tmp_string(counts, code_tmp, runit).mean(), "leak_tmp")
 
-    # buffer offset at vin_fit, then its input and supply terms
-    params |= named("vos", fit_poly(dt, temp["vos"], 4, TOLERANCE["vos"], "vos"))
-    params["vos_in"] = float(fit_poly(blocks["inputs"]["x"] - vin_fit, blocks["inputs"]["vos"], 1,
-                                      TOLERANCE["input"], "vos against input")[1])
+    # follower and buffer offsets at vin_fit, then their tap and supply terms
+    for name in OFFSETS:
+        params |= named(name, fit_poly(dt, temp[name], 4, TOLERANCE["vos"], name))
+    tap = blocks["inputs"]["x"] - vin_fit
+    # the follower's gain falls at fast_hot, and its offset then bends over the taps by 0.15 mV
+    follower = fit_poly(tap, blocks["inputs"]["follower_vos"], 2, TOLERANCE["input"],
+                        "follower_vos against input")
+    params["follower_vos_in"], params["follower_vos_in2"] = float(follower[1]), float(follower[2])
+    params["vos_in"] = float(fit_poly(tap, blocks["inputs"]["vos"], 1, TOLERANCE["input"],
+                                      "vos against input")[1])
     for name in SUPPLY_COLUMNS:
         slope = fit_poly(blocks["supply"]["x"] - vdd_fit, blocks["supply"][name], 1,
                          TOLERANCE["supply"], f"{name} against supply")[1]
@@ -259,9 +266,9 @@ def leakage(params, prefix, temp_c):
     return terms @ [params[f"{prefix}_{order}"] for order in ("0", "t1", "t2", "hot")]
 
 
-def offset(params, temp_c):
+def offset(params, name, temp_c):
     dt = np.asarray(temp_c, dtype=float) - params["tnom"]
-    return poly(dt, [params[f"vos_{order}"] for order in ("0", "t1", "t2", "t3", "t4")])
+    return poly(dt, [params[f"{name}_{order}"] for order in ("0", "t1", "t2", "t3", "t4")])
 
 
 def shift(x, y, at):
@@ -288,17 +295,23 @@ def check_blocks(params, temp, supply, inputs, load_ref, load_tmp, temp_fit, cod
         ("copy5", ratio(params, "copy5", t), temp["i_m5"] / temp["i_m1"], TOLERANCE["ratio"]),
         ("mirror_ref", ratio(params, "mirror_ref", t), temp["i_ref"] / temp["i_d5"], TOLERANCE["ratio"]),
         ("mirror_tmp", ratio(params, "mirror_tmp", t), temp["i_tmp"] / temp["i_d5"], TOLERANCE["ratio"]),
-        ("vos", offset(params, t), temp["vos"], TOLERANCE["vos"]),
         ("vref leakage", leakage(params, "leak_ref", t) * string_ref, temp["i_leak_ref"] * string_ref,
          TOLERANCE["leak"]),
         ("vtemp leakage", leakage(params, "leak_tmp", t) * string_tmp, temp["i_leak_tmp"] * string_tmp,
          TOLERANCE["leak"]),
         ("unit resistor", runit / (UNIT_VOLTS / temp["i_unit"]), 1, TOLERANCE["runit"]),
         ("rhigh unit", rhigh / (UNIT_VOLTS / temp["i_high"]), 1, TOLERANCE["rhigh"]),
-        ("vos against input", params["vos_in"] * (inputs["x"] - vin),
-         shift(inputs["x"], inputs["vos"], vin), 2 * TOLERANCE["input"]),
         ("vref load", params["rout_ref"] * load_ref["x"], load_ref["v"] - load_ref["v"][0],
          TOLERANCE["load"] * np.ptp(load_ref["v"])),
+    ]
+    for name in OFFSETS:
+        checks.append((name, offset(params, name, t), temp[name], TOLERANCE["vos"]))
+    tap = inputs["x"] - vin
+    checks += [
+        ("follower_vos against input", tap * (params["follower_vos_in"] + tap * params["follower_vos_in2"]),
+         shift(inputs["x"], inputs["follower_vos"], vin), 2 * TOLERANCE["input"]),
+        ("vos against input", params["vos_in"] * tap, shift(inputs["x"], inputs["vos"], vin),
+         2 * TOLERANCE["input"]),
     ]
     for name in SUPPLY_COLUMNS:
         checks.append((f"{name} against supply", params[f"{name}_sup"] * (supply["x"] - vdd),

@@ -24,17 +24,29 @@ xf5b fout fd1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xf5c fout fd1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xf5d fout fd1 vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
+* load array dummies, two at the ends of each of its three rows
+xflda vss vss vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xfldb vss vss vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xfldc vss vss vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xfldd vss vss vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xflde vss vss vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xfldf vss vss vss vss sg13_lv_nmos w=3u l=6u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
 * second stage source, 1.5 uA, of which the divider takes about a third
 * no cascode, because the divider's 0.9 MOhm sets the stage's gain
 xf6a fout pbias vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xf6b fout pbias vdd vdd sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* source row dummies, one at each end
+xfsda vdd vdd vdd vdd sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfsdb vdd vdd vdd vdd sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * compensation, about 1 pF and a nulling resistor near 1/gm of xf5
 xfr fd1 fz vss rhigh w=0.5u l=22u
 xfc fz fout cap_cmim w=26u l=26u
 
 * divider of 13 equal rhigh units, 9 under div, so its ratio holds over temperature and corners
-* about 0.85 MOhm, which takes 0.5 uA from the tap's 0.43 V
+* about 0.93 MOhm at tt, which takes 0.47 uA from the tap at 0.44 V
 xd12 fout dv12 vss rhigh w=0.5u l=22u
 xd11 dv12 dv11 vss rhigh w=0.5u l=22u
 xd10 dv11 dv10 vss rhigh w=0.5u l=22u

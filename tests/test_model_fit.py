@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,11 +12,12 @@ from benches import model_bench  # noqa: E402
 from model import fit  # noqa: E402
 from spice.make_core import HIGH_UNIT, mos  # noqa: E402
 
-COUNTS = {"r1_units": 77, "high_units": 26, "ref_above_high": 0, "rt_bottom": 106}
+COUNTS = {"r1_units": 77, "high_units": 26, "ref_above_high": 0, "rt_bottom": 106, "div_above": 4,
+          "div_below": 9}
 CODE = 16
 VDD = 1.2
 TEMP = 27.0
-VIN = 0.35
+VIN = 0.43
 
 # a part with known parameters, near the fit at tt, in the model's own terms
 KNOWN = {
@@ -24,20 +26,27 @@ KNOWN = {
     "copy5_0": 0.99828, "copy5_t1": 1.49e-5, "copy5_t2": 4.0e-8,
     "mirror_ref_0": 1.000089, "mirror_ref_t1": 2.73e-6, "mirror_ref_t2": 7.21e-8,
     "mirror_tmp_0": 1.000175, "mirror_tmp_t1": 2.56e-6, "mirror_tmp_t2": 7.83e-8,
-    "vos_0": -45.2e-6, "vos_t1": -0.270e-6, "vos_t2": -6.6e-11, "vos_t3": -1.01e-12, "vos_t4": -7.5e-14,
-    "vos_in": -3.13e-4, "vgs1_sup": 6.32e-5, "vgs2_sup": 1.67e-4, "vos_sup": -2.31e-5,
+    "follower_vos_0": -75.7e-6, "follower_vos_t1": 0.132e-6, "follower_vos_t2": 2.17e-9,
+    "follower_vos_t3": -3.57e-12, "follower_vos_t4": -2.31e-13, "follower_vos_in": -1.303e-3,
+    "follower_vos_in2": -5.56e-5, "follower_vos_sup": -5.84e-6,
+    "vos_0": -25.9e-6, "vos_t1": -0.215e-6, "vos_t2": -1.53e-10, "vos_t3": -1.15e-12, "vos_t4": -7.7e-14,
+    "vos_in": -2.59e-4, "vgs1_sup": 6.32e-5, "vgs2_sup": 1.67e-4, "vos_sup": -1.87e-5,
     "leak_ref_0": 0.156e-9, "leak_ref_t1": 3.91e-13, "leak_ref_t2": -1.14e-14, "leak_ref_hot": 4.70e-9,
     "leak_ref_tk": 15.2,
     "leak_tmp_0": 1.36e-9, "leak_tmp_t1": 5.04e-12, "leak_tmp_t2": -2.22e-14, "leak_tmp_hot": 6.30e-9,
     "leak_tmp_tk": 15.2,
     "runit_0": 293.45, "runit_t1": 36.4e-6, "runit_t2": 0.352e-6,
     "rhigh_0": 1496.7, "rhigh_t1": -2300e-6, "rhigh_t2": 2.1e-6,
-    "rout_ref": 180.4, "rswitch": 13046.0,
+    "rout_ref": 182.1, "rswitch": 13046.0,
 }
 
 # a factor of 2 in these moves their block quantity by less than the fit's own tolerance
 NEGLIGIBLE = {"copy5_t2", "mirror_ref_t1", "mirror_tmp_t1", "vos_t2", "vos_t3", "vos_t4", "vos_sup",
-              "vgs1_sup", "vgs2_sup", "vos_in", "leak_ref_0", "leak_ref_t1", "leak_ref_t2", "leak_tmp_t2"}
+              "vgs1_sup", "vgs2_sup", "vos_in", "follower_vos_t3", "follower_vos_in2", "follower_vos_sup",
+              "leak_ref_0", "leak_ref_t1", "leak_ref_t2", "leak_tmp_t2"}
+
+# the follower's offset at fast_hot, where its gain falls and the offset bends over the tap's range
+FAST_HOT_FOLLOWER = {"follower_vos_in": -5.89e-3, "follower_vos_in2": -8.33e-3}
 
 
 def polynomial(params, prefix, dt, orders=("0", "t1", "t2", "t3", "t4")):
@@ -61,7 +70,8 @@ def blocks(params=KNOWN):
     leak_ref, leak_tmp = (params[f"{prefix}_0"] + params[f"{prefix}_t1"] * dt + params[f"{prefix}_t2"] * dt ** 2
                           + params[f"{prefix}_hot"] * np.exp((temps - 125.0) / params[f"{prefix}_tk"])
                           for prefix in ("leak_ref", "leak_tmp"))
-    temp = np.column_stack([temps, vgs1, vgs2, vgs1 - 8e-3, i_ref, i_d5, i_tmp, polynomial(params, "vos", dt),
+    temp = np.column_stack([temps, vgs1, vgs2, vgs1 - 8e-3, i_ref, i_d5, i_tmp,
+                            polynomial(params, "follower_vos", dt), polynomial(params, "vos", dt),
                             i_m1, i_m1 * copy5, 10e-3 / runit, 10e-3 / rhigh, leak_ref, leak_tmp])
 
     supplies = np.arange(1.08, 1.321, 0.01)
@@ -70,12 +80,14 @@ def blocks(params=KNOWN):
         supplies,
         polynomial(params, "vgs1", at) + params["vgs1_sup"] * (supplies - VDD),
         polynomial(params, "vgs2", at) + params["vgs2_sup"] * (supplies - VDD),
+        params["follower_vos_0"] + params["follower_vos_sup"] * (supplies - VDD),
         params["vos_0"] + params["vos_sup"] * (supplies - VDD),
     ])
-    inputs = np.arange(0.25, 0.501, 0.01)
-    inputs = np.column_stack([inputs, params["vos_0"] + params["vos_in"] * (inputs - VIN)])
+    taps = np.arange(0.30, 0.601, 0.01)
+    follower = polynomial(params, "follower_vos", taps - VIN, ("0", "in", "in2"))
+    inputs = np.column_stack([taps, follower, params["vos_0"] + params["vos_in"] * (taps - VIN)])
     load = np.arange(0, 1.01e-6, 0.25e-6)
-    load_ref = np.column_stack([load, 0.35 + params["rout_ref"] * load])
+    load_ref = np.column_stack([load, 0.3 + params["rout_ref"] * load])
     load_tmp_current = np.arange(0, 10.1e-9, 2.5e-9)
     source = (COUNTS["rt_bottom"] + CODE) * params["runit_0"] + params["rswitch"]
     load_tmp = np.column_stack([load_tmp_current, 0.17 + source * load_tmp_current])
@@ -119,15 +131,17 @@ def test_negligible_parameter_moves_its_quantity_less_than_the_tolerance(name):
     # the whole term over the sweep that it acts on, a leakage through its string where that is longest
     order = name.rsplit("_", 1)[1]
     span = {"0": 1.0, "t1": 98.0, "t2": 98.0 ** 2, "t3": 98.0 ** 3, "t4": 98.0 ** 4, "sup": 0.12,
-            "in": 0.15}[order]
+            "in": 0.17, "in2": 0.17 ** 2}[order]
     ends = np.array([-40.0, 125.0])
     runit, rhigh = (fit.resistance(dict(KNOWN, tnom=fit.TNOM_C), prefix, ends) for prefix in ("runit", "rhigh"))
     string = {"leak_ref": fit.ref_string(COUNTS, CODE, runit, rhigh).max(),
               "leak_tmp": fit.tmp_string(COUNTS, CODE, runit).max()}.get(name.rsplit("_", 1)[0], 1.0)
-    if order in ("sup", "in"):
+    if order in ("sup", "in", "in2"):
         tolerance = fit.TOLERANCE["supply" if order == "sup" else "input"]
     elif name.startswith(("copy5", "mirror")):
         tolerance = fit.TOLERANCE["ratio"]
+    elif name.startswith(("vos", "follower_vos")):
+        tolerance = fit.TOLERANCE["vos"]
     else:
         tolerance = fit.TOLERANCE[name.split("_")[0]]
     assert abs(KNOWN[name]) * span * string < tolerance
@@ -136,6 +150,31 @@ def test_negligible_parameter_moves_its_quantity_less_than_the_tolerance(name):
 def test_part_with_doubled_slope_gives_doubled_parameter():
     part = dict(KNOWN, vgs2_t1=2 * KNOWN["vgs2_t1"])
     assert fitted(blocks(part))["vgs2_t1"] == pytest.approx(2 * KNOWN["vgs2_t1"], rel=1e-6)
+
+
+def test_bent_follower_offset_comes_back():
+    part = dict(KNOWN, **FAST_HOT_FOLLOWER)
+    params = fitted(blocks(part))
+    for name, value in FAST_HOT_FOLLOWER.items():
+        assert params[name] == pytest.approx(value, rel=1e-6), name
+    check(params, blocks(part))
+    params["follower_vos_in2"] *= 2
+    with pytest.raises(fit.FitError, match="follower_vos against input"):
+        check(params, blocks(part))
+
+
+def test_follower_offset_off_its_parabola_fails():
+    tables = blocks(dict(KNOWN, **FAST_HOT_FOLLOWER))
+    tables["inputs"][-1, 1] -= 0.2e-3
+    with pytest.raises(fit.FitError, match="follower_vos against input"):
+        fitted(tables)
+
+
+def test_divider_is_left_to_the_model():
+    # the offsets are taken at fout and at div, so no fitted parameter can take up the divider's ratio
+    # and a slip of its count shows only where the model meets the macro
+    assert fitted() == fit.fit_parameters(**blocks(), vdd_fit=VDD, temp_fit=TEMP, vin_fit=VIN, code_ref=CODE,
+                                          code_tmp=CODE, counts=dict(COUNTS, div_above=5, div_below=8))
 
 
 def test_kink_beyond_the_fit_fails():
@@ -200,8 +239,8 @@ def test_counts_are_the_models_own(tmp_path):
     assert fit.model_counts() == COUNTS
     source = tmp_path / "part.va"
     source.write_text("parameter integer r1_units = 77;\nparameter integer high_units = 26;\n"
-                      "parameter integer rt_bottom = 106;\n")
-    with pytest.raises(fit.FitError, match="ref_above_high"):
+                      "parameter integer rt_bottom = 106;\nparameter integer div_above = 4;\n")
+    with pytest.raises(fit.FitError, match="ref_above_high div_below"):
         fit.model_counts(source)
 
 
@@ -265,6 +304,16 @@ def test_block_deck_probes_one_unit_of_each_device():
     assert f"xhigh ph phl 0 rhigh {HIGH_UNIT}\n" in deck
     assert deck.count(" 0\n") >= 64 and "vrtap31 rtap31 cr31 0" in deck and "vtap31 ttap31 ct31 0" in deck
     assert "{leak" not in deck and "let ileak_ref = (" in deck
+    assert "let follower_vos = v(xbuffer.fout) - v(vin)\n" in deck
+    assert "let vos = v(vref) - v(xbuffer.div)\n" in deck
+
+
+def test_start_names_nets_of_the_buffer_cell():
+    text = (sim.ROOT / "spice" / "farvis_buffer.spice").read_text()
+    nets = {token for line in text.splitlines() if line.startswith("x") for token in line.split()[1:]}
+    named = re.findall(r"v\(xbuffer\.(\w+)\)", model_bench.START)
+    assert {"tail", "fout", "div", "ftail"} <= set(named)
+    assert set(named) <= nets
 
 
 @pytest.mark.parametrize("text", [" temp-sweep a\n 125 0.2\n 25 x\n", " temp-sweep a b\n 125 0.2\n"])

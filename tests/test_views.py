@@ -92,19 +92,34 @@ def run_deck(work, osdi, card):
     return subprocess.run(["ngspice", "-b", str(DECK)], cwd=work, capture_output=True, text=True, timeout=120)
 
 
-def test_example_deck_prints_both_outputs(tmp_path, osdi):
-    result = run_deck(tmp_path, osdi, CASES / "farvis_tt.model")
+def outputs(result):
     assert result.returncode == 0, result.stdout + result.stderr
     temps = [float(value) for value in re.findall(r"^(-?\d+) C$", result.stdout, re.M)]
     vref = np.array([float(value) for value in re.findall(r"^v\(vref\) = (\S+)$", result.stdout, re.M)])
     vtemp = np.array([float(value) for value in re.findall(r"^v\(vtemp\) = (\S+)$", result.stdout, re.M)])
     assert temps == TEMPS
     assert vref.size == vtemp.size == len(TEMPS)
-    assert np.all((vref > 0.40) & (vref < 0.47))
+    return vref, vtemp
+
+
+def test_example_deck_prints_both_outputs(tmp_path, osdi):
+    vref, vtemp = outputs(run_deck(tmp_path, osdi, CASES / "farvis_tt.model"))
+    assert np.all((vref > 0.28) & (vref < 0.33))
     assert np.all((vtemp > 0.05) & (vtemp < 0.20))
     slope = np.polyfit(TEMPS, vtemp, 1)[0]
     assert 0.3e-3 < slope < 0.6e-3
     assert np.all(np.diff(vtemp) > 0)
+
+
+def test_model_divides_the_followed_tap(tmp_path, osdi):
+    # with no units above div the pin follows the tap, and the offsets are tens of microvolts
+    header, card = (CASES / "farvis_tt.model").read_text().splitlines()
+    undivided = tmp_path / "undivided.model"
+    undivided.write_text(f"{header}\n{card} div_above=0\n")
+    vref, _ = outputs(run_deck(tmp_path / "divided", osdi, CASES / "farvis_tt.model"))
+    tap, _ = outputs(run_deck(tmp_path / "undivided", osdi, undivided))
+    assert np.all((tap > 0.40) & (tap < 0.47))
+    assert vref / tap == pytest.approx(9 / 13, rel=1e-3)
 
 
 @pytest.mark.parametrize("missing, message", [("card", "could not find include file"),
@@ -129,13 +144,15 @@ def fitted_run(folder, corners, card):
         path.write_text(card + "\n")
 
 
-def test_cards_of_the_three_corners(tmp_path):
+@pytest.mark.parametrize("cells", ["drawn", "schematic"])
+def test_cards_of_the_three_corners(tmp_path, cells):
     card = (CASES / "farvis_tt.model").read_text().splitlines()[1]
     fitted_run(tmp_path / "run", model_cards.CORNERS, card)
-    written = model_cards.write_cards(tmp_path / "run", tmp_path / "views")
+    written = model_cards.write_cards(tmp_path / "run", tmp_path / "views", cells)
     assert [path.name for path in written] == ["farvis_tt.model", "farvis_slow_cold.model", "farvis_fast_hot.model"]
     header, body = written[1].read_text().splitlines()
-    assert header.startswith("* farvis model card for slow_cold (ss, wcs passives, 1.08 V, -40 C)")
+    assert header.startswith("* farvis model card for slow_cold (ss, wcs passives, 1.08 V, -40 C), "
+                             f"fitted on the {cells} cells")
     assert body == card
 
 

@@ -42,14 +42,14 @@ def fitted_card(run, corner):
     return card
 
 
-def write_cards(run, folder):
+def write_cards(run, folder, cells="drawn"):
     names = corner_names()
     cards = {corner: fitted_card(run, corner) for corner in CORNERS}
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for corner, card in cards.items():
         path = folder / f"farvis_{corner}.model"
-        path.write_text(f"* farvis model card for {corner} ({names[corner]}), fitted on the drawn cells "
+        path.write_text(f"* farvis model card for {corner} ({names[corner]}), fitted on the {cells} cells "
                         f"by benches/model_bench.py and written by views/model_cards.py\n{card}\n")
         written.append(path)
     return written
@@ -61,6 +61,8 @@ def main():
     parser.add_argument("--run", type=pathlib.Path,
                         help="take the cards of this earlier run of the model bench at the three corners")
     parser.add_argument("--to", type=pathlib.Path, default=VIEWS, help="folder of the cards")
+    parser.add_argument("--schematic", action="store_true",
+                        help="fit on the schematic cells, or say that the earlier run did")
     args = parser.parse_args()
 
     run = args.run
@@ -68,13 +70,13 @@ def main():
         run = FIT
         for corner in CORNERS:
             (run / "spec" / "model" / corner / "farvis_fit.model").unlink(missing_ok=True)
-        command = fit_command(run, args.jobs)
+        command = fit_command(run, args.jobs) + (["--schematic"] if args.schematic else [])
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         print(result.stdout, end="")
         if result.returncode != 0:
             raise CardError(f"{' '.join(command)} failed\n{result.stderr.strip()}")
 
-    for path in write_cards(run, args.to):
+    for path in write_cards(run, args.to, "schematic" if args.schematic else "drawn"):
         print(path)
 
 
