@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import farvis_sim as sim  # noqa: E402
 
 COMMANDS = ("trim", "model")
-DECKS = ("line", "psrr", "buffer_ac", "startup", "idd")
+DECKS = ("line", "psrr", "buffer_ac", "follower_ac", "startup", "idd")
 
 # process, resistors, capacitors, supply, temperature
 CROSSINGS = {

@@ -24,7 +24,7 @@ PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CORNER_RUN = ROOT / "build" / "plots" / "corners"
 MISMATCH_RUN = ROOT / "build" / "mismatch"
-SIMULATION = ["signoff", "sim", "signoff/farvis.toml", "trim", "psrr", "buffer_ac", "startup",
+SIMULATION = ["signoff", "sim", "signoff/farvis.toml", "trim", "psrr", "buffer_ac", "follower_ac", "startup",
               "--corner", ",".join(CORNERS), "--samples", "0", "-j", "3",
               "--out", str(CORNER_RUN.relative_to(ROOT))]
 # the core keeps its old picture's name, the other cells are named after their block
@@ -164,19 +164,22 @@ def plot_psrr():
     return save(figure, "psrr.png", sources)
 
 
-def plot_loop_gain(sources):
+def plot_loop_gain(sources, follower_sources):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, layout="constrained")
-    for corner, source in zip(CORNERS, sources):
+    for corner, source, follower, color in zip(CORNERS, sources, follower_sources, ("C0", "C1", "C2")):
         data = table(source, 3)
-        gain.semilogx(data[:, 0], data[:, 1], label=corner)
-        phase.semilogx(data[:, 0], data[:, 2], label=corner)
+        gain.semilogx(data[:, 0], data[:, 1], color=color, label=f"buffer, {corner}")
+        phase.semilogx(data[:, 0], data[:, 2], color=color)
+        data = table(follower, 3)
+        gain.semilogx(data[:, 0], data[:, 1], "--", color=color, label=f"follower, {corner}")
+        phase.semilogx(data[:, 0], data[:, 2], "--", color=color)
     gain.set_ylabel("Loop gain (dB)")
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")
     for ax in (gain, phase):
         ax.grid(True, alpha=0.3)
-    gain.legend()
-    return save(figure, "loop_gain.png", sources)
+    gain.legend(fontsize="small", ncol=2)
+    return save(figure, "loop_gain.png", sources + follower_sources)
 
 
 def plot_startup():
@@ -232,7 +235,8 @@ def main():
     made.append(plot_codes(codes, samples))
     made.append(plot_psrr())
     made.append(plot_startup())
-    made.append(plot_loop_gain([folder("buffer_ac", corner) / "loop_gain.txt" for corner in CORNERS]))
+    made.append(plot_loop_gain([folder("buffer_ac", corner) / "loop_gain.txt" for corner in CORNERS],
+                               [folder("follower_ac", corner) / "follower_loop.txt" for corner in CORNERS]))
 
     for path, sources in made:
         print(f"{path.relative_to(ROOT)} {path.stat().st_size} bytes from")
