@@ -38,6 +38,7 @@ ealive alive 0 xdut.xmacro.b xdut.xmacro.a {1/(r1_nominal*i1_dead)}
 * the buffer's nodes and came only from the transient fallback
 .nodeset v(xdut.xmacro.a)=0.28 v(xdut.xmacro.b)=0.32 v(xdut.xmacro.d5)=0.3 v(xdut.xmacro.x)=0.5
 + v(xdut.xmacro.pbias)={vdd-0.55} v(xdut.xmacro.pcas)={vdd-0.75} v(xdut.xmacro.ncas)=0.65
-+ v(vref)=0.3 v(xdut.xmacro.vsel)=0.35 v(xdut.xmacro.xbuffer.tail)={vdd-0.3}
++ v(vref)=0.35 v(xdut.xmacro.vsel)=0.35 v(xdut.xmacro.xbuffer.tail)={vdd-0.3}
 + v(xdut.xmacro.xbuffer.s6)={vdd-0.19} v(xdut.xmacro.xbuffer.d1)=0.32 v(xdut.xmacro.xbuffer.d2)=0.32
-+ v(xdut.xmacro.xbuffer.z)=0.32
++ v(xdut.xmacro.xbuffer.z)=0.32 v(xdut.xmacro.xbuffer.ftail)={vdd-0.3} v(xdut.xmacro.xbuffer.fd1)=0.28
++ v(xdut.xmacro.xbuffer.fd2)=0.28 v(xdut.xmacro.xbuffer.fz)=0.28 v(xdut.xmacro.xbuffer.fout)=0.45

@@ -46,4 +46,9 @@ X41 xmacro_rtap28 vss vss rppd l=2u w=2u b=0
 X42 xmacro_rtap29 vss vss rppd l=2u w=2u b=0
 X43 xmacro_rtap30 vss vss rppd l=2u w=2u b=0
 X44 xmacro_rtap31 vss vss rppd l=2u w=2u b=0
+X45 xmacro_xbuffer_ftail vss vss rppd l=2u w=2u b=0
+X46 xmacro_xbuffer_fd1 vss vss rppd l=2u w=2u b=0
+X47 xmacro_xbuffer_fd2 vss vss rppd l=2u w=2u b=0
+X48 xmacro_xbuffer_fz vss vss rppd l=2u w=2u b=0
+X49 xmacro_xbuffer_fout vss vss rppd l=2u w=2u b=0
 .ends farvis
