@@ -24,9 +24,10 @@ PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CORNER_RUN = ROOT / "build" / "plots" / "corners"
 MISMATCH_RUN = ROOT / "build" / "mismatch"
+# each row at its own corners, which are the three of CORNERS for these benches, because --corner
+# would also judge the rows held at tt alone at the other two
 SIMULATION = ["signoff", "sim", "signoff/farvis.toml", "trim", "psrr", "buffer_ac", "follower_ac", "startup",
-              "--corner", ",".join(CORNERS), "--samples", "0", "-j", "3",
-              "--out", str(CORNER_RUN.relative_to(ROOT))]
+              "--samples", "0", "-j", "3", "--out", str(CORNER_RUN.relative_to(ROOT))]
 # the core keeps its old picture's name, the other cells are named after their block
 LAYOUTS = {f"layout/farvis_{cell}.py": f"doc/plots/{'layout' if cell == 'core' else 'layout_' + cell}.png"
            for cell in ("core", "mirror", "buffer", "startup", "tapsel")}
