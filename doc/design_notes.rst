@@ -316,7 +316,7 @@ Longer cascodes raise the gain but take headroom at slow_cold, where pbias is on
 Corner crossings
 ----------------
 
-``make crossings`` runs every bench once at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). Since the rework it also runs the model bench, and since all five cells are drawn it runs them as signoff extracts them (``--schematic`` takes the schematics). On the first core its last run gave 82.2 to 105.7 ppm/C, VTEMP errors up to 0.89 C and VREF codes 9 to 25, and on the reworked core's schematic 17.4 to 30.6 ppm/C and VTEMP errors up to 0.87 C. On the five extracted cells every bench ran at every crossing and every row is met (its last run at commit e1ab56f, 338 s):
+``make crossings`` runs every bench once at six crossings of the corners: ss with bcs passives (1.08 V, -40 C), ff with wcs passives (1.32 V, 125 C and 1.08 V, -40 C), ff with bcs passives (1.08 V, 125 C), and sf and fs with typical passives (1.2 V, 27 C). Since the rework it also runs the model bench, and since all five cells are drawn it runs them as signoff extracts them (``--schematic`` takes the schematics). On the first core its last run gave 82.2 to 105.7 ppm/C, VTEMP errors up to 0.89 C and VREF codes 9 to 25, and on the reworked core before the 300 mV output 17.4 to 30.5 ppm/C and VTEMP errors up to 0.82 C on the extracted cells (commit e1ab56f). With the follower and the divider every bench ran at every crossing and every row is met (its last run at commit 342ce60, 855 s):
 
 .. list-table::
    :header-rows: 1
@@ -327,72 +327,86 @@ Corner crossings
      - codes
      - line (mV)
      - PSRR (dB)
-     - phase margin (deg)
+     - buffer phase margin (deg)
+     - follower phase margin (deg)
      - supply current (uA)
      - model, VREF (mV)
      - VTEMP error, nominal curve (C)
+     - VREF after trim (mV)
    * - ss, bcs, 1.08 V, -40 C
-     - 26.2
+     - 26.1
      - 0.82
      - 5, 9
-     - 0.07
-     - 68.4
-     - 69.3
-     - 32.2
-     - 0.02
+     - 0.05
+     - 72.0
+     - 67.7
+     - 77.3
+     - 33.9
+     - 0.05
      - 0.32
+     - 321.1
    * - ff, wcs, 1.32 V, 125 C
      - 19.0
-     - 0.19
+     - 0.20
      - 26, 25
-     - 1.13
-     - 45.7
-     - 75.1
-     - 45.9
-     - 0.13
-     - 1.95
+     - 0.78
+     - 48.9
+     - 72.6
+     - 83.9
+     - 48.5
+     - 0.16
+     - 1.94
+     - 281.9
    * - ff, bcs, 1.08 V, 125 C
-     - 30.5
+     - 30.4
      - 0.68
      - 12, 13
-     - 0.96
-     - 48.1
-     - 67.8
-     - 57.3
-     - 0.07
+     - 0.65
+     - 51.3
+     - 66.2
+     - 69.8
+     - 60.6
+     - 0.19
      - 0.68
+     - 264.0
    * - ff, wcs, 1.08 V, -40 C
-     - 22.3
-     - 0.25
+     - 22.4
+     - 0.24
      - 28, 27
+     - 0.11
+     - 69.0
+     - 73.3
+     - 97.5
+     - 26.8
      - 0.16
-     - 65.7
-     - 77.1
-     - 25.4
-     - 0.17
-     - 2.78
+     - 2.77
+     - 282.8
    * - sf, typ, 1.2 V, 27 C
-     - 23.5
-     - 0.51
+     - 23.4
+     - 0.52
      - 10, 14
-     - 0.16
-     - 63.4
-     - 73.2
-     - 37.1
+     - 0.11
+     - 66.7
+     - 70.4
+     - 83.5
+     - 39.2
      - 0.03
      - 0.59
+     - 314.2
    * - fs, typ, 1.2 V, 27 C
-     - 17.4
+     - 17.2
      - 0.32
      - 17, 18
-     - 0.15
-     - 64.4
-     - 73.6
-     - 36.4
+     - 0.10
+     - 67.8
+     - 70.6
+     - 84.1
+     - 38.4
      - 0.05
      - 0.48
+     - 287.7
 
-The start-up error stayed below 0.0004% at every crossing. The least code margin is 3, at ff with wcs passives, 1.08 V and -40 C, where the VREF code is 28. The last column reads the same parts through the nominal VTEMP curve, as before the shape readout. Supply rejection at 1 MHz lies between 24.3 and 26.3 dB at every crossing, short of the 30 dB stretch row as at the three corners. The shape readout's largest error over the crossings, 0.82 C at ss with bcs passives and -40 C, is worse than the nominal curve's 0.32 C there, while at ff with wcs passives it gives 0.19 and 0.25 C against 1.95 and 2.78 C. The model tracks within 0.17 mV on VREF and 0.12 mV on VTEMP at every crossing.
+The start-up error stayed below 0.008% at every crossing. The least code margin is 3, at ff with wcs passives, 1.08 V and -40 C, where the VREF code is 28. The VTEMP error through the nominal curve reads the same parts as before the shape readout. Supply rejection at 1 MHz lies between 29.5 and 34.0 dB, under the 30 dB stretch row only at ff with bcs passives, 1.08 V and 125 C. The shape readout's largest error over the crossings, 0.82 C at ss with bcs passives and -40 C, is worse than the nominal curve's 0.32 C there, while at ff with wcs passives it gives 0.20 and 0.24 C against 1.94 and 2.77 C. The model tracks within 0.19 mV on VREF and 0.12 mV on VTEMP at every crossing.
 
 VTEMP readout across process and mismatch
 -----------------------------------------
@@ -425,12 +439,12 @@ Attempts, each judged on every crossing and on the 200 samples of ``make mismatc
 
 The nominal and adopted figures come from the same runs (``make crossings``, ``make mismatch`` with seed 11), in which the trim bench prints ``vtemp_err_nominal_c``, the same part read through the nominal curve. The readout meets the 3 C limit at every corner, crossing and sample. The design target of 1.5 C is met at every corner and crossing, and missed on two of the 200 samples, 110157 with 1.93 C and 110077 with 1.52 C. Under mismatch the shape index tells little about the VTEMP curve: its spread (sigma 1.29 codes) comes with no like change of shape, and 59 samples read more than 0.01 C worse than through the nominal curve and 56 better, with mean errors of 0.574 and 0.570 C. A third trim temperature would take the shape of each part directly; the plan keeps the trim two-point.
 
-The figures above are from the first core. On the reworked core the shape index spans 3.2 (ss bcs) to 28.9 (ff wcs) over the nine corner pairs of ``make datasheet``, because the rhigh segment makes the unrounded VREF code follow the resistor corner too. Through the part's own curve the readout stays within 0.87 C at every crossing, against 2.79 C through the nominal curve at ff with wcs passives, 1.08 V and -40 C, and within 1.23 C over 200 samples, against 0.82 C through the nominal curve (``make crossings``, ``make mismatch``). On the kit's statistical resistor sheets, where rhigh moves the index without changing the curve (CR6 in the design review), it stays within 1.93 C (``make resistor-spread``). With all five cells drawn and extracted the readout stays within 0.82 C over the crossings and 1.40 C over the 200 samples (sections Corner crossings and Long mismatch run).
+The figures above are from the first core. On the reworked core the shape index spans 3.2 (ss bcs) to 28.9 (ff wcs) over the nine corner pairs of ``make datasheet``, because the rhigh segment makes the unrounded VREF code follow the resistor corner too. Through the part's own curve the readout stays within 0.87 C at every crossing, against 2.79 C through the nominal curve at ff with wcs passives, 1.08 V and -40 C, and within 1.23 C over 200 samples, against 0.82 C through the nominal curve (``make crossings``, ``make mismatch``). On the kit's statistical resistor sheets, where rhigh moves the index without changing the curve (CR6 in the design review), it stays within 1.97 C (``make resistor-spread`` at commit 342ce60). With all five cells drawn and extracted and the follower and divider in place the readout stays within 0.82 C over the crossings and 1.36 C over the 200 samples (sections Corner crossings and Long mismatch run).
 
 Long mismatch run
 -----------------
 
-``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the shape readout, and summarises them with ``analysis/mismatch_summary.py``. The trim bench fails any sample whose operating point comes from the transient fallback. Its last run, at commit e1ab56f on all five cells as drawn and extracted (219 s on 8 cores), failed no sample, and every sample meets the rows:
+``make mismatch`` trims 200 samples at tt with seed 11, another draw than the 30 samples of the configuration, with the shape readout, and summarises them with ``analysis/mismatch_summary.py``. The trim bench fails any sample whose operating point comes from the transient fallback. Its last run, at commit 342ce60 on all five cells as drawn and extracted with the follower and the divider (420 s on 8 cores), failed no sample, and every sample meets the rows:
 
 .. list-table::
    :header-rows: 1
@@ -442,22 +456,22 @@ Long mismatch run
      - sigma
      - greatest at
    * - trimmed VREF TC (ppm/C)
-     - 18.04
-     - 39.44
-     - 23.19
-     - 4.41
+     - 18.21
+     - 37.86
+     - 23.22
+     - 4.19
      - sample 110100
    * - VTEMP error (C)
-     - 0.01
-     - 1.40
+     - 0.02
+     - 1.36
      - 0.34
      - 0.25
      - sample 110065
    * - VREF code
      - 10
      - 21
-     - 13.85
-     - 2.28
+     - 13.89
+     - 2.30
      -
    * - VTEMP code
      - 13
@@ -469,7 +483,7 @@ Long mismatch run
      - 10
      - 15
      - 12.89
-     - 1.34
+     - 1.37
      -
    * - lowest I1 over the sweeps (uA)
      - 1.93
@@ -478,19 +492,19 @@ Long mismatch run
      - 0.11
      -
    * - untrimmed VREF at 27 C (mV)
-     - 410.6
-     - 475.0
-     - 438.7
-     - 13.45
+     - 284.0
+     - 331.5
+     - 303.7
+     - 9.45
      -
    * - untrimmed coefficient (ppm/C)
-     - 20.6
-     - 71.5
+     - 19.5
+     - 73.1
      - 37.1
-     - 11.56
+     - 11.92
      -
 
-The untrimmed coefficient spreads 34.7 ppm/C (3 sigma). With the core alone extracted and the other cells on their old schematics the same draw gave 17.97 to 39.28 ppm/C, VTEMP errors up to 1.23 C and 13.85 mV of untrimmed spread, and the first core gave 81.4 to 105.4 ppm/C trimmed, 17.9 mV of untrimmed spread and VREF codes 13 to 19. Through the nominal VTEMP curve the same samples read within 0.94 C, against 1.40 C through each part's own curve, because under mismatch the shape index tells little about the VTEMP curve (CR6 in the design review).
+The untrimmed coefficient spreads 35.8 ppm/C (3 sigma). Before the 300 mV output the same draw gave 18.04 to 39.44 ppm/C, VTEMP errors up to 1.40 C and 13.45 mV of untrimmed spread at a VREF near 439 mV (commit e1ab56f), and the divider's 9/13 alone would scale that spread to 9.31 mV, against the 9.45 mV measured. With the core alone extracted and the other cells on their old schematics the same draw gave 17.97 to 39.28 ppm/C, and the first core gave 81.4 to 105.4 ppm/C trimmed, 17.9 mV of untrimmed spread and VREF codes 13 to 19. Through the nominal VTEMP curve the same samples read within 0.94 C, against 1.36 C through each part's own curve, because under mismatch the shape index tells little about the VTEMP curve (CR6 in the design review).
 
 Running-core threshold
 ----------------------
@@ -584,7 +598,7 @@ The mirror, the buffer, the start-up and the selector are drawn by their own scr
 
 The mirror's units are split into two fingers of half width (3.45u/2.3u, M10 3.865u, the cascodes 6u/2u), so that a device of one unit still has its centroid at the middle of the row. The unit row reads d M7 M4 M6 M4 M3 M4 M10 M4 | M4 M10 M4 M3 M4 M6 M4 M7 d at a 3.4 um pitch, and the cascode row repeats it underneath. The script asserts the centroids. All PMOS share one n-well on VDD with M8 beyond the right dummy, and M5c and M9 lie in a substrate ring below it, turned so that their channels run along the row. The schematic holds the split fingers, so that the schematic and the extracted netlist simulate the same devices, and it leaves out the four shorted dummies, which LVS drops and op-checks would otherwise read as devices at VDS = 0.
 
-The buffer's input pair is one ABBA row of its 16 fingers with a dummy at each end, in its own n-well tied to tail by an ntap1 ring, 2.2 um from the VDD well. The NMOS load (xm3, xm4) sits in the middle of one array with the ten xm5 units around it, so that the ratio that sets d1 is matched too. The tail transistor's drain drops straight onto the pair's tie ring. The current sources and the cascode of the second stage share the VDD well, and the nulling resistor is seven 10 um rppd units in series, stacked between the pair and the Miller capacitor. The capacitor is one 50 by 50 um cap_cmim whose top plate comes down to z through TopMetal1. The schematic holds the seven resistor units and the shorted dummies of the layout.
+The buffer's input pair is one ABBA row of its 16 fingers with a dummy at each end, in its own n-well tied to tail by an ntap1 ring, 2.2 um from the VDD well. The NMOS load (xm3, xm4) sits in the middle of one array with the ten xm5 units around it, so that the ratio that sets d1 is matched too. The tail transistor's drain drops straight onto the pair's tie ring. The current sources and the cascode of the second stage share the VDD well, and the nulling resistor is seven 10 um rppd units in series, stacked between the pair and the Miller capacitor. The capacitor is one 50 by 50 um cap_cmim whose top plate comes down to z through TopMetal1. The schematic holds the seven resistor units and the shorted dummies of the layout. The follower and the divider lie in a band below (section 300 mV output).
 
 The selector is a column pair for each device type and tree level, one column for the even gates and one for the odd, so that every column's gates share one code line and one poly line runs down it. Every net of the tree has its own Metal2 lane at a multiple of 0.48 um, so no two lanes cross. The 32 tap inputs are Metal3 pins on the left edge at the core's 0.96 um pitch, tap0 lowest, and the VREF selector is the same cell turned through 180 degrees, so both meet the core's tap edges in code order. The code buffers sit under their levels.
 
@@ -615,12 +629,12 @@ The start-up is plain: the two 40 um clear devices run along the bottom of a sub
      - 51.1
      - 7.3
    * - farvis_buffer
-     - 115.9 x 57.8
-     - 57
-     - 98.0
-     - 6.1
-     - 59.6
-     - 32.3
+     - 115.9 x 86.4
+     - 101
+     - 163.8
+     - 21.5
+     - 91.4
+     - 50.9
    * - farvis_startup
      - 46.1 x 24.6
      - 8
@@ -636,7 +650,7 @@ The start-up is plain: the two 40 um clear devices run along the bottom of a sub
      - 1.8
      - 23.0
 
-The wiring is signoff's pex figure of each cell in ``signoff run signoff/farvis_mirror.toml --release`` at commit f9a1beb, which checks all five cells (DRC clean, LVS matched). The resistor bodies' share is the capacitance on the floating nodes that the extraction gives each resistor body, which the kit's resistor model already holds. Magic's extraction rules for the kit count the area of every transistor gate in the poly area capacitance (87.4 aF/um2, ``allpoly`` includes the FET types), so a share of each gate's channel area appears as wiring to the substrate or the well below it. That share is the drawn gate area times 87.4 aF/um2, counted from the extracted netlists. It is under 1% of the gate's own oxide capacitance, which the model holds, so it only swells the figure. The mirror's real wiring is therefore about 7 fF, and its largest entries (pcas to vdd 20.7 fF, ncas to vss 17.5 fF, pbias to vdd 14.1 fF) are mostly the gates of the cascodes, M5c and the units.
+The wiring is signoff's pex figure of each cell in ``signoff run signoff/farvis_mirror.toml --release`` at commit f9a1beb, which checks all five cells (DRC clean, LVS matched), and the buffer's in the same run at commit 342ce60, after the follower and the divider were drawn into it (section 300 mV output). The resistor bodies' share is the capacitance on the floating nodes that the extraction gives each resistor body, which the kit's resistor model already holds. Magic's extraction rules for the kit count the area of every transistor gate in the poly area capacitance (87.4 aF/um2, ``allpoly`` includes the FET types), so a share of each gate's channel area appears as wiring to the substrate or the well below it. That share is the drawn gate area times 87.4 aF/um2, counted from the extracted netlists. It is under 1% of the gate's own oxide capacitance, which the model holds, so it only swells the figure. The mirror's real wiring is therefore about 7 fF, and its largest entries (pcas to vdd 20.7 fF, ncas to vss 17.5 fF, pbias to vdd 14.1 fF) are mostly the gates of the cascodes, M5c and the units.
 
 Each block's configuration (signoff/farvis_mirror.toml, farvis_buffer.toml, farvis_startup.toml and farvis_tapsel.toml) includes its locked limits with its one row and lists the five cells with their layouts, as does signoff/farvis_core.toml now. A plain deck holds every listed cell, and signoff fails a row on one block while any listed cell has no layout. During the drawing each block's configuration therefore listed that block alone, with the other cells from their schematics through the ``include`` of ``[spice]``, and each signed off that way. Since all five are drawn, the configurations list the five and the includes are gone.
 
@@ -659,9 +673,9 @@ The planted start-up fault ``kick_gates_on_sense`` now changes the start-up's sc
 Top cell
 --------
 
-``layout/farvis.py`` draws the macro as one cell, 178.3 by 225.0 um (40 113 um2). It runs the five leaf scripts' own draw functions into its layout under the leaves' names, so it needs no leaf GDS, and joins them with straight tracks (Metal2 vertical, Metal3 horizontal) that the script asserts onto their pins. The core is the middle column. The VTEMP selector sits 2 um right of it as drawn and the VREF selector 2 um left of it turned through 180 degrees, each joined by 32 straight Metal3 tap wires. The mirror stands above the core over a channel of seven Metal3 tracks (a, d5, ncas, b, pbias, t, pcas), the start-up beside the mirror, turned a quarter, drops b and pbias into that channel, and the buffer stands on end above the VREF selector with its bias pins toward the core. x and t run up the gaps between the core and the selectors. vss is a 2 um Metal4 ring at the boundary and vdd a 2 um Metal5 ring inside it, and every leaf's rings reach them through via stacks. The pins are on the boundary: the ten code bits on Metal2 at the bottom edge, vref on Metal2 at the left edge, vtemp on Metal3 at the right edge, vss on its ring and vdd on a Metal5 tab at the bottom. Inside the core's 2 um halo lie only the tap wires, the risers of a, b, d5 and ncas, the x and t runs and one Metal1 tab from the core's own tie ring to vss, and no n-well lies within 5 um of the core (the buffer's is 6 um away).
+``layout/farvis.py`` draws the macro as one cell, 206.8 by 225.0 um (46 546 um2) since the follower and the divider joined the buffer, 178.3 by 225.0 um before. It runs the five leaf scripts' own draw functions into its layout under the leaves' names, so it needs no leaf GDS, and joins them with straight tracks (Metal2 vertical, Metal3 horizontal) that the script asserts onto their pins. The core is the middle column. The VTEMP selector sits 2 um right of it as drawn and the VREF selector 2 um left of it turned through 180 degrees, each joined by 32 straight Metal3 tap wires. The mirror stands above the core over a channel of seven Metal3 tracks (a, d5, ncas, b, pbias, t, pcas), the start-up beside the mirror, turned a quarter, drops b and pbias into that channel, and the buffer stands on end above the VREF selector with its bias pins toward the core. x and t run up the gaps between the core and the selectors. vss is a 2 um Metal4 ring at the boundary and vdd a 2 um Metal5 ring inside it, and every leaf's rings reach them through via stacks. The pins are on the boundary: the ten code bits on Metal2 at the bottom edge, vref on Metal2 at the left edge, vtemp on Metal3 at the right edge, vss on its ring and vdd on a Metal5 tab at the bottom. Inside the core's 2 um halo lie only the tap wires, the risers of a, b, d5 and ncas, the x and t runs and one Metal1 tab from the core's own tie ring to vss, and no n-well lies within 5 um of the core (the buffer's is 6 um away).
 
-signoff/farvis_macro.toml lists farvis alone with its layout and its LEF. Its LVS schematic ``spice/farvis_lvs.spice`` includes the five leaf netlists under ``spice/farvis.spice``, because the ``include`` of ``[spice]`` does not reach LVS. ``signoff run signoff/farvis_macro.toml --release`` at commit aa8c23f ended in SIGNOFF PASS in 18 s: DRC clean, 760 devices and 14 ports matched, 678.5 fF of extracted wiring, of which the five leaves extracted alone hold 437 fF, the LEF check passed (size, 14 pins, no metal outside a PIN or OBS), the trimmed coefficient of the whole extracted macro is 22.51, 16.37 and 31.55 ppm/C at tt, slow_cold and fast_hot, the same as with the leaves extracted one by one, and the planted fault ``trim_ref_bits_crossed`` (the VREF selector's code1 and code2 lines led to each other's pins) is caught by LVS.
+signoff/farvis_macro.toml lists farvis alone with its layout and its LEF. Its LVS schematic ``spice/farvis_lvs.spice`` includes the five leaf netlists under ``spice/farvis.spice``, because the ``include`` of ``[spice]`` does not reach LVS. ``signoff run signoff/farvis_macro.toml --release`` at commit 342ce60 ended in SIGNOFF PASS: DRC clean, 804 devices and 14 ports matched, 751.1 fF of extracted wiring, of which the five leaves extracted alone hold 502.9 fF, the LEF check passed (size, 14 pins, no metal outside a PIN or OBS), the trimmed coefficient of the whole extracted macro is 22.36, 16.49 and 31.45 ppm/C at tt, slow_cold and fast_hot, the same as with the leaves extracted one by one, and the planted fault ``trim_ref_bits_crossed`` (the VREF selector's code1 and code2 lines led to each other's pins) is caught by LVS.
 
 The extraction of the whole macro is flat, and its inner nets are named after the schematic's paths (xmacro/a becomes xmacro_a). The trim and model benches therefore take the names of the inner nodes that they probe (the alive monitor on a and b, the taps, the nodesets of benches/dut.inc) from the netlist that they run on: a netlist that holds the flat farvis gets the flat names, each checked against the nets of that netlist, so a name that the extraction lacks stops the run instead of reading an open node that rshunt holds at 0 V. ``tests/test_flat_macro.py`` builds the decks on a small flat netlist and fails a missing tap and a missing buffer node.
 
@@ -677,14 +691,14 @@ The drawing found these failures:
 Integration figures
 -------------------
 
-``make integration`` runs four plain decks of ``analysis/`` at the three corners on the five extracted cells (``analysis/integration.py``, two runs at a time, ``--schematic`` for the schematics), and ``make dips`` the dips alone. Its figures are in the datasheet (sections VTEMP readout and Loads and settling), from its run at commit a017db0, which passed every check in 19 min 42 s with two runs at a time.
+``make integration`` runs four plain decks of ``analysis/`` at the three corners on the five extracted cells (``analysis/integration.py``, two runs at a time, ``--schematic`` for the schematics), and ``make dips`` the dips alone. Its figures are in the datasheet (sections VTEMP readout and Loads and settling), from its run at commit 342ce60, which passed every check in 32 min 12 s with two runs at a time beside other runs (19 min 42 s at commit a017db0, before the follower).
 
 - ``vtemp_source.sp`` draws 1 A of AC current from VTEMP at 1 Hz at codes 0, 16 and 31, which gives the DC source resistance without moving the operating point, since the 1 pF on the pin is 160 GOhm there.
 - ``vtemp_kickback.sp`` resets 0.5 pF to 0 V, connects it to VTEMP through an ideal switch of 1 kOhm for windows of 0.1 to 10 us, and reads the held value as the switch opens, at codes 16 and 31, the latter with the highest VTEMP and source resistance. The error in C uses VTEMP's local slope over 10 K about the corner's temperature at the same code (0.435 mV/K at tt and code 16, against the scale S of 0.5066 mV/K, because VTEMP is convex). The hold capacitance that a 100 ns window allows is found by eight halvings between 0.1 and 500 fF.
 - ``code_step.sp`` steps one word from 0 to 31 at 2 us and back at 22 us, every bit from its own source on VDD through 1 kOhm with 1 ns edges, with the other word at 16.
 - ``supply_dips.sp`` starts from the running state and dips the supply for 50 us to 0, 0.5 and 0.7 V with 1 us and 1 ms ramps, at the corner's temperature and at -40 and 125 C. A dip recovers when the alive monitor reads 1 and VREF is within 1% over the last microsecond, and the runner fails a dip that does not recover as it fails a run that stops.
 
-The schematic gives the same kickback within 0.01 C, and a somewhat larger disturbance of VTEMP on a TRIM_REF step (0.35 to 0.51 C for 0.54 to 0.66 us, against 0.31 to 0.46 C for 0.50 to 0.59 us extracted). Which path couples the TRIM_REF step into VTEMP was not traced. The operating points of these decks come through gmin stepping at tt and at -40 C at tt and fast_hot, as those of the start-up, psrr and buffer_ac decks do at tt, and never from the transient fallback, which the runner refuses.
+Before the 300 mV output the schematic gave the same kickback within 0.01 C, and a somewhat larger disturbance of VTEMP on a TRIM_REF step (0.35 to 0.51 C for 0.54 to 0.66 us, against 0.31 to 0.46 C for 0.50 to 0.59 us extracted). The schematic runs were not repeated with the follower. Which path couples the TRIM_REF step into VTEMP was not traced. The operating points of these decks come through gmin stepping at tt and at -40 C at tt and fast_hot, as those of the start-up, psrr and buffer_ac decks do at tt, and never from the transient fallback, which the runner refuses.
 
 The decks failed on the way in these ways:
 
@@ -692,6 +706,49 @@ The decks failed on the way in these ways:
 - Values kept with ``let`` vanish when the next analysis runs, so the values that must survive it are kept with ``set``.
 - An unquoted dip name such as 500mv_1us was read as a number. The names are quoted.
 - Measured and substituted values keep 6 to 7 digits, which left a floor of 0.5 uV on the small errors. They are taken against the first point of the same run.
+
+300 mV output
+-------------
+
+The specification calls Farvis a 300 mV reference, but the curvature-corrected core put VREF at 433.9, 488.6 and 380.8 mV after trim at tt, slow_cold and fast_hot (the release run at commit f9a1beb). The rhigh segment raised the weight on VGS2 - VGS1, and with it the tap that is flat in temperature, so no tap of the string is flat at 300 mV. No run compared VREF with 300 mV, because ``vref_value`` only reports it. The project's row ``vref_nominal`` now holds VREF at 27 C after trim within 10% of 300 mV at tt, and the printed row ``vref_nominal_corners`` holds the other corners against the same window. It failed at 433.9 mV when it was added (``signoff sim signoff/farvis.toml trim --corner tt`` at commit 6a07570).
+
+The selected tap can take no DC current without moving the string, and a divider after the buffer would leave the pin without a driver. The buffer cell now holds three stages: a follower on the tap, a divider of 13 equal rhigh units from the follower's output with the node div 9 units above VSS, and the Miller buffer, which follows div to the pin and its 5 pF. The follower is a two-stage amplifier built from the buffer's own devices: a PMOS pair of four 10 um fingers a side in its own well, a 2u/4u tail on pbias for about 0.5 uA, the buffer's 3u/6u NMOS unit as load and second stage, and a second-stage source of 1.5 uA, of which the divider takes 0.47 uA at tt. It has no cascode, because the divider's 0.93 MOhm sets the gain of its second stage. rhigh holds 0.93 MOhm in 13 units of 0.5 by 22 um, where rppd would need about five times the length, and one material in one row keeps the ratio fixed over temperature and the resistor corners. Every code's tap lies within 0.37 to 0.51 V at the corners, the range that the buffer's pair took before, so the follower's input stage is the buffer's at half the current, and the buffer's input now sits at 0.26 to 0.35 V with more headroom. VREF after trim is 300.4, 338.2 and 263.6 mV at tt, slow_cold and fast_hot, the supply current rose from 36.8 to 38.8 uA at tt, and the trimmed coefficient and the VTEMP error are within 0.2 ppm/C and 0.01 C of their values before the change (``signoff run signoff/farvis.toml`` at commit 342ce60). The supply rejection at 1 MHz rose from 24.8 to 26.0 dB to 30.0 to 33.3 dB. The divider accounts for 3.2 dB of that, and the rest was not traced.
+
+The follower's loop closes inside the cell, so its bench ``follower_ac`` drives an AC current into the selector's output and takes the loop gain from the closed-loop response as H/(1 - H). Its phase margin has a row of the project's own, at least 55 degrees. The compensation took three tries on the schematic macro, in a scratch deck with the same injection that was not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miller capacitor, nulling resistor
+     - tt (deg)
+     - slow_cold (deg)
+     - fast_hot (deg)
+   * - 0.5 pF, 42 kOhm (two 7 um rhigh units)
+     - 58.5
+     - no Newton point
+     - 48.0
+   * - 1 pF, 42 kOhm
+     - 73.5
+     - 82.3
+     - 62.9
+   * - 1 pF, 63 kOhm (three 7 um units)
+     - 82.6
+     - 94.1
+     - 68.8
+
+The cell holds the last as one 22 um unit of 65 kOhm, which gives 83.8, 95.7 and 69.7 degrees on the extracted cells with unity-gain frequencies of 1.0 to 1.4 MHz. rhigh's negative coefficient lowers the nulling resistor at fast_hot, where the second stage's gm is also lowest, so that corner keeps the least margin. The Miller buffer keeps 66.1 to 73.2 degrees with its input on div.
+
+The first nodesets on the follower's nodes left the slow_cold operating points of line, psrr, buffer_ac, follower_ac and the start-up deck at -40 C to the transient fallback on the extracted cells. Twelve variants were tried on the operating point and the supply sweep at slow_cold in a scratch harness, and the outcome went from Newton's point to the fallback and back with a small change of any one node. The buffer's old nodesets alone, with VREF's moved to 0.3 V, brought every plain deck through Newton's method at the three corners, but ``make crossings`` then found every plain deck at ss with bcs passives, 1.08 V and -40 C on the fallback, which its runner refuses. With the debug output on, the first Newton steps there drive a node of the core's rhigh segment to a non-number. Twenty variants were tried at that crossing, exact values of the fallback's operating point on every named node among them, and with and without ``option nodedamping``, ``itl1`` up to 1000, more gmin or source steps and ``noopiter``. One set brings the operating point and the supply sweep through Newton's method at the three corners and all six crossings: the buffer's old nodesets with VREF at 0.35 V, and the follower's tail at VDD - 0.3 V, its inner nodes at 0.28 V and its output at 0.45 V, with no nodeset on div. ``follower_ac`` leaves out ``option nodedamping``, with which its slow_cold point took the fallback. Every plain deck reaches Newton's point at the three corners and the six crossings with these nodesets (``signoff sim signoff/farvis.toml line psrr buffer_ac follower_ac startup idd --corner tt,slow_cold,fast_hot`` and ``python3 analysis/crossings.py`` on the decks, with a search of the run logs). Newton's point and the fallback's agree within 12 uV, inside the simulator's tolerance, and ``trim/datasheet.json`` moves in its last digits when the nodesets change, because they decide where each sweep's first point lands inside that tolerance. The supply shift at tt fell to 0.09 mV, which signoff reads as a figure that has lost its unit's prefix, so the line bench lists ``vref_shift_mv`` under ``as_printed``.
+
+The trim constants follow the pin. ``analysis/make_datasheet.py`` used to add the buffer's offset to every tap, and now scales every tap by the ratio of the pin to the mid-code tap at each temperature, which holds the divider and both offsets.
+
+The model's VREF is now 9/13 of the tap plus the follower's offset, plus the buffer's offset, with the divider's 4 and 9 units typed in the model. With the bench unchanged the first fit passed at tt with 0.086 mV, because the buffer's offset term had taken up the divider (an offset of -108 mV and an input slope near -4/13), which would also have hidden a slip in the divider. The block deck now measures the follower's offset as fout less the tap and the buffer's as VREF less div. At fast_hot the follower's loop gain falls to 50 dB and its offset bends by about 0.15 mV over the taps, which a straight line missed by 174 uV against the fit's gate of 50 uV, so that offset has a square term in the tap. Swept from 0.25 V, the tap left the buffer's offset 71 uV off its line at fast_hot, so the sweep spans 0.3 to 0.6 V, and every code's tap lies within 0.37 to 0.51 V at the corners. The macro's supply sweep at slow_cold reached its first point only through the fallback, so it starts from a temperature sweep's own point at 1.08 V. The model tracks within 0.025, 0.057 and 0.185 mV on VREF and 0.031, 0.026 and 0.086 mV on VTEMP. The largest error is at fast_hot below 125 C, because the follower's input slope is fitted at the corner's own temperature.
+
+R1 one unit short moved the model's VREF by 2.07 to 2.51 mV before the divider, and now moves it by 1.41 to 1.69 mV, under the 2 mV of ``model_tracking`` (the fault runs of ``signoff run signoff/farvis.toml`` at commit 342ce60). The entry ``r1_one_unit_short_vref`` is therefore no longer caught. It stays in signoff/farvis.toml and is listed in signoff/pending. The same slip still fails the model's VTEMP row (``r1_one_unit_short``), and the divider's own slip, its tap one unit low in the netlist and the layout alike (``divider_tap_one_unit_low``), passes LVS and moves the model's VREF by 31.4 to 39.0 mV.
+
+``make op-checks`` probes the follower's tail and pair beside the buffer's. At slow_cold, -40 C and code 31 the follower's tail, which now takes the tap, keeps 99.5 mV of VDS - VDSAT, and 56.6 mV over the 30 samples, where the buffer's tail kept 100.9 and 56.0 mV before. The buffer's tail keeps 253.4 mV, and 222.1 mV over the samples, on div. Every mirror and cascode device keeps 107.7 mV, and 89.2 mV over the samples, as before, and the gate current into pbias at fast_hot rose from 0.83 to 0.93 nA with the follower's three gates on it (its run at commit 342ce60). In ``make integration`` at the same commit a TRIM_REF step moves VREF by 13.5 to 27.7 mV, 9/13 of the tap's step, and settles within 1.83 us, and it kicks VTEMP by 0.17 to 0.24 C, against 0.31 to 0.46 C before. A TRIM_TMP step moves VREF by up to 17 uV, against 4.2 uV before. The code-write rules of the datasheet hold unchanged. Which path couples the steps was not traced.
+
+The follower is drawn in a band under the old buffer: its sources in a VDD well of their own, the cross-coupled pair f1 f2 f2 f1 f1 f2 f2 f1 with a dummy at each end in a well tied to ftail, the divider as one row of its 13 rhigh units with a dummy at each end at 1.0 um pitch, strapped alternately at top and bottom, the load array f5 f5 / f3 f4 / f5 f5 with dummies like the buffer's, and the 26 by 26 um capacitor under the buffer's own. div rises 37.7 um on Metal4 to the pair's old gate track, which no longer runs to the cell's edge beside the code lines, and carries 8.1 fF. The cell grew to 115.9 by 86.4 um and the macro to 206.8 by 225.0 um, to the left. The first drawing failed DRC on pSD.b, EXTB.b, EXTB.c and Sal.b (42, 98, 28 and 14 errors), because at the 1.0 um pitch the gaps between the units' implant, EXTBlock and SalBlock shapes fell under the notch rules. The script draws those layers, and nSD, as one box across the row.
 
 Tree and set-up
 ---------------
@@ -701,7 +758,7 @@ benches/ now holds only what signoff runs: the plain decks, the trim and model b
 Extraction's effect
 -------------------
 
-The rows on the schematics and on the five extracted cells (``signoff sim signoff/farvis.toml trim line psrr buffer_ac idd startup --corner tt,slow_cold,fast_hot --samples 0`` at commit f9a1beb, once with ``--schematic`` and once without). The extraction is capacitance only.
+The rows on the schematics and on the five extracted cells (``signoff sim signoff/farvis.toml trim line psrr buffer_ac follower_ac idd startup --corner tt,slow_cold,fast_hot --samples 0`` at commit b8a1290, once with ``--schematic`` and once without). The extraction is capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -711,47 +768,51 @@ The rows on the schematics and on the five extracted cells (``signoff sim signof
      - slow_cold, schematic / extracted
      - fast_hot, schematic / extracted
    * - trimmed VREF TC (ppm/C)
-     - 22.52 / 22.51
-     - 16.36 / 16.37
-     - 31.57 / 31.55
+     - 22.37 / 22.36
+     - 16.50 / 16.51
+     - 31.47 / 31.45
    * - VREF after trim, 27 C (mV)
-     - 433.93 / 433.93
-     - 488.56 / 488.56
-     - 380.75 / 380.76
+     - 300.38 / 300.38
+     - 338.20 / 338.20
+     - 263.55 / 263.55
    * - VREF shift over the supply (mV)
-     - 0.135 / 0.134
-     - 0.081 / 0.081
-     - 0.965 / 0.962
+     - 0.092 / 0.092
+     - 0.052 / 0.052
+     - 0.670 / 0.667
    * - supply rejection at DC (dB)
-     - 65.23 / 65.26
-     - 67.73 / 67.72
-     - 47.30 / 47.34
+     - 68.53 / 68.56
+     - 71.34 / 71.34
+     - 50.48 / 50.52
    * - supply rejection at 1 MHz (dB, stretch)
-     - 25.42 / 26.05
-     - 24.99 / 25.57
-     - 24.26 / 24.80
+     - 32.11 / 32.60
+     - 33.00 / 33.32
+     - 29.51 / 30.00
    * - VTEMP error after trim (C)
      - 0.000 / 0.000
-     - 1.329 / 1.329
-     - 0.621 / 0.621
+     - 1.336 / 1.337
+     - 0.620 / 0.620
    * - buffer phase margin (deg)
-     - 73.14 / 73.43
-     - 75.23 / 75.58
-     - 67.84 / 68.13
+     - 70.01 / 70.49
+     - 72.71 / 73.21
+     - 65.65 / 66.09
    * - buffer unity-gain frequency (MHz)
-     - 0.599 / 0.600
-     - 0.489 / 0.490
-     - 0.755 / 0.757
+     - 0.598 / 0.599
+     - 0.491 / 0.493
+     - 0.754 / 0.756
+   * - follower phase margin (deg)
+     - 83.56 / 83.80
+     - 95.44 / 95.70
+     - 69.45 / 69.66
    * - supply current (uA)
-     - 36.79 / 36.79
-     - 25.90 / 25.90
-     - 58.47 / 58.47
+     - 38.85 / 38.85
+     - 27.30 / 27.30
+     - 61.82 / 61.82
    * - start-up error, worse of -40 and 125 C (%)
-     - 0.00009 / 0.00005
-     - 0.00021 / 0.00021
-     - 0.00013 / 0.00010
+     - 0.00010 / 0.00030
+     - 0.0035 / 0.0034
+     - 0.0052 / 0.0052
 
-The codes are the same on both (13/16, 18/21, 11/12). The DC figures move by at most 0.01 ppm/C and 3 uV, because the extracted devices carry the drawn source and drain areas and the mirror's dummies, whose junctions leak at 125 C. The extracted wiring helps the AC rows slightly: the phase margin rises by 0.3 degree and the supply rejection at 1 MHz by 0.5 to 0.6 dB. On the core alone (the core extracted, the other four from their schematics) the same rows had moved by at most 0.04 dB and 0.01 degree. The model rows on the extracted cells are 0.015, 0.028 and 0.078 mV for VREF and 0.031, 0.026 and 0.086 mV for VTEMP (``signoff run signoff/farvis.toml --release`` at commit f9a1beb).
+The codes are the same on both (13/16, 18/21, 11/12). The DC figures move by at most 0.02 ppm/C and 3 uV, because the extracted devices carry the drawn source and drain areas and the mirror's dummies, whose junctions leak at 125 C. The extracted wiring helps the AC rows slightly: the buffer's phase margin rises by 0.4 to 0.5 degree, the follower's by 0.2 to 0.3 degree and the supply rejection at 1 MHz by 0.3 to 0.5 dB. The start-up errors differ by a few uV of VREF, within the simulator's tolerance. Before the 300 mV output the same comparison at commit f9a1beb moved the DC figures by at most 0.01 ppm/C and 3 uV and the phase margin by 0.3 degree. The model rows on the extracted cells are 0.025, 0.057 and 0.185 mV for VREF and 0.031, 0.026 and 0.086 mV for VTEMP (``signoff run signoff/farvis.toml`` at commit 342ce60).
 
 Simulation
 ----------
@@ -787,7 +848,7 @@ The plan asked for a tail saturation voltage of at most 80 mV. Every device gate
 Verilog-A model
 ---------------
 
-``model/farvis.va`` writes VREF and VTEMP as the core's equations. VGS1 and VGS2 are quartics in temperature with a linear supply term, I1 = (VGS2 - VGS1)/R1, and the VREF tap sits at VGS2 plus the string current times the rhigh segment and the rppd units up to the code. The string currents are copies of I1 through M5 and the mirror. The buffer adds its offset, VTEMP is the RT current times the tap's units, and both outputs have their source resistance. The unit counts (77 units of R1, 26 rhigh units, code 0 at the top of the segment, 106 units of RT under code 0) are typed in the model and never read from ``spice/make_core.py``. The rppd and rhigh units are quadratics in temperature, each fitted from one unit of its kind run at 10 mV in the block deck, because the tap now follows their ratio. Every other parameter is fitted at the corner by the model bench from block runs of the drawn core with the mirror, start-up and both selectors as its loads (``benches/model_bench.py``). ``make model`` compiles the model with ``openvaf --target_cpu generic`` into build/model, because OpenVAF otherwise compiles for the building host's own processor.
+``model/farvis.va`` writes VREF and VTEMP as the core's equations. VGS1 and VGS2 are quartics in temperature with a linear supply term, I1 = (VGS2 - VGS1)/R1, and the VREF tap sits at VGS2 plus the string current times the rhigh segment and the rppd units up to the code. The string currents are copies of I1 through M5 and the mirror. The follower adds its offset to the tap, the divider takes 9/13 of it and the buffer adds its own offset (section 300 mV output), VTEMP is the RT current times the tap's units, and both outputs have their source resistance. The unit counts (77 units of R1, 26 rhigh units, code 0 at the top of the segment, 106 units of RT under code 0, 4 and 9 divider units above and below div) are typed in the model and never read from ``spice/make_core.py`` or the buffer's netlist. The rppd and rhigh units are quadratics in temperature, each fitted from one unit of its kind run at 10 mV in the block deck, because the tap now follows their ratio. Every other parameter is fitted at the corner by the model bench from block runs of the drawn core with the mirror, start-up and both selectors as its loads (``benches/model_bench.py``). ``make model`` compiles the model with ``openvaf --target_cpu generic`` into build/model, because OpenVAF otherwise compiles for the building host's own processor.
 
 The first fit of the first core fell short in four places, each seen in ``signoff sim signoff/farvis.toml model`` at the three corners:
 
@@ -804,12 +865,12 @@ The reworked core needed three more changes, each seen in the model bench at the
 
 The two gates that stopped the first core's model bench at crossings (the copy of I1 into M5 at ff wcs, 1.08 V, -40 C, and VGS2 against supply at ss bcs, 1.32 V, 125 C) leave 5.1e-5 and 6 uV on the reworked core. No gate was loosened, and the gates of the two units are 5e-4 relative. signoff reads a model figure of tens of microvolts as one that has lost its unit's prefix, so the model bench lists ``vref_err_mv`` and ``vtemp_err_mv`` under ``as_printed``.
 
-``model_tracking`` is met at every corner: 0.015, 0.028 and 0.073 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.032, 0.025 and 0.081 mV (``signoff run signoff/farvis.toml --release``). The supply term leaves up to 0.29 mV at fast_hot, because the VREF selector's leakage changes with the supply (5.2 to 9.7 nA over 1.08 to 1.32 V) and the mirror's ratio by 0.09%, and a supply term for the leakage cannot be fitted safely where it is slightly negative at -40 C. ``make crossings`` runs the model bench at the six crossings, where it tracks within 0.16 mV on VREF and 0.11 mV on VTEMP.
+``model_tracking`` is met at every corner: 0.025, 0.057 and 0.185 mV at tt, slow_cold and fast_hot over codes 0, 16, 31 and the trimmed pair, with VTEMP within 0.031, 0.026 and 0.086 mV (``signoff run signoff/farvis.toml`` at commit 342ce60). The supply term leaves up to 0.21 mV at fast_hot, because the VREF selector's leakage changes with the supply and a supply term for the leakage cannot be fitted safely where it is slightly negative at -40 C. ``make crossings`` runs the model bench at the six crossings, where it tracks within 0.19 mV on VREF and 0.12 mV on VTEMP.
 
 Model sweep
 -----------
 
-``make model-sweep`` runs the fitted model at every code, with both codes equal, from -40 to 125 C at each corner and writes build/model_sweep/model_sweep.csv. A code step is the change of the least-squares slope over -40 to 125 C from one code to the next, so it is smaller than the 4.1 uV/K of the 27 to 125 C chord that the trim uses, because VGS2 - VGS1 is convex. The model's figures on the reworked core, with the model fitted as above:
+``make model-sweep`` runs the fitted model at every code, with both codes equal, from -40 to 125 C at each corner and writes build/model_sweep/model_sweep.csv. A code step is the change of the least-squares slope over -40 to 125 C from one code to the next, so it is smaller than the chord step that the trim uses, because VGS2 - VGS1 is convex. The model's figures with the follower and the divider, fitted on the extracted cells (its run at commit 342ce60):
 
 .. list-table::
    :header-rows: 1
@@ -821,35 +882,35 @@ Model sweep
      - its box coefficient (ppm/C)
      - VTEMP code step (% of its slope)
    * - tt
-     - 3.75
+     - 2.60
      - 8.3 to 8.9
      - 13
      - 22.3
      - 0.74 to 0.94
    * - slow_cold
-     - 3.64
+     - 2.52
      - 7.3 to 7.7
      - 16
-     - 8.0
+     - 8.3
      - 0.74 to 0.94
    * - fast_hot
-     - 3.90
-     - 9.8 to 10.5
-     - 11
-     - 31.4
+     - 2.68 to 2.69
+     - 9.7 to 10.5
+     - 12
+     - 29.3
      - 0.74 to 0.94
 
-The VREF step in uV/K is the same at every code, because the tap moves by one unit of the same string, and in ppm/C it falls as VREF rises with the code. The VTEMP step is one unit over 106 to 137 units. The best codes are the ones the trim bench finds on the transistors at each corner, and the model's best coefficients lie within 0.4 ppm/C of the transistors' best-code figures, 21.9, 8.3 and 31.5 ppm/C (``vref_tc_best_ppm`` of the trim bench in the release run). On the first core the step was 9.86 uV/K at tt and the best code gave 91.3 ppm/C. The model has no mismatch term, so the populations stay on the transistors (section Long mismatch run).
+The VREF step in uV/K is 9/13 of the tap's, the same at every code because the tap moves by one unit of the same string, and in ppm/C it falls as VREF rises with the code. The VTEMP step is one unit over 106 to 137 units. At tt and slow_cold the model's best codes are those that the trim bench finds on the transistors, with coefficients within 0.2 ppm/C of its 22.1 and 8.3 ppm/C. At fast_hot the model finds code 12 at 29.3 ppm/C, where the trim bench finds code 11 at 31.2 ppm/C, because the bench reads the taps without the follower's and the buffer's offsets and the model includes them. On the first core the step was 9.86 uV/K at tt and the best code gave 91.3 ppm/C. The model has no mismatch term, so the populations stay on the transistors (section Long mismatch run).
 
 Model-moving fault
 ------------------
 
-The planted fault ``r1_one_unit_short`` makes R1 one unit short in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy. The model keeps its own count. On the first core (R1 of 17 units) the fault moved ``model_tracking`` by 7.7 to 8.3 mV. On the reworked core one unit is 1/77 of R1, and the VREF row moves only 2.28, 2.44 and 2.02 mV at tt, slow_cold and fast_hot (a scratch copy with R1 of 76 units, ``signoff sim signoff/farvis.toml model``), just past its limit at fast_hot. The same patch is therefore planted twice, as ``r1_one_unit_short`` against the model's VTEMP row, which it fails at every corner with 2.23 to 2.29 mV against 1 mV, and as ``r1_one_unit_short_vref`` against ``model_tracking``, which it fails at every corner with 2.07 to 2.51 mV (``signoff run signoff/farvis.toml --release``).
+The planted fault ``r1_one_unit_short`` makes R1 one unit short in both ``spice/make_core.py`` and ``layout/farvis_core.py``, a change that a designer could make in both generators on purpose, and its build regenerates the netlist and the layout. LVS passes on the patched copy. The model keeps its own count. On the first core (R1 of 17 units) the fault moved ``model_tracking`` by 7.7 to 8.3 mV. On the reworked core one unit is 1/77 of R1, and the VREF row moves only 2.28, 2.44 and 2.02 mV at tt, slow_cold and fast_hot (a scratch copy with R1 of 76 units, ``signoff sim signoff/farvis.toml model``), just past its limit at fast_hot. The same patch was therefore planted twice, as ``r1_one_unit_short`` against the model's VTEMP row and as ``r1_one_unit_short_vref`` against ``model_tracking``, which it failed at every corner with 2.07 to 2.51 mV (``signoff run signoff/farvis.toml --release`` at commit f9a1beb). Since the divider scales VREF by 9/13, the slip moves the model's VREF by 1.41 to 1.69 mV, and ``r1_one_unit_short_vref`` is a listed miss (section 300 mV output). ``r1_one_unit_short`` still fails the VTEMP row at every corner with 2.23 to 2.29 mV against 1 mV, and ``divider_tap_one_unit_low`` is the model-moving fault of the VREF row (``signoff run signoff/farvis.toml`` at commit 342ce60).
 
 Noise
 -----
 
-The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners. On the first core VREF carried 170, 142 and 220 uV rms from 0.1 to 10 Hz at tt, slow_cold and fast_hot, mostly flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. On the reworked core it carries 135.9, 135.6 and 143.3 uV rms, and 2.0 to 2.1 uV/rtHz at 1 kHz. With the mirror's units split into half-width fingers it carries 136.6, 136.3 and 144.0 uV rms (``make noise`` at commit e1ab56f). At tt and 1 kHz M3 gives 34% of the noise power and each of the six units of M5 6%. The project's target of 60 uV rms is missed. Because the rhigh correction raised the weight on VGS2 - VGS1 (section Curvature correction and larger units), the larger NMOS units only just paid for it, and M3 keeps the 16 um2 of every mirror unit since the gate area on pbias is held near 230 um2. The analysis needed ``option sparse``, because ngspice's KLU solver refuses ``.noise``.
+The specification has no noise row, and ngspice gives noise only from ``.noise``. ``make noise`` runs it on the schematic macro at the three corners. On the first core VREF carried 170, 142 and 220 uV rms from 0.1 to 10 Hz at tt, slow_cold and fast_hot, mostly flicker noise of the 2u/2u units of M5 and M1 and of the mirror's input M3. On the reworked core it carries 135.9, 135.6 and 143.3 uV rms, and 2.0 to 2.1 uV/rtHz at 1 kHz. With the mirror's units split into half-width fingers it carries 136.6, 136.3 and 144.0 uV rms (``make noise`` at commit e1ab56f). Through the divider VREF carries 95.4, 95.0 and 100.8 uV rms, about 9/13 of the tap's noise with little from the follower and the buffer (``make noise`` at commit 342ce60). At tt and 1 kHz M3 gives 34% of the noise power and each of the six units of M5 6%. The project's target of 60 uV rms is missed. Because the rhigh correction raised the weight on VGS2 - VGS1 (section Curvature correction and larger units), the larger NMOS units only just paid for it, and M3 keeps the 16 um2 of every mirror unit since the gate area on pbias is held near 230 um2. The analysis needed ``option sparse``, because ngspice's KLU solver refuses ``.noise``.
 
 Logic
 -----

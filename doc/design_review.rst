@@ -108,7 +108,7 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - A configuration that lists the whole macro alone sees a flat extracted netlist with renamed nets, so the trim bench's probes (the alive monitor on a and b, the taps, the nodesets) name nodes that no longer exist and rshunt holds them at 0 V. The deck's own farvis.spice also holds no leaf subcircuits for LVS.
      - the whole-macro row cannot run
      - The command benches take the inner node names from the netlist they run on, flat names for a flat farvis, and fail on a name that the netlist lacks. The macro's LVS schematic ``spice/farvis_lvs.spice`` includes the five leaves.
-     - ``tests/test_flat_macro.py`` (a small flat netlist, and a missing tap and buffer node that fail), and the row of ``signoff run signoff/farvis_macro.toml``, met at 22.5, 16.4 and 31.6 ppm/C.
+     - ``tests/test_flat_macro.py`` (a small flat netlist, and a missing tap and buffer node that fail), and the row of ``signoff run signoff/farvis_macro.toml``, met at 22.4, 16.5 and 31.5 ppm/C.
    * - DR18
      - A finer VREF step cannot cover the crossings of the first core: code 25 at 31 ppm/C a step, and 3 codes of margin needed a step of at least 23 ppm/C.
      - the 40 ppm/C target could be promised on a step that clamps parts
@@ -159,16 +159,21 @@ The architecture was reviewed before any circuit was designed, by reading and ha
      - sends the rework down a dead end
      - Dropped. ``make curvature-probe`` shows a quarter of R1 in rhigh at 116 to 133 ppm/C against 84 to 98 without it. The probe's fixed rhigh segment above b was built into the macro and refined over three recorded attempts.
      - ``make curvature-probe`` and the design notes' attempts table.
+   * - DR36
+     - VREF was 434 mV at tt, where the specification names 300 mV.
+     - the supply monitors' threshold
+     - A follower on the tap drives a 9/13 rhigh divider, which the Miller buffer follows to the pin.
+     - ``vref_nominal``, ``follower_phase_margin``
    * - CR1
      - The kit's statistical resistor sheets draw rhigh (8.3%) and rppd (3.3%) apart, which no corner does, and the best VREF code follows their ratio: rppd 10% low alone moves it by about 20 codes. With mismatch at the ff wcs 1.08 V crossing the best code lies above 28 on 11 of 30 samples.
      - erodes the trim range, and rejects parts beyond the specification's corners
-     - Not fixed here: the codes are 5 bits, and a coarser step would cost about 5 ppm/C at every corner. On 90 parts trimmed with the kit's statistical sheets (30 each at tt, ss cold and ff hot) 4 were rejected for a clamped code or a short margin, 9 had a best code outside 3 to 28, and every trimmed part stayed within 39.1 ppm/C and 1.93 C.
+     - Not fixed here: the codes are 5 bits, and a coarser step would cost about 5 ppm/C at every corner. On 90 parts trimmed with the kit's statistical sheets (30 each at tt, ss cold and ff hot) 4 were rejected for a clamped code or a short margin, 9 had a best code outside 3 to 28, and every trimmed part stayed within 39.5 ppm/C and 1.97 C.
      - ``make resistor-spread``.
    * - CR2
      - At slow_cold with code 31 the buffer's tail had 44.6 mV of VDS - VDSAT on one mismatch sample (86 mV nominal).
      - erodes the buffer's headroom
      - The input pair has eight 10 um fingers a side in place of four, which lowers its VSG. Wider fingers do not work: the kit's PMOS card carries less current per width above about 14 um, and a pair of 20 um fingers kept the same VSG.
-     - ``make op-checks`` at slow_cold over 30 samples: 58.7 mV on the schematics, 56.0 mV on the extracted cells.
+     - ``make op-checks`` at slow_cold over 30 samples: 58.7 mV on the schematics, 56.6 mV on the extracted cells, now on the follower's tail.
    * - CR3
      - The input cascode M3c leaves saturation at 125 C at every process (-151 mV at fast_hot), and at ss with bcs passives, 1.08 V and 125 C M6c and M9 sit 12 and 30 mV inside triode. The copy of M6 against M3 moves by 0.24% there.
      - erodes the mirror's copies at the hot end

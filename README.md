@@ -1,8 +1,8 @@
 # Farvis
 
-Farvis is a trimmed voltage reference of about 430 mV with a PTAT temperature output, built as a hard macro on IHP SG13G2 for a processor's power controller. It runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Two 5-bit codes on pins set the temperature slope of VREF and of VTEMP, and the production trim procedure in `trim/` computes both codes from one two-temperature measurement.
+Farvis is a trimmed voltage reference of about 300 mV with a PTAT temperature output, built as a hard macro on IHP SG13G2 for a processor's power controller. It runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Two 5-bit codes on pins set the temperature slope of VREF and of VTEMP, and the production trim procedure in `trim/` computes both codes from one two-temperature measurement.
 
-The core uses strong-inversion VGS scaling. M1 and M2 are NMOS diodes of the same size, and the mirror runs M2 at four times the current of M1. R1 between their gates sets the loop current I1 = (VGS2 - VGS1)/R1. Above the gate of M2 the VREF string holds a fixed rhigh segment and then 32 rppd taps, so a tap sits at VGS2 + (Rhigh + k Runit) I1. The rhigh segment's negative temperature coefficient bends the tap against the convex curve of VGS2 - VGS1, which is the core's curvature correction. The VREF code picks the tap, so it trims the slope of VREF without changing any current. A copy of I1 into a second rppd string gives VTEMP, and the VTEMP code picks its tap.
+The core uses strong-inversion VGS scaling. M1 and M2 are NMOS diodes of the same size, and the mirror runs M2 at four times the current of M1. R1 between their gates sets the loop current I1 = (VGS2 - VGS1)/R1. Above the gate of M2 the VREF string holds a fixed rhigh segment and then 32 rppd taps, so a tap sits at VGS2 + (Rhigh + k Runit) I1. The rhigh segment's negative temperature coefficient bends the tap against the convex curve of VGS2 - VGS1, which is the core's curvature correction. The VREF code picks the tap, so it trims the slope of VREF without changing any current. A copy of I1 into a second rppd string gives VTEMP, and the VTEMP code picks its tap. The selected VREF tap, near 434 mV at tt, drives a low-power follower into a divider of 13 equal rhigh units, and the Miller buffer drives VREF from the divider's node 9 units up, so VREF sits near 300 mV. One material throughout keeps the divider's ratio fixed over temperature and corners.
 
 ```
             VDD
@@ -12,10 +12,12 @@ The core uses strong-inversion VGS scaling. M1 and M2 are NMOS diodes of the sam
    +--+------+-------+-------+--------+----+
       |I1    |4 I1   |I1     |I1      |pbias, pcas
       |      |       |       |        |
-   +--+------+-------+-------+--+  +--+-------------+
-   | M5   M2 diode  string   RT |  | farvis_buffer  |--> VREF (5 pF)
-   | M11  M1 diode  R1, rhigh,  |  +--+-------------+
-   |      taps                  |     ^
+   +--+------+-------+-------+--+  +--+-------------------+
+   | M5   M2 diode  string   RT |  | farvis_buffer        |
+   | M11  M1 diode  R1, rhigh,  |  | follower, divider    |--> VREF (5 pF)
+   |      taps                  |  | 9/13, Miller buffer  |
+   |                            |  +--+-------------------+
+   |                            |     ^
    |     farvis_core            |     |
    +------+---------------+-----+     |
           | 32 taps       | 32 taps   |
@@ -31,53 +33,56 @@ The core uses strong-inversion VGS scaling. M1 and M2 are NMOS diodes of the sam
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| VREF | output | buffered reference, about 430 mV, load 5 pF |
+| VREF | output | buffered reference, about 300 mV, load 5 pF |
 | VTEMP | output | PTAT voltage from the RT tap, unbuffered, load 1 pF, no DC load |
 | TRIM_REF[4:0] | input | VREF slope code, binary, mid code 16 |
 | TRIM_TMP[4:0] | input | VTEMP slope code, binary, mid code 16 |
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives). Every figure of this table comes from one run, `signoff run signoff/farvis.toml --release` at commit f9a1beb, which ended in SIGNOFF PASS, with all five cells simulated from their drawn and extracted layouts. The mismatch column is the worst of that run's 30 fixed-seed samples at tt. The datasheet, section Electrical characteristics, holds the same table from the same run.
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives). Every figure of this table comes from one run, `signoff run signoff/farvis.toml` at commit 342ce60, with all five cells simulated from their drawn and extracted layouts. Every row is met. The run ended in SIGNOFF OPEN, because one planted fault is no longer caught (below), and for the same reason a run with `--release` cannot pass. The mismatch column is the worst of that run's 30 fixed-seed samples at tt. The datasheet, section Electrical characteristics, holds the same table from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | mismatch, tt | status |
 |---|---|---|---|---|---|---|
-| VREF temperature coefficient after trim (ppm/C) | 150 | 22.5 | 16.4 | 31.6 | 34.8 | met |
-| VTEMP error after trim (C) | 3 | < 0.001 | 1.33 | 0.62 | 0.97 | met |
-| VREF shift over 1.08 to 1.32 V (mV) | 4 | 0.13 | 0.08 | 0.96 |  | met |
-| supply rejection at DC (dB) | 40 | 65.3 | 67.7 | 47.3 |  | met |
-| buffer phase margin into 5 pF (deg) | 55 | 73.4 | 75.6 | 68.1 |  | met |
-| VREF error 20 us after the ramp, -40 and 125 C (%) | 1 | < 0.001 | < 0.001 | < 0.001 |  | met |
-| supply current (uA) | 80 | 36.8 |  |  |  | met |
-| model against transistors, VREF (mV) | 2 | 0.015 | 0.028 | 0.078 |  | met |
+| VREF temperature coefficient after trim (ppm/C) | 150 | 22.4 | 16.5 | 31.5 | 35.8 | met |
+| VTEMP error after trim (C) | 3 | < 0.001 | 1.34 | 0.62 | 0.97 | met |
+| VREF shift over 1.08 to 1.32 V (mV) | 4 | 0.09 | 0.05 | 0.67 |  | met |
+| supply rejection at DC (dB) | 40 | 68.6 | 71.3 | 50.5 |  | met |
+| buffer phase margin into 5 pF (deg) | 55 | 70.5 | 73.2 | 66.1 |  | met |
+| VREF error 20 us after the ramp, -40 and 125 C (%) | 1 | < 0.001 | 0.003 | 0.005 |  | met |
+| supply current (uA) | 80 | 38.8 |  |  |  | met |
+| model against transistors, VREF (mV) | 2 | 0.025 | 0.057 | 0.185 |  | met |
 | model against transistors, VTEMP (mV, the project's own row) | 1 | 0.031 | 0.026 | 0.086 |  | met |
-| untrimmed temperature coefficient (ppm/C, stretch) | 300 | 32.9 | 8.3 | 60.0 |  | met |
-| supply rejection at 1 MHz (dB, stretch) | 30 | 26.0 | 25.6 | 24.8 |  | missed |
-| VREF at 27 C after trim (mV, reported) |  | 433.9 | 488.6 | 380.8 |  |  |
-| VREF spread at 27 C before trim (mV, reported) |  |  |  |  | 11.6 (sigma) |  |
-| untrimmed coefficient spread (ppm/C, reported) |  |  |  |  | 31.6 (3 sigma) |  |
+| follower phase margin (deg, the project's own row) | 55 | 83.8 | 95.7 | 69.7 |  | met |
+| VREF at 27 C after trim (mV, the project's own row at tt) | 270 to 330 | 300.4 | 338.2 | 263.6 |  | met at tt |
+| untrimmed temperature coefficient (ppm/C, stretch) | 300 | 32.8 | 8.2 | 58.2 |  | met |
+| supply rejection at 1 MHz (dB, stretch) | 30 | 32.6 | 33.3 | 29.9996 |  | missed at fast_hot |
+| VREF spread at 27 C before trim (mV, reported) |  |  |  |  | 7.86 (sigma) |  |
+| untrimmed coefficient spread (ppm/C, reported) |  |  |  |  | 34.8 (3 sigma) |  |
 
-The project's design targets are stretch rows of its own: the trimmed coefficient at most 40 ppm/C (met at every corner and on the 30 samples), the untrimmed spread at most 7 mV (missed, 11.6 mV) and the supply current at most 40 uA (met, 36.8 uA). The same run catches both planted circuit faults: `kick_gates_on_sense`, planted in the start-up's schematic and layout alike, fails the start-up row (99.4% at -40 C), and `r1_one_unit_short`, planted twice, fails both model rows at every corner (VREF 2.07 to 2.51 mV against 2 mV, VTEMP 2.23 to 2.29 mV against 1 mV).
+VREF at 27 C after trim is the project's own row against 300 mV plus or minus 10% at tt, and a printed row at the other corners, where the process moves it outside that window (338.2 and 263.6 mV). The untrimmed coefficient spread is three times the standard deviation of the 30 samples' figures in that run, about their mean of 36.2 ppm/C. The project's design targets are stretch rows of its own: the trimmed coefficient at most 40 ppm/C (met at every corner and on the 30 samples), the untrimmed spread at most 7 mV (missed, 7.86 mV) and the supply current at most 40 uA (met, 38.8 uA).
 
-Each cell is also signed off with its own row by a configuration of its own, which holds all five drawn cells to the kit's DRC and to LVS and simulates them extracted (`signoff run signoff/CELL.toml --release` at commit f9a1beb, each SIGNOFF PASS):
+The same run plants four circuit faults. `kick_gates_on_sense`, planted in the start-up's schematic and layout alike, fails the start-up row (99.4% at -40 C). `r1_one_unit_short` makes R1 one unit short in the core's generator and layout and fails the model's VTEMP row at every corner (2.23 to 2.29 mV against 1 mV). `divider_tap_one_unit_low` moves the divider's tap one unit down in the buffer's netlist and layout and fails the model's VREF row at every corner (31.4 to 39.0 mV against 2 mV). The same R1 slip planted as `r1_one_unit_short_vref` against the model's VREF row is no longer caught: the divider scales its effect at the pin by 9/13, to 1.41 to 1.69 mV against 2 mV. That entry stays in signoff/farvis.toml as a listed miss in `signoff/pending`, which CI prints.
+
+Each cell is also signed off with its own row by a configuration of its own, which holds all five drawn cells to the kit's DRC and to LVS and simulates them extracted (`signoff run signoff/CELL.toml --release` at commit 342ce60, each SIGNOFF PASS):
 
 | cell | configuration's row | worst corner | size (um) | devices | wiring (fF) |
 |---|---|---|---|---|---|
-| farvis_core | trimmed VREF coefficient, at most 150 ppm/C | 31.6 | 58.0 x 157.9 | 372 | 208.2 (89.8 off the resistor bodies) |
-| farvis_mirror | supply rejection at DC, at least 40 dB | 47.3 | 75.1 x 39.3 | 35 | 58.4 (51.1 of it gate area) |
-| farvis_buffer | phase margin into 5 pF, at least 55 deg | 68.1 | 115.9 x 57.8 | 57 | 98.0 (59.6 of it gate area) |
+| farvis_core | trimmed VREF coefficient, at most 150 ppm/C | 31.5 | 58.0 x 157.9 | 372 | 208.2 (89.8 off the resistor bodies) |
+| farvis_mirror | supply rejection at DC, at least 40 dB | 50.5 | 75.1 x 39.3 | 35 | 58.4 (51.1 of it gate area) |
+| farvis_buffer | phase margin into 5 pF, at least 55 deg | 66.1 | 115.9 x 86.4 | 101 | 163.8 (91.4 of it gate area) |
 | farvis_startup | VREF error after the ramp, at most 1 % | < 0.001 | 46.1 x 24.6 | 8 | 22.8 |
-| farvis_tapsel | VTEMP error after trim, at most 3 C | 1.33 | 40.6 x 41.0 | 144 | 24.8 |
+| farvis_tapsel | VTEMP error after trim, at most 3 C | 1.34 | 40.6 x 41.0 | 144 | 24.8 |
 
 The wiring is signoff's extracted figure. Magic's rules for the kit count every gate's channel area as poly capacitance, and the core's figure holds the floating nodes of its resistor bodies, so the design notes (section Drawn blocks) give both shares apart. The planted layout faults are both caught by LVS: `ttap_one_segment_low` in the core's configuration and `b_riser_on_pbias`, the start-up's kick stack ending on the pbias track, in the start-up's.
 
-Outside CI, at commit e1ab56f on all five cells as drawn and extracted, the six corner crossings of `make crossings` run every bench, the model bench too, and meet every binding row, with a worst trimmed coefficient of 30.5 ppm/C and a worst VTEMP error of 0.82 C. The 200 samples of `make mismatch` (seed 11) all trim and meet the rows: trimmed coefficient 18.0 to 39.4 ppm/C, VTEMP error up to 1.40 C, VREF codes 10 to 21, untrimmed VREF spread 13.4 mV (sigma) at 27 C and untrimmed coefficient spread 34.7 ppm/C (3 sigma). `make op-checks` keeps every mirror and cascode device 107.7 mV out of triode at slow_cold, 89.2 mV over 30 samples. `make noise` gives 137 uV rms of VREF from 0.1 to 10 Hz at tt on the schematics, against the project's target of 60 uV (missed). `make integration` at commit a017db0 gives the figures that an integrator needs on the extracted cells: VTEMP's source resistance (43.9 to 57.0 kOhm), the sampling window that a switched-capacitor input needs (0.6 us for 0.1 C with 0.5 pF), the settling and cross-talk of code writes (wait 2 us after a TRIM_REF write, 1 us after a TRIM_TMP write) and the recovery from supply dips, all stated in the datasheet. `signoff/pending`, which CI prints, is empty.
+Outside CI, at commit 342ce60 on all five cells as drawn and extracted, the six corner crossings of `make crossings` run every bench, the model bench and the follower's loop too, and meet every binding row, with a worst trimmed coefficient of 30.4 ppm/C, a worst VTEMP error of 0.82 C and VREF after trim of 264.0 to 321.1 mV. The 200 samples of `make mismatch` (seed 11) all trim and meet the rows: trimmed coefficient 18.2 to 37.9 ppm/C, VTEMP error up to 1.36 C, VREF codes 10 to 21, untrimmed VREF spread 9.45 mV (sigma) at 27 C and untrimmed coefficient spread 35.8 ppm/C (3 sigma). `make op-checks` keeps every mirror and cascode device 107.7 mV out of triode at slow_cold, 89.2 mV over 30 samples, and the follower's tail, which takes the tap, 99.5 mV, 56.6 mV over the samples. `make noise` gives 95 uV rms of VREF from 0.1 to 10 Hz at tt on the schematics, against the project's target of 60 uV (missed). `make integration` gives the figures that an integrator needs on the extracted cells: VTEMP's source resistance (43.9 to 57.0 kOhm), the sampling window that a switched-capacitor input needs (0.6 us for 0.1 C with 0.5 pF), the settling and cross-talk of code writes (wait 2 us after a TRIM_REF write, 1 us after a TRIM_TMP write) and the recovery from supply dips, all stated in the datasheet. `signoff/pending`, which CI prints, holds the one fault entry that is no longer caught.
 
-The whole macro is drawn as one cell, farvis, 178.3 by 225.0 um, and signed off whole by `signoff run signoff/farvis_macro.toml --release` at commit aa8c23f (SIGNOFF PASS): DRC clean, LVS matched on 760 devices and 14 ports, 678.5 fF of extracted wiring, the LEF abstract checked, the trimmed coefficient of the flat extracted macro 22.5, 16.4 and 31.6 ppm/C at tt, slow_cold and fast_hot, and the planted fault `trim_ref_bits_crossed` caught by LVS.
+The whole macro is drawn as one cell, farvis, 206.8 by 225.0 um, and signed off whole by `signoff run signoff/farvis_macro.toml --release` at commit 342ce60 (SIGNOFF PASS): DRC clean, LVS matched on 804 devices and 14 ports, 751.1 fF of extracted wiring, the LEF abstract checked, the trimmed coefficient of the flat extracted macro 22.4, 16.5 and 31.5 ppm/C and its VREF at 27 C after trim 300.4, 338.2 and 263.6 mV at tt, slow_cold and fast_hot, and the planted fault `trim_ref_bits_crossed` caught by LVS.
 
 ![farvis layout](doc/plots/layout_macro.png)
 
-The macro as drawn by `layout/farvis.py`: the core in the middle with the VTEMP selector at its right and the VREF selector, turned through 180 degrees, at its left, the mirror and the start-up above it, the buffer and its Miller capacitor at the top left, and the vss and vdd rings on Metal4 and Metal5 at the boundary. The pictures of each cell are in doc/plots and in the datasheet, section Plots.
+The macro as drawn by `layout/farvis.py`: the core in the middle with the VTEMP selector at its right and the VREF selector, turned through 180 degrees, at its left, the mirror and the start-up above it, the buffer with its follower, divider and two Miller capacitors at the top left, and the vss and vdd rings on Metal4 and Metal5 at the boundary. The pictures of each cell are in doc/plots and in the datasheet, section Plots.
 
 ## Views
 
