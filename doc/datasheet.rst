@@ -18,7 +18,7 @@ The same current flows up the VREF string from the gate of M2, through a fixed r
 
    V_k = V_{GS2} + \frac{R_H(T) + k R_U(T)}{R_1(T)} (V_{GS2} - V_{GS1})
 
-The first-order drift cancels at the code whose weight matches the ratio of the two slopes. The rhigh segment R_H has a temperature coefficient of -2300 ppm/K against the rppd units' +170 ppm/K, so the weight falls as the die heats and bends the tap against the convex curve of VGS2 - VGS1, which removes most of the curvature that the first-order cancellation leaves. The VREF code picks the tap, so it trims the slope of VREF without moving any current in the core. A copy of I1 into a second string RT gives VTEMP = I1 RTk, which is PTAT to first order and slightly convex, and the VTEMP code picks its tap. R1 is 77 units of one rppd unit (w = 2 um, l = 2 um), the segment 26 rhigh units of the same length, the VREF taps lie 0 to 31 units above the segment, and the VTEMP taps 106 to 137 units above VSS. A start-up circuit removes the loop's zero-current state and draws no current once the core runs. VTEMP leaves its selector unbuffered.
+The first-order drift cancels at the code whose weight matches the ratio of the two slopes. The rhigh segment R_H has a temperature coefficient of -2300 ppm/K against the rppd units' +170 ppm/K, so the weight falls as the die heats and bends the tap against the convex curve of VGS2 - VGS1, which removes most of the curvature that the first-order cancellation leaves. The VREF code picks the tap, so it trims the slope of VREF without moving any current in the core. A copy of I1 into a second string RT gives VTEMP = I1 RTk, which is PTAT to first order and convex, so a straight line through the two trim readings does not meet the 3 C row and the ADC reads temperature through h (section VTEMP readout). The VTEMP code picks its tap. R1 is 77 units of one rppd unit (w = 2 um, l = 2 um), the segment 26 rhigh units of the same length, the VREF taps lie 0 to 31 units above the segment, and the VTEMP taps 106 to 137 units above VSS. A start-up circuit removes the loop's zero-current state and draws no current once the core runs. VTEMP leaves its selector unbuffered.
 
 The selected VREF tap can take no DC current, so a low-power two-stage follower copies it onto a divider of 13 equal rhigh units (w = 0.5 um, l = 22 um, about 0.93 MOhm at tt), and a two-stage Miller buffer with a PMOS input pair drives VREF from the divider's node 9 units above VSS:
 
