@@ -240,33 +240,40 @@ def draw_load(drawing, drain_y):
     return last_out
 
 
-def draw_supply(drawing):
-    wide = drawing.device("pmos", w="4u", l="4u", ng="1")
-    narrow = drawing.device("pmos", w="10u", l="1u", ng="1")
-    y0 = SUPPLY_Y
-    pbias_y, s6_y = y0 + 4.95, y0 + 5.45
-    pcas_y, out_y = y0 + 10.95, y0 + 11.45
-    pbias, s6, pcas, out = [PBIAS_X], [], [], []
-
-    for index, name in enumerate(SOURCES.split()):
+def source_row(drawing, y0, names, widths, tail, tail_ring, drain_y):
+    """A row of 4 um long sources on pbias; the tail drops onto its pair's tie ring, the others onto
+    drain_y. Returns the x of every gate and of every drain on drain_y."""
+    gates, drains = [], []
+    for index, name in enumerate(names.split()):
         x0 = index * SOURCE_PITCH
-        drawing.place(wide, x0, y0)
-        gate = gate_head(drawing, x0, y0, 4, 4)
+        width = widths.get(name, 4)
+        drawing.place(drawing.device("pmos", w=f"{width}u", l="4u", ng="1"), x0, y0)
+        gate = gate_head(drawing, x0, y0, width, 4)
         if name == "dummy":
-            tie_dummy(drawing, x0, y0, 4, 4)
+            tie_dummy(drawing, x0, y0, width, 4)
             continue
         source_down(drawing, x0, y0)
-        drop(drawing, *gate, pbias_y)
-        pbias.append(gate[0])
-        if name == "mt":
+        drop(drawing, *gate, y0 + 4.95)
+        gates.append(gate[0])
+        if name == tail:
             # the tail drops straight onto the pair's tie ring, which is the tail node
-            x, ring_y = x0 + 4.53, PAIR_RING[3] - 0.5
+            x, ring_y = x0 + 4.53, tail_ring[3] - 0.5
             drawing.via(1, x, y0 + 0.3)
             drawing.wire("m2", x, y0 + 0.3, x, ring_y)
             drawing.via(1, x, ring_y)
         else:
-            drop(drawing, x0 + 4.53, y0 + 2.0, s6_y)
-            s6.append(x0 + 4.53)
+            drop(drawing, x0 + 4.53, y0 + width / 2, drain_y)
+            drains.append(x0 + 4.53)
+    return gates, drains
+
+
+def draw_supply(drawing):
+    narrow = drawing.device("pmos", w="10u", l="1u", ng="1")
+    y0 = SUPPLY_Y
+    pbias_y, s6_y = y0 + 4.95, y0 + 5.45
+    pcas_y, out_y = y0 + 10.95, y0 + 11.45
+    gates, s6 = source_row(drawing, y0, SOURCES, {}, "mt", PAIR_RING, s6_y)
+    pbias, pcas, out = [PBIAS_X] + gates, [], []
 
     for index, name in enumerate(CASCODES.split()):
         x0 = CASCODE_X + index * PAIR_PITCH
@@ -337,27 +344,8 @@ def draw_follower_sources(drawing):
     """Tail and second-stage sources in one row on pbias; returns the y of the pbias and fout tracks."""
     y0 = FOLLOWER_SOURCE_Y
     pbias_y, fout_y = y0 + 4.95, y0 + 5.45
-    pbias, fout = [PBIAS_X], [FOUT_X]
-    for index, name in enumerate(FOLLOWER_SOURCES.split()):
-        x0 = index * SOURCE_PITCH
-        width = FOLLOWER_WIDTHS[name]
-        drawing.place(drawing.device("pmos", w=f"{width}u", l="4u", ng="1"), x0, y0)
-        gate = gate_head(drawing, x0, y0, width, 4)
-        if name == "dummy":
-            tie_dummy(drawing, x0, y0, width, 4)
-            continue
-        source_down(drawing, x0, y0)
-        drop(drawing, *gate, pbias_y)
-        pbias.append(gate[0])
-        if name == "ft":
-            # as the buffer's tail, straight down onto the pair's tie ring
-            x, ring_y = x0 + 4.53, FOLLOWER_PAIR_RING[3] - 0.5
-            drawing.via(1, x, y0 + 0.3)
-            drawing.wire("m2", x, y0 + 0.3, x, ring_y)
-            drawing.via(1, x, ring_y)
-        else:
-            drop(drawing, x0 + 4.53, y0 + width / 2, fout_y)
-            fout.append(x0 + 4.53)
+    gates, drains = source_row(drawing, y0, FOLLOWER_SOURCES, FOLLOWER_WIDTHS, "ft", FOLLOWER_PAIR_RING, fout_y)
+    pbias, fout = [PBIAS_X] + gates, [FOUT_X] + drains
     rail(drawing, SOURCE_RING, y0)
     for track, spots in ((pbias_y, pbias), (fout_y, fout)):
         drawing.wire("m3", min(spots), track, max(spots), track)
