@@ -137,16 +137,6 @@ wrdata sweep.txt v(vref) v(vtemp)
 .end
 """
 
-MACRO_NODES = """\
-.control
-set num_threads=1
-dc temp 125 -40 -5
-set wr_vecnames
-wrdata nodes.txt all
-.endc
-.end
-"""
-
 SUPPLY_ANALYSIS = """\
 .control
 set num_threads=1
@@ -267,21 +257,11 @@ def run_model(folder, card, vdd, temp, code_ref, code_tmp):
     return sweep, supply
 
 
-def run_macro_supply(folder, includes, vdd, temp, code_ref, code_tmp):
-    # every node starts from a sweep at the first supply point, because at slow_cold, -40 C, the
-    # nodesets of benches/dut.inc left that point to the transient fallback once the follower came in
-    name = f"macro_nodes_{code_ref}_{code_tmp}"
-    start = SUPPLY_SWEEP[0]
-    lines = sim.macro_netlist(f"farvis macro at {start} V over temperature, codes {code_ref} and {code_tmp}",
-                              includes, vdd, code_ref, code_tmp, supply=start)
-    fresh(folder / name, "nodes.txt")
-    sim.run_ngspice(folder, name, "\n".join(lines) + "\n" + MACRO_NODES)
-    nodeset = sweep_nodeset(folder / name / "nodes.txt", temp)
-
+def run_macro_supply(folder, includes, vdd, code_ref, code_tmp):
     name = f"macro_supply_{code_ref}_{code_tmp}"
     lines = sim.macro_netlist(f"farvis macro over supply, codes {code_ref} and {code_tmp}",
                               includes, vdd, code_ref, code_tmp)
-    deck = "\n".join(lines + [nodeset]) + "\n" + SUPPLY_ANALYSIS.format(**supply_sweep())
+    deck = "\n".join(lines) + "\n" + SUPPLY_ANALYSIS.format(**supply_sweep())
     fresh(folder / name, "supply.txt")
     sim.run_ngspice(folder, name, deck)
     supply = sim.read_table(folder / name / "supply.txt", 3)
@@ -347,7 +327,7 @@ def main():
             model_supply = supply
 
     # and over supply at the corner's temperature, mid codes
-    macro_supply = run_macro_supply(folder, includes, vdd, temp, mid, mid)
+    macro_supply = run_macro_supply(folder, includes, vdd, mid, mid)
     if not np.allclose(model_supply[:, 0], macro_supply[:, 0]):
         raise sim.SimulationError("model and macro supply sweeps are at other points")
     model_shift = model_supply[:, 1] - np.interp(vdd, model_supply[:, 0], model_supply[:, 1])

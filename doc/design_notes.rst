@@ -742,7 +742,7 @@ The first nodesets on the follower's nodes left the slow_cold operating points o
 
 The trim constants follow the pin. ``analysis/make_datasheet.py`` used to add the buffer's offset to every tap, and now scales every tap by the ratio of the pin to the mid-code tap at each temperature, which holds the divider and both offsets.
 
-The model's VREF is now 9/13 of the tap plus the follower's offset, plus the buffer's offset, with the divider's 4 and 9 units typed in the model. With the bench unchanged the first fit passed at tt with 0.086 mV, because the buffer's offset term had taken up the divider (an offset of -108 mV and an input slope near -4/13), which would also have hidden a slip in the divider. The block deck now measures the follower's offset as fout less the tap and the buffer's as VREF less div. At fast_hot the follower's loop gain falls to 50 dB and its offset bends by about 0.15 mV over the taps, which a straight line missed by 174 uV against the fit's gate of 50 uV, so that offset has a square term in the tap. Swept from 0.25 V, the tap left the buffer's offset 71 uV off its line at fast_hot, so the sweep spans 0.3 to 0.6 V, and every code's tap lies within 0.37 to 0.51 V at the corners. The macro's supply sweep at slow_cold reached its first point only through the fallback, so it starts from a temperature sweep's own point at 1.08 V. The model tracks within 0.025, 0.057 and 0.185 mV on VREF and 0.031, 0.026 and 0.086 mV on VTEMP. The largest error is at fast_hot below 125 C, because the follower's input slope is fitted at the corner's own temperature.
+The model's VREF is now 9/13 of the tap plus the follower's offset, plus the buffer's offset, with the divider's 4 and 9 units typed in the model. With the bench unchanged the first fit passed at tt with 0.086 mV, because the buffer's offset term had taken up the divider (an offset of -108 mV and an input slope near -4/13), which would also have hidden a slip in the divider. The block deck now measures the follower's offset as fout less the tap and the buffer's as VREF less div. At fast_hot the follower's loop gain falls to 50 dB and its offset bends by about 0.15 mV over the taps, which a straight line missed by 174 uV against the fit's gate of 50 uV, so that offset has a square term in the tap. Swept from 0.25 V, the tap left the buffer's offset 71 uV off its line at fast_hot, so the sweep spans 0.3 to 0.6 V, and every code's tap lies within 0.37 to 0.51 V at the corners. The macro's supply sweep at slow_cold first reached its first point only through the fallback, and a temperature sweep at 1.08 V was added to give it every node's starting value. The nodesets of ``benches/dut.inc`` that were adopted later (below) bring it through Newton's method at the three corners and the six crossings without that sweep, so the sweep was dropped again, which left the VREF and VTEMP errors unchanged and moved the supply term at slow_cold from 0.020 to 0.010 mV within the simulator's tolerance (``signoff sim signoff/farvis.toml model`` at the three corners and ``python3 analysis/crossings.py --bench model``). The model tracks within 0.025, 0.057 and 0.185 mV on VREF and 0.031, 0.026 and 0.086 mV on VTEMP. The largest error is at fast_hot below 125 C, because the follower's input slope is fitted at the corner's own temperature.
 
 R1 one unit short moved the model's VREF by 2.07 to 2.51 mV before the divider, and now moves it by 1.41 to 1.69 mV, under the 2 mV of ``model_tracking`` (the fault runs of ``signoff run signoff/farvis.toml`` at commit 342ce60). The entry ``r1_one_unit_short_vref`` is therefore no longer caught. It stays in signoff/farvis.toml and is listed in signoff/pending. The same slip still fails the model's VTEMP row (``r1_one_unit_short``), and the divider's own slip, its tap one unit low in the netlist and the layout alike (``divider_tap_one_unit_low``), passes LVS and moves the model's VREF by 31.4 to 39.0 mV.
 
