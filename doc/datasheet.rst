@@ -236,7 +236,7 @@ Every figure below comes from one run, ``signoff run signoff/farvis.toml`` at co
      - 34.8 ppm/C 3 sigma
      - extracted
 
-The trim chose VREF and VTEMP codes 13/16, 18/21 and 11/12 at tt, slow_cold and fast_hot, each at least 10 codes from the ends of the range, and the best of all 32 VREF taps, read without the offsets of the follower and the buffer, gives 22.1, 8.3 and 31.2 ppm/C. The buffer's loop crosses unity gain at 0.60, 0.49 and 0.76 MHz and the follower's at 1.20, 1.01 and 1.42 MHz. The model's supply term tracks within 0.02, 0.01 and 0.21 mV over 1.08 to 1.32 V (the model bench at the commit that follows, whose supply sweep no longer starts from a temperature sweep, see the design notes). The supply current is 27.3 uA at slow_cold and 61.8 uA at fast_hot (``signoff sim signoff/farvis.toml idd`` at commit b8a1290). The untrimmed coefficient spread is three times the standard deviation of the 30 samples' figures, about their mean of 36.2 ppm/C. Each cell is also signed off with its own row by a configuration of its own (``signoff run signoff/CELL.toml --release`` at the same commit, all SIGNOFF PASS), which holds all five cells to DRC and LVS: the core on the trimmed coefficient, the mirror on the supply rejection at DC, the buffer on the phase margin, the start-up on its error after the ramp and the selector on the VTEMP error.
+The trim chose VREF and VTEMP codes 13/16, 18/21 and 11/12 at tt, slow_cold and fast_hot, each at least 10 codes from the ends of the range, and the best of all 32 VREF taps, read without the offsets of the follower and the buffer, gives 22.1, 8.3 and 31.2 ppm/C. The buffer's loop crosses unity gain at 0.60, 0.49 and 0.76 MHz and the follower's at 1.20, 1.01 and 1.42 MHz. The model's supply term tracks within 0.02, 0.01 and 0.21 mV over 1.08 to 1.32 V (``signoff sim signoff/farvis.toml model`` at commit 783bca4). The supply current is 27.3 uA at slow_cold and 61.8 uA at fast_hot (``signoff sim signoff/farvis.toml idd`` at commit b8a1290). The untrimmed coefficient spread is three times the standard deviation of the 30 samples' figures, about their mean of 36.2 ppm/C. Each cell is also signed off with its own row by a configuration of its own (``signoff run signoff/CELL.toml --release`` at the same commit, all SIGNOFF PASS), which holds all five cells to DRC and LVS: the core on the trimmed coefficient, the mirror on the supply rejection at DC, the buffer on the phase margin, the start-up on its error after the ramp and the selector on the VTEMP error.
 
 The project's design targets are printed rows of its own. The trimmed coefficient is within 40 ppm/C at every corner and on the 30 samples (the worst 35.8 ppm/C), the supply current within 40 uA at tt (38.8 uA), and the untrimmed spread of 7.86 mV (sigma) misses its target of 7 mV.
 
